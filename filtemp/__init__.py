@@ -1,0 +1,1 @@
+"""filtemp measurement and design scripts."""

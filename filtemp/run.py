@@ -1,0 +1,48 @@
+"""Run a block testbench at one corner outside signoff."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from filtemp.spice import CORNERS, kit_header, write_spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", help="block testbench, with no model lines of its own")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--temp", type=float, help="override the corner's temperature")
+    parser.add_argument("--vdd", type=float, help="override the corner's supply")
+    args = parser.parse_args()
+
+    process, vdd, temperature = CORNERS[args.corner]
+    if args.temp is not None:
+        temperature = args.temp
+    if args.vdd is not None:
+        vdd = args.vdd
+    deck = Path(args.deck).resolve()
+    label = args.corner + (f"_t{temperature:g}" if args.temp is not None else "") + (f"_v{vdd:g}" if args.vdd is not None else "")
+    folder = ROOT / "build" / "run" / deck.stem / label
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    # Put the corner's models, supply and temperature under the deck's title
+    title, _, body = deck.read_text().replace("$ROOT", str(ROOT)).partition("\n")
+    text = "\n".join([title, kit_header(process), f".temp {temperature}", f".param vdd={vdd}", body])
+    run_deck = folder / "run.sp"
+    run_deck.write_text(text)
+    print(f"run: {deck.name} at {args.corner} ({process}, {vdd} V, {temperature} C) in {folder}",
+          flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / "run.log").write_text(result.stdout)
+    print(result.stdout)
+    failed = result.returncode != 0 or "Error" in result.stdout
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
