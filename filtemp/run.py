@@ -25,7 +25,8 @@ def main():
         vdd = args.vdd
     deck = Path(args.deck).resolve()
     label = args.corner + (f"_t{temperature:g}" if args.temp is not None else "") + (f"_v{vdd:g}" if args.vdd is not None else "")
-    folder = ROOT / "build" / "run" / deck.stem / label
+    name = "_".join(deck.relative_to(ROOT).with_suffix("").parts) if deck.is_relative_to(ROOT) else deck.stem
+    folder = ROOT / "build" / "run" / name / label
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
 

@@ -1,0 +1,30 @@
+* filtemp top level
+
+.subckt filtemp vdd vss vref vptat
+
+* Core loop
+xcore vref_core ptat_core tail da db vss filtemp_core
+xamp vdd vss tail da db pg pc nbias sense filtemp_amp
+xmirror vdd pg pc vref_core ptat_core filtemp_mirror
+xstartup vdd vss pg sense filtemp_startup
+
+* Outputs
+xscaler vdd vss vref_core vref_scaled nbias filtemp_scaler
+xbuffer_vref vdd vss vref_scaled vref nbias filtemp_buffer
+xbuffer_vptat vdd vss ptat_core vptat nbias filtemp_buffer
+
+* Wire loads between blocks
+* Runs of 100 to 300 um at about 0.1 fF/um, the output pins at 400 um
+cw_vref_core vref_core vss 30f
+cw_ptat_core ptat_core vss 30f
+cw_tail tail vss 20f
+cw_da da vss 10f
+cw_db db vss 10f
+cw_pg pg vss 30f
+cw_pc pc vss 20f
+cw_nbias nbias vss 40f
+cw_sense sense vss 10f
+cw_vref_scaled vref_scaled vss 20f
+cw_vref vref vss 40f
+cw_vptat vptat vss 40f
+.ends filtemp
