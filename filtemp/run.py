@@ -16,6 +16,8 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
+    parser.add_argument("--blocks", action="store_true",
+                        help="include every leaf block, as signoff does for a macro testbench")
     args = parser.parse_args()
 
     process, vdd, temperature = CORNERS[args.corner]
@@ -32,7 +34,11 @@ def main():
 
     # Put the corner's models, supply and temperature under the deck's title
     title, _, body = deck.read_text().replace("$ROOT", str(ROOT)).partition("\n")
-    text = "\n".join([title, kit_header(process), f".temp {temperature}", f".param vdd={vdd}", body])
+    blocks = [f".include {path}" for path in sorted((ROOT / "blocks").glob("*.sp"))
+              if path.name != "filtemp.sp"] if args.blocks else []
+    options = [".option method=gear reltol=1e-4 rshunt=1e12"] if args.blocks else []
+    text = "\n".join([title, kit_header(process), f".temp {temperature}", f".param vdd={vdd}",
+                      *options, *blocks, body])
     run_deck = folder / "run.sp"
     run_deck.write_text(text)
     print(f"run: {deck.name} at {args.corner} ({process}, {vdd} V, {temperature} C) in {folder}",

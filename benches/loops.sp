@@ -1,0 +1,77 @@
+filtemp loop gains with every loop closed at its operating point
+.include $ROOT/benches/adc_load.sp
+
+* The top level is wired out here with a zero-volt source and an idle current source at
+* each break, so that every loop keeps its operating point (double injection).
+.subckt filtemp_loops vdd vss vref vptat
+xcore vref_core ptat_core tail da db vss filtemp_core
+xamp vdd vss tail da db core_drive pc nbias sense filtemp_amp
+vinj_core core_load core_drive dc 0 ac 0
+iinj_core vss core_load dc 0 ac 0
+xmirror vdd core_load pc vref_core ptat_core filtemp_mirror
+xstartup vdd vss core_load sense filtemp_startup
+
+xscaler_amplifier vdd vss vref_core scaler_load vref_scaled nbias filtemp_scaler_amplifier
+xscaler_divider vref_scaled scaler_drive vss filtemp_scaler_divider
+vinj_scaler scaler_load scaler_drive dc 0 ac 0
+iinj_scaler vss scaler_load dc 0 ac 0
+
+xbuffer_vref vdd vss vref_scaled vref_load vref_drive nbias filtemp_buffer_core
+vinj_vref vref_load vref_drive dc 0 ac 0
+iinj_vref vss vref_load dc 0 ac 0
+vlink_vref vref_drive vref dc 0
+xbuffer_vptat vdd vss ptat_core vptat_load vptat_drive nbias filtemp_buffer_core
+vinj_vptat vptat_load vptat_drive dc 0 ac 0
+iinj_vptat vss vptat_load dc 0 ac 0
+vlink_vptat vptat_drive vptat dc 0
+
+* Wire loads as in the top level
+cw_vref_core vref_core vss 30f
+cw_ptat_core ptat_core vss 30f
+cw_tail tail vss 20f
+cw_da da vss 10f
+cw_db db vss 10f
+cw_pg core_load vss 30f
+cw_pc pc vss 20f
+cw_nbias nbias vss 40f
+cw_sense sense vss 10f
+cw_vref_scaled vref_scaled vss 20f
+cw_vref vref vss 40f
+cw_vptat vptat vss 40f
+.ends filtemp_loops
+
+vdd vdd 0 {vdd}
+xdut vdd 0 vref vptat filtemp_loops
+xload_vref vref sample_vref vdd 0 adc_load
+xload_vptat vptat sample_vptat vdd 0 adc_load
+.include $ROOT/benches/nodeset.sp
+.nodeset v(xdut.core_load)=1.75 v(xdut.core_drive)=1.75 v(xdut.scaler_drive)=1.048 v(xdut.scaler_load)=1.048
++ v(xdut.xscaler_amplifier.first)=0.667 v(xdut.xscaler_amplifier.tail)=2.17 v(xdut.vref_drive)=1.18 v(xdut.vptat_drive)=0.69
+
+.control
+op
+foreach loop core scaler vref vptat
+  * Inject a voltage: T_v = -v(drive)/v(load)
+  alter v.xdut.vinj_$loop acmag = 1
+  ac dec 20 1k 1g
+  let tv = -v(xdut.{$loop}_drive) / v(xdut.{$loop}_load)
+  set voltage_plot = $curplot
+  alter v.xdut.vinj_$loop acmag = 0
+
+  * Inject a current into the load side: T_i = i(vinj)/(1 - i(vinj))
+  alter i.xdut.iinj_$loop acmag = 1
+  ac dec 20 1k 1g
+  let ti = i(v.xdut.vinj_$loop) / (1 - i(v.xdut.vinj_$loop))
+  alter i.xdut.iinj_$loop acmag = 0
+
+  * Combine both: T = (T_v T_i - 1) / (T_v + T_i + 2)
+  let loop_gain = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180 / pi * cph(loop_gain)
+  meas ac unity_hz when gain_db=0 fall=1
+  meas ac phase_at_unity find phase_deg at=unity_hz
+  let margin = 180 + phase_at_unity
+  echo "$loop: unity_hz=$&unity_hz margin_deg=$&margin"
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+filtemp untrimmed outputs at the operating point
+.include $ROOT/blocks/filtemp.sp
+.include $ROOT/benches/adc_load.sp
+.include $ROOT/benches/nodeset.sp
+.nodeset v(xdut.pg)=1.75 v(xdut.xscaler.tap)=1.048 v(xdut.xscaler.xamplifier.first)=0.667
+
+vdd vdd 0 {vdd}
+xdut vdd 0 vref vptat filtemp
+xload_vref vref sample_vref vdd 0 adc_load
+xload_vptat vptat sample_vptat vdd 0 adc_load
+
+.control
+op
+echo "vref_v = $&v(sample_vref)"
+echo "vptat_v = $&v(sample_vptat)"
+echo "vref_core_v = $&v(xdut.vref_core)"
+echo "ptat_core_v = $&v(xdut.ptat_core)"
+.endc
+.end

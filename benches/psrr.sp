@@ -1,0 +1,24 @@
+filtemp VREF supply rejection with the sampling load
+.include $ROOT/blocks/filtemp.sp
+.include $ROOT/benches/adc_load.sp
+.include $ROOT/benches/nodeset.sp
+.nodeset v(xdut.pg)=1.75 v(xdut.xscaler.tap)=1.048 v(xdut.xscaler.xamplifier.first)=0.667
+
+* The operating point has the track switch closed, so the 4 pF loads the buffer
+vdd vdd 0 {vdd} ac 1
+vdd_load vdd_load 0 {vdd}
+xdut vdd 0 vref vptat filtemp
+xload_vref vref sample_vref vdd_load 0 adc_load
+xload_vptat vptat sample_vptat vdd_load 0 adc_load
+
+.control
+op
+ac dec 20 100 1meg
+meas ac vref_gain find vdb(vref) at=10k
+meas ac core_gain find vdb(xdut.vref_core) at=10k
+let vref_10k = -vref_gain
+let core_10k = -core_gain
+echo "vref_10k_db = $&vref_10k"
+echo "vref_core_10k_db = $&core_10k"
+.endc
+.end

@@ -1,0 +1,23 @@
+filtemp supply current with both sampling loads switching
+.include $ROOT/blocks/filtemp.sp
+.include $ROOT/benches/adc_load.sp
+.include $ROOT/benches/nodeset.sp
+.nodeset v(xdut.pg)=1.75 v(xdut.xscaler.tap)=1.048 v(xdut.xscaler.xamplifier.first)=0.667
+
+* Loads on their own supply, so that only the macro's current is read
+vdd vdd 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+xdut vdd 0 vref vptat filtemp
+xload_vref vref sample_vref vdd_load 0 adc_load
+xload_vptat vptat sample_vptat vdd_load 0 adc_load
+
+.save i(vdd)
+
+.control
+op
+tran 2n 10u
+meas tran idd_average avg i(vdd) from=2u to=10u
+let idd = -idd_average * 1e6
+echo "idd_ua = $&idd"
+.endc
+.end

@@ -1,0 +1,34 @@
+"""Write the reading constants A and B from the typical reading testbench."""
+
+import argparse
+import json
+from pathlib import Path
+
+from filtemp.measure import read_points, reading_constants
+from filtemp.post import CONSTANTS
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log", help="ngspice output of the reading testbench at tt")
+    parser.add_argument("--out", default=str(CONSTANTS))
+    args = parser.parse_args()
+
+    # Fit A for the smallest worst trimmed error, then B for an exact 27 C
+    rows = read_points(Path(args.log).read_text(), "point", ["temp", "vref", "vptat"])
+    temperatures = [row["temp"] for row in rows]
+    ratios = [row["vptat"] / row["vref"] for row in rows]
+    gain, offset = reading_constants(temperatures, ratios)
+    data = {
+        "generated_by": "make constants (filtemp/constants.py); do not edit by hand",
+        "source": "reading testbench at tt, schematic",
+        "gain_c": round(gain, 4),
+        "offset_c": round(offset, 4),
+        "points": len(rows),
+    }
+    Path(args.out).write_text(json.dumps(data, indent=2) + "\n")
+    print(f"constants: A = {gain:.4f} C, B = {offset:.4f} C from {len(rows)} points")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+"""Reading arithmetic: constants, trimmed error, box coefficient and ngspice values."""
+
+import math
+import re
+
+TRIM_C = 27.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasurementError(ValueError):
+    """A value is missing, garbled or out of place."""
+
+
+def parse_number(text):
+    """Return a finite float, refusing anything ngspice prints for a failed measure."""
+    if not re.fullmatch(NUMBER, text):
+        raise MeasurementError(f"not a number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise MeasurementError(f"not finite: {text!r}")
+    return value
+
+
+def read_values(text, names):
+    """Return {name: value} for each name printed as 'name = number', once each."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise MeasurementError(f"{name} printed twice")
+        found[name] = parse_number(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"missing values: {', '.join(missing)}")
+    return found
+
+
+def read_points(text, tag, fields):
+    """Return rows printed as 'TAG: f1=v1 f2=v2 ...', each with exactly the given fields."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith(tag + ":"):
+            continue
+        pairs = line[len(tag) + 1:].split()
+        row = {}
+        for pair in pairs:
+            key, sep, value = pair.partition("=")
+            if not sep or key in row:
+                raise MeasurementError(f"garbled point line: {line!r}")
+            row[key] = parse_number(value)
+        if sorted(row) != sorted(fields):
+            raise MeasurementError(f"point line without {sorted(fields)}: {line!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"no '{tag}:' lines")
+    return rows
+
+
+def worst(values):
+    """Return the value of largest magnitude, keeping its sign."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no values to pick the worst from")
+    return max(values, key=abs)
+
+
+def value_at(temperatures, values, temperature):
+    """Return the value at one temperature of the sweep."""
+    for t, v in zip(temperatures, values):
+        if abs(t - temperature) < 1e-9:
+            return v
+    raise MeasurementError(f"the sweep has no point at {temperature} C")
+
+
+def trimmed_errors(temperatures, ratios, gain):
+    """Return each point's error after a one-point offset trim at 27 C."""
+    ratio_trim = value_at(temperatures, ratios, TRIM_C)
+    return [gain * (r - ratio_trim) + TRIM_C - t for t, r in zip(temperatures, ratios)]
+
+
+def reading_constants(temperatures, ratios):
+    """Return (A, B): A gives the smallest worst trimmed error, B makes 27 C exact."""
+    ratio_trim = value_at(temperatures, ratios, TRIM_C)
+    slopes = [r - ratio_trim for r in ratios]
+    targets = [t - TRIM_C for t in temperatures]
+    if max(abs(s) for s in slopes) == 0:
+        raise MeasurementError("the ratio does not change with temperature")
+
+    # The worst error is convex and piecewise linear in A, so its minimum sits where
+    # two points' errors meet with equal magnitude.
+    candidates = []
+    for i in range(len(slopes)):
+        for j in range(len(slopes)):
+            for sign in (1, -1):
+                denominator = slopes[i] - sign * slopes[j]
+                if denominator != 0:
+                    candidates.append((targets[i] - sign * targets[j]) / denominator)
+
+    def worst_error(gain):
+        return max(abs(gain * s - t) for s, t in zip(slopes, targets))
+
+    gain = min(candidates, key=worst_error)
+    return gain, TRIM_C - gain * ratio_trim
+
+
+def reading(ratio, gain, offset):
+    """Return the SoC's reading in C for one ratio VPTAT/VREF."""
+    return gain * ratio + offset
+
+
+def box_coefficient(temperatures, volts):
+    """Return the box coefficient in ppm/C over the whole sweep."""
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise MeasurementError("the sweep covers no temperature range")
+    nominal = value_at(temperatures, volts, TRIM_C)
+    return (max(volts) - min(volts)) / (nominal * span) * 1e6

@@ -1,0 +1,71 @@
+"""Figures of the reading, offset and start-up testbenches from their ngspice output."""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from filtemp.measure import (MeasurementError, box_coefficient, read_points, read_values,
+                             reading, trimmed_errors, value_at, worst)
+
+CONSTANTS = Path(__file__).resolve().parent / "constants.json"
+
+
+def load_constants(path=CONSTANTS):
+    """Return the datasheet constants (A, B) of the reading."""
+    data = json.loads(Path(path).read_text())
+    return float(data["gain_c"]), float(data["offset_c"])
+
+
+def reading_figures(text, gain):
+    """Return the reading bench's figures from its temperature points."""
+    rows = read_points(text, "point", ["temp", "vref", "vptat"])
+    temperatures = [row["temp"] for row in rows]
+    vref = [row["vref"] for row in rows]
+    ratios = [row["vptat"] / row["vref"] for row in rows]
+    errors = trimmed_errors(temperatures, ratios, gain)
+    return {
+        "trim_error_c": abs(worst(errors)),
+        "trim_error_signed_c": worst(errors),
+        "vref_tc_ppm": box_coefficient(temperatures, vref),
+        "vref_27_v": value_at(temperatures, vref, 27.0),
+        "vptat_125_v": value_at(temperatures, [row["vptat"] for row in rows], 125.0),
+    }
+
+
+def offset_figures(text, gain, offset):
+    """Return the untrimmed reading error at 27 C from the operating point."""
+    values = read_values(text, ["vref_v", "vptat_v"])
+    return {"reading_c": reading(values["vptat_v"] / values["vref_v"], gain, offset) - 27.0}
+
+
+def startup_figures(text):
+    """Return the worst settling time over the start-up cases."""
+    rows = read_points(text, "case", ["ramp_us", "settle_us"])
+    return {"settle_us": max(row["settle_us"] for row in rows)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["reading", "offset", "startup"])
+    parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    args = parser.parse_args()
+    log = Path(args.log) if args.log else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+
+    try:
+        text = log.read_text()
+        if args.bench == "reading":
+            figures = reading_figures(text, load_constants()[0])
+        elif args.bench == "offset":
+            figures = offset_figures(text, *load_constants())
+        else:
+            figures = startup_figures(text)
+    except (OSError, MeasurementError, KeyError, ValueError) as error:
+        sys.exit(f"post {args.bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

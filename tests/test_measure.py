@@ -1,0 +1,104 @@
+"""Known-answer tests of the reading arithmetic."""
+
+import pytest
+
+from filtemp.measure import (MeasurementError, box_coefficient, read_points, read_values,
+                             reading, reading_constants, trimmed_errors, worst)
+
+KELVIN = 273.15
+TEMPERATURES = [-40.0 + 5.0 * k for k in range(34)] + [27.0]
+
+
+def ptat_ratio(t):
+    """Return a ratio proportional to absolute temperature, 0.58 at 27 C."""
+    return 0.58 * (t + KELVIN) / (27.0 + KELVIN)
+
+
+def test_ptat_line_inverts_within_a_hundredth():
+    ratios = [ptat_ratio(t) for t in TEMPERATURES]
+    gain, offset = reading_constants(TEMPERATURES, ratios)
+    assert gain == pytest.approx((27.0 + KELVIN) / 0.58, rel=1e-9)
+    assert offset == pytest.approx(-KELVIN, abs=1e-6)
+    for t, r in zip(TEMPERATURES, ratios):
+        assert abs(reading(r, gain, offset) - t) < 0.01
+
+
+def test_doubled_gain_or_swapped_sign_is_far_off():
+    ratios = [ptat_ratio(t) for t in TEMPERATURES]
+    gain, offset = reading_constants(TEMPERATURES, ratios)
+    assert max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, 2 * gain)) > 50
+    assert max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, -gain)) > 100
+
+
+def test_gain_is_the_minimax_of_a_bowed_line():
+    ratios = [ptat_ratio(t) + 2e-7 * (t - 27.0) ** 2 for t in TEMPERATURES]
+    gain, _ = reading_constants(TEMPERATURES, ratios)
+    best = min(max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, g))
+               for g in [gain * (1 + k * 1e-5) for k in range(-200, 201)])
+    found = max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, gain))
+    assert found == pytest.approx(best, abs=1e-6)
+    assert found > 0.05
+
+
+def test_trimmed_error_is_zero_at_the_trim_point():
+    ratios = [ptat_ratio(t) + 1e-6 * t for t in TEMPERATURES]
+    errors = trimmed_errors(TEMPERATURES, ratios, 500.0)
+    assert errors[TEMPERATURES.index(27.0)] == 0.0
+
+
+def test_box_coefficient_of_a_known_parabola():
+    # Bowl centred at 42.5 C, so the endpoint coefficient would read zero
+    temperatures = [-40.0 + 0.5 * k for k in range(331)]
+    volts = [1.2 * (1 - 1e-6 * (t - 42.5) ** 2) for t in temperatures]
+    expected = 1.2 * 1e-6 * 82.5 ** 2 / (1.2 * (1 - 1e-6 * 15.5 ** 2) * 165) * 1e6
+    assert box_coefficient(temperatures, volts) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(41.25, rel=1e-3)
+
+
+def test_box_coefficient_needs_the_trim_point_and_a_range():
+    with pytest.raises(MeasurementError):
+        box_coefficient([-40.0, 125.0], [1.2, 1.2])
+    with pytest.raises(MeasurementError):
+        box_coefficient([27.0, 27.0], [1.2, 1.2])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, -3.0], -3.0), ([-3.0, 1.0], -3.0), ([2.0, -1.0], 2.0), ([-1.0, 2.0], 2.0),
+])
+def test_worst_keeps_sign_in_either_order(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        worst([])
+
+
+def test_values_are_read():
+    text = "trim_error_c = 1.25e+00\nnoise\nvref_27_v = 1.176\n"
+    assert read_values(text, ["trim_error_c", "vref_27_v"]) == {
+        "trim_error_c": 1.25, "vref_27_v": 1.176}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "trim_error_c = 1.25\n",
+    "trim_error_c = 1.25\nvref_27_v = \n",
+    "trim_error_c = 1.2.5\nvref_27_v = 1.1\n",
+    "trim_error_c = nan\nvref_27_v = 1.1\n",
+    "trim_error_c = failed\nvref_27_v = 1.1\n",
+    "trim_error_c = 1.25\nvref_27_v = 1.1\nvref_27_v = 1.2\n",
+])
+def test_missing_truncated_or_garbled_values_fail(text):
+    with pytest.raises(MeasurementError):
+        read_values(text, ["trim_error_c", "vref_27_v"])
+
+
+def test_points_are_read_and_checked():
+    text = "point: temp=-40 vref=1.17 vptat=0.53\npoint: temp=27 vref=1.18 vptat=0.69\n"
+    rows = read_points(text, "point", ["temp", "vref", "vptat"])
+    assert [row["temp"] for row in rows] == [-40.0, 27.0]
+    for bad in ["point: temp=-40 vref=1.17\n", "point: temp=-40 vref=1.17 vptat=\n",
+                "point: temp=-40 vref=1.17 vptat 0.5\n", "other: temp=1\n"]:
+        with pytest.raises(MeasurementError):
+            read_points(bad, "point", ["temp", "vref", "vptat"])
