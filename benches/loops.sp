@@ -16,16 +16,16 @@ xscaler_divider vref_scaled scaler_drive vss filtemp_scaler_divider
 vinj_scaler scaler_load scaler_drive dc 0 ac 0
 iinj_scaler vss scaler_load dc 0 ac 0
 
-xbuffer_vref vdd vss vref_scaled vref_load vref_drive nbias filtemp_buffer_core
-vinj_vref vref_load vref_drive dc 0 ac 0
-iinj_vref vss vref_load dc 0 ac 0
-vlink_vref vref_drive vref dc 0
-xbuffer_vptat vdd vss ptat_core vptat_load vptat_drive nbias filtemp_buffer_core
-vinj_vptat vptat_load vptat_drive dc 0 ac 0
-iinj_vptat vss vptat_load dc 0 ac 0
-vlink_vptat vptat_drive vptat dc 0
+xbuffer_vref vdd vss vref_scaled vref_buffer_load vref_buffer_drive nbias filtemp_buffer_core
+vinj_vref_buffer vref_buffer_load vref_buffer_drive dc 0 ac 0
+iinj_vref_buffer vss vref_buffer_load dc 0 ac 0
+vlink_vref vref_buffer_drive vref dc 0
+xbuffer_vptat vdd vss ptat_core vptat_buffer_load vptat_buffer_drive nbias filtemp_buffer_core
+vinj_vptat_buffer vptat_buffer_load vptat_buffer_drive dc 0 ac 0
+iinj_vptat_buffer vss vptat_buffer_load dc 0 ac 0
+vlink_vptat vptat_buffer_drive vptat dc 0
 
-* Wire loads as in the top level
+* Wire loads and reservoir as in the top level
 cw_vref_core vref_core vss 30f
 cw_ptat_core ptat_core vss 30f
 cw_tail tail vss 20f
@@ -38,6 +38,7 @@ cw_sense sense vss 10f
 cw_vref_scaled vref_scaled vss 20f
 cw_vref vref vss 40f
 cw_vptat vptat vss 40f
+xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
 .ends filtemp_loops
 
 vdd vdd 0 {vdd}
@@ -45,12 +46,29 @@ xdut vdd 0 vref vptat filtemp_loops
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 .include $ROOT/benches/nodeset.sp
-.nodeset v(xdut.core_load)=1.75 v(xdut.core_drive)=1.75 v(xdut.scaler_drive)=1.048 v(xdut.scaler_load)=1.048
-+ v(xdut.xscaler_amplifier.first)=0.667 v(xdut.xscaler_amplifier.tail)=2.17 v(xdut.vref_drive)=1.18 v(xdut.vptat_drive)=0.69
+
+* Hints for the nets that only this testbench has
+.nodeset v(xdut.core_load)=1.75 v(xdut.core_drive)=1.75 v(xdut.xamp.na)=1.74
++ v(xdut.scaler_drive)=1.048 v(xdut.scaler_load)=1.048 v(xdut.xscaler_amplifier.first)=0.667
++ v(xdut.xscaler_amplifier.tail)=2.17 v(xdut.xscaler_amplifier.pbias)=2.52 v(xdut.xscaler_amplifier.mirror)=0.96
++ v(xdut.vref_buffer_drive)=1.18 v(xdut.vref_buffer_load)=1.18 v(xdut.vptat_buffer_drive)=0.69 v(xdut.vptat_buffer_load)=0.69
++ v(xdut.xbuffer_vref.pbias)=2.33 v(xdut.xbuffer_vref.cascode)=2.21 v(xdut.xbuffer_vref.sink)=1.14
++ v(xdut.xbuffer_vref.fold_a)=1.13 v(xdut.xbuffer_vref.fold_b)=1.13 v(xdut.xbuffer_vref.top)=2.56
++ v(xdut.xbuffer_vref.stage1)=2.57 v(xdut.xbuffer_vref.tail)=2.44
++ v(xdut.xbuffer_vptat.pbias)=2.33 v(xdut.xbuffer_vptat.cascode)=2.21 v(xdut.xbuffer_vptat.sink)=1.14
++ v(xdut.xbuffer_vptat.fold_a)=1.13 v(xdut.xbuffer_vptat.fold_b)=1.13 v(xdut.xbuffer_vptat.top)=2.56
++ v(xdut.xbuffer_vptat.stage1)=2.57 v(xdut.xbuffer_vptat.tail)=2.08
+
+* Every ac run solves its own operating point again. Give Newton enough iterations to
+* reach it from the hints, and fall back on source stepping only, because the ac runs
+* whose operating point came from gmin stepping gave no usable loop gain.
+.option itl1=1000 gminsteps=0
 
 .control
 op
-foreach loop core scaler vref vptat
+echo "operating point: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core) pg=$&v(xdut.core_load)"
+
+foreach loop core scaler vref_buffer vptat_buffer
   * Inject a voltage: T_v = -v(drive)/v(load)
   alter v.xdut.vinj_$loop acmag = 1
   ac dec 20 1k 1g
@@ -72,6 +90,7 @@ foreach loop core scaler vref vptat
   meas ac phase_at_unity find phase_deg at=unity_hz
   let margin = 180 + phase_at_unity
   echo "$loop: unity_hz=$&unity_hz margin_deg=$&margin"
+  echo "{$loop}_pm_deg = $&margin"
 end
 .endc
 .end

@@ -2,7 +2,6 @@ filtemp untrimmed outputs at the operating point
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
-.nodeset v(xdut.pg)=1.75 v(xdut.xscaler.tap)=1.048 v(xdut.xscaler.xamplifier.first)=0.667
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp

@@ -2,7 +2,6 @@ filtemp VREF supply rejection with the sampling load
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
-.nodeset v(xdut.pg)=1.75 v(xdut.xscaler.tap)=1.048 v(xdut.xscaler.xamplifier.first)=0.667
 
 * The operating point has the track switch closed, so the 4 pF loads the buffer
 vdd vdd 0 {vdd} ac 1

@@ -2,7 +2,6 @@ filtemp supply current with both sampling loads switching
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
-.nodeset v(xdut.pg)=1.75 v(xdut.xscaler.tap)=1.048 v(xdut.xscaler.xamplifier.first)=0.667
 
 * Loads on their own supply, so that only the macro's current is read
 vdd vdd 0 {vdd}

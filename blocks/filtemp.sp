@@ -27,4 +27,10 @@ cw_sense sense vss 10f
 cw_vref_scaled vref_scaled vss 20f
 cw_vref vref vss 40f
 cw_vptat vptat vss 40f
+
+* Reservoir on ptat_core
+* The VPTAT buffer's input pair throws charge onto ptat_core at every track edge, and RL alone
+* lets the node swing by about 130 mV and still drift at the end of track. 6724 um2 of cap_cmim
+* (10 pF) holds it to a few microvolts, at a 1.3 us time constant with RL.
+xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
 .ends filtemp

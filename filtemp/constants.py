@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from filtemp.measure import read_points, reading_constants
-from filtemp.post import CONSTANTS
+from filtemp.post import CONSTANTS, POINT_FIELDS
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     args = parser.parse_args()
 
     # Fit A for the smallest worst trimmed error, then B for an exact 27 C
-    rows = read_points(Path(args.log).read_text(), "point", ["temp", "vref", "vptat"])
+    rows = read_points(Path(args.log).read_text(), "point", POINT_FIELDS)
     temperatures = [row["temp"] for row in rows]
     ratios = [row["vptat"] / row["vref"] for row in rows]
     gain, offset = reading_constants(temperatures, ratios)

@@ -10,6 +10,8 @@ from filtemp.measure import (MeasurementError, box_coefficient, read_points, rea
                              reading, trimmed_errors, value_at, worst)
 
 CONSTANTS = Path(__file__).resolve().parent / "constants.json"
+SETTLING = ["settle_vref_mv", "settle_vptat_mv", "kick_vref_core_mv", "kick_ptat_core_mv"]
+POINT_FIELDS = ["temp", "vref", "vptat", *SETTLING]
 
 
 def load_constants(path=CONSTANTS):
@@ -20,7 +22,7 @@ def load_constants(path=CONSTANTS):
 
 def reading_figures(text, gain):
     """Return the reading bench's figures from its temperature points."""
-    rows = read_points(text, "point", ["temp", "vref", "vptat"])
+    rows = read_points(text, "point", POINT_FIELDS)
     temperatures = [row["temp"] for row in rows]
     vref = [row["vref"] for row in rows]
     ratios = [row["vptat"] / row["vref"] for row in rows]
@@ -31,7 +33,21 @@ def reading_figures(text, gain):
         "vref_tc_ppm": box_coefficient(temperatures, vref),
         "vref_27_v": value_at(temperatures, vref, 27.0),
         "vptat_125_v": value_at(temperatures, [row["vptat"] for row in rows], 125.0),
+        **{f"{name}": max(row[name] for row in rows) for name in SETTLING},
     }
+
+
+def reading_table(text, gain, offset):
+    """Return the reading at each temperature as printable lines."""
+    rows = read_points(text, "point", POINT_FIELDS)
+    temperatures = [row["temp"] for row in rows]
+    ratios = [row["vptat"] / row["vref"] for row in rows]
+    errors = trimmed_errors(temperatures, ratios, gain)
+    lines = ["  temp_c    vref_v   vptat_v     ratio   read_c  trimmed_error_c"]
+    for row, ratio, error in zip(rows, ratios, errors):
+        lines.append(f"{row['temp']:8.1f} {row['vref']:9.5f} {row['vptat']:9.5f} {ratio:9.6f}"
+                     f" {reading(ratio, gain, offset):8.2f} {error:16.3f}")
+    return lines
 
 
 def offset_figures(text, gain, offset):
@@ -50,6 +66,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["reading", "offset", "startup"])
     parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
+    parser.add_argument("--table", action="store_true", help="also print the reading table")
     args = parser.parse_args()
     log = Path(args.log) if args.log else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
 
@@ -57,6 +74,8 @@ def main():
         text = log.read_text()
         if args.bench == "reading":
             figures = reading_figures(text, load_constants()[0])
+            if args.table:
+                print("\n".join(reading_table(text, *load_constants())))
         elif args.bench == "offset":
             figures = offset_figures(text, *load_constants())
         else:
