@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/filtemp.toml
 READING_LOG := build/signoff/filtemp.sim.reading/spec/reading/tt/run.log
 
-.PHONY: all gmid core test reading constants offset offset-n1 signoff clean
+.PHONY: all gmid core test reading constants offset offset-n1 signoff clean nodeset startup-offset
 
 all: gmid core
 
@@ -41,3 +41,11 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Operating-point hints of the macro testbenches
+nodeset:
+	$(PYTHON) -m filtemp.nodeset
+
+# Start-up with an amplifier offset of either sign, schematic at tt and -40 C
+startup-offset:
+	$(PYTHON) -m filtemp.run benches/block/startup_offset.sp --blocks --temp -40

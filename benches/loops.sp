@@ -45,19 +45,7 @@ vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp_loops
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
-.include $ROOT/benches/nodeset.sp
-
-* Hints for the nets that only this testbench has
-.nodeset v(xdut.core_load)=1.75 v(xdut.core_drive)=1.75 v(xdut.xamp.na)=1.74
-+ v(xdut.scaler_drive)=1.048 v(xdut.scaler_load)=1.048 v(xdut.xscaler_amplifier.first)=0.667
-+ v(xdut.xscaler_amplifier.tail)=2.17 v(xdut.xscaler_amplifier.pbias)=2.52 v(xdut.xscaler_amplifier.mirror)=0.96
-+ v(xdut.vref_buffer_drive)=1.18 v(xdut.vref_buffer_load)=1.18 v(xdut.vptat_buffer_drive)=0.69 v(xdut.vptat_buffer_load)=0.69
-+ v(xdut.xbuffer_vref.pbias)=2.33 v(xdut.xbuffer_vref.cascode)=2.21 v(xdut.xbuffer_vref.sink)=1.14
-+ v(xdut.xbuffer_vref.fold_a)=1.13 v(xdut.xbuffer_vref.fold_b)=1.13 v(xdut.xbuffer_vref.top)=2.56
-+ v(xdut.xbuffer_vref.stage1)=2.57 v(xdut.xbuffer_vref.tail)=2.44
-+ v(xdut.xbuffer_vptat.pbias)=2.33 v(xdut.xbuffer_vptat.cascode)=2.21 v(xdut.xbuffer_vptat.sink)=1.14
-+ v(xdut.xbuffer_vptat.fold_a)=1.13 v(xdut.xbuffer_vptat.fold_b)=1.13 v(xdut.xbuffer_vptat.top)=2.56
-+ v(xdut.xbuffer_vptat.stage1)=2.57 v(xdut.xbuffer_vptat.tail)=2.08
+.include $ROOT/benches/nodeset_loops.sp
 
 * Every ac run solves its own operating point again. Give Newton enough iterations to
 * reach it from the hints, and fall back on source stepping only, because the ac runs

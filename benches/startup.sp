@@ -3,8 +3,9 @@ filtemp start-up from a supply ramp and from the zero-current state
 .include $ROOT/benches/adc_load.sp
 
 * The supply rises from v_start to vdd over ramp_s and dips to dip_v for 1 us at 40 us.
-* The zero-current case starts with the PMOS gate lines at vdd (uic) and a 100 ns ramp,
-* which leaves every PMOS off at full supply. A step from t = 0 stalls the solver.
+* The zero-current case holds the supply at full value and forces the PMOS gate lines to
+* vdd in the initial operating point, which leaves every PMOS off. The lines are released
+* at t = 0. With uic instead the solver stalls in the first nanoseconds.
 .param v_start=0 ramp_s=10u pg_start=0 dip_v=1.5
 vdd vdd 0 pwl(0 {v_start} {ramp_s} {vdd} 40u {vdd} 40.1u {dip_v} 41u {dip_v} 41.1u {vdd})
 xdut vdd 0 vref vptat filtemp
@@ -12,7 +13,6 @@ xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 .ic v(xdut.pg)={pg_start} v(xdut.pc)={pg_start} v(xdut.xamp.na)={pg_start}
 
-.option reltol=1e-3
 .save v(sample_vref) v(sample_vptat) v(xdut.xstartup.kick) v(vdd)
 
 .control
@@ -63,11 +63,12 @@ echo "ramp: pulldown_gate_v=$&gate_ramp"
 
 * Start from the zero-current state at full supply
 meas tran supply find v(vdd) at=30u
-alterparam ramp_s=100n
+alterparam v_start=$&supply
+alterparam ramp_s=1n
 alterparam pg_start=$&supply
 alterparam dip_v=$&supply
 reset
-tran 5n 60u uic
+tran 5n 60u
 
 * zero-current state: end of track within 1% of its value at 59.5 us
 meas tran final_vref find v(sample_vref) at=59.4985u

@@ -14,12 +14,6 @@ cw_c c vss 30f
 cw_da da vss 10f
 cw_db db vss 10f
 
-* Feed-forward across R1B
-* The negative-feedback side (R1B, R3, Q2) loses its lead over the R1A side once the amplifier's
-* gate capacitance loads a and b, which costs the core loop its phase near crossover. 676 um2 of
-* cap_cmim (1.0 pF) from vref_core to b gives that side back its lead.
-xcfeed vref_core b cap_cmim w=26u l=26u
-
 * begin of typed-out array
 * Typed out by blocks/core_array.py --per-unit 16; do not edit by hand.
 * Q1: one unit of 16 npn13G2, diode-connected

@@ -29,8 +29,9 @@ cw_vref vref vss 40f
 cw_vptat vptat vss 40f
 
 * Reservoir on ptat_core
-* The VPTAT buffer's input pair throws charge onto ptat_core at every track edge, and RL alone
-* lets the node swing by about 130 mV and still drift at the end of track. 6724 um2 of cap_cmim
-* (10 pF) holds it to a few microvolts, at a 1.3 us time constant with RL.
+* The VPTAT buffer's input pair throws charge onto ptat_core at every track edge. With RL alone
+* the node swings by about 130 mV and the sampled VPTAT still misses by 0.13 mV at the end of
+* track. 6724 um2 of cap_cmim (10 pF) keeps the end-of-track error within 0.04 mV from -40 to
+* 125 C, at a time constant of about 1.3 us with RL.
 xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
 .ends filtemp

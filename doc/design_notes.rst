@@ -58,3 +58,60 @@ Scaler margin read high
 Voltage injection alone read the scaler's phase margin as 82 to 89 deg, because above
 a few MHz the input pair's gate is no longer a much higher impedance than the
 divider tap. The loop testbench combines voltage and current injection for every loop.
+
+Core loop rang up under the sampling loads
+------------------------------------------
+
+With a 0.38 pF Miller capacitor the core loop crossed over at 1.36 MHz with -9.9 deg
+of phase margin (loop testbench, tt). The pole of the 1100 um^2 of PMOS gate on
+``pg`` sits just above that crossover. Under the switching loads the macro rang up at
+about 1.3 MHz, collapsed after 15 us and was restarted by the start-up, over and over
+(30 us transient of the whole macro, tt). The Miller capacitor went to 1.5 pF (32 um
+square), which puts the crossover at 451 kHz with 73.5 deg. Neither a larger nulling
+resistor, nor twice the second-stage current, nor a fixed bias on nbias or the tail
+gained more than a few degrees.
+
+Kick on ptat_core
+-----------------
+
+At each track edge the VPTAT buffer's input pair throws its gate charge onto
+ptat_core, which only RL (about 140 kOhm) holds. The node swung by about 130 mV and
+still drifted at the end of track (0.13 mV at 27 C, 0.26 mV at 125 C). A 10 pF
+cap_cmim on ptat_core holds the end-of-track error of VPTAT within 0.04 mV.
+
+VREF supply rejection, three attempts
+-------------------------------------
+
+The rejection at 10 kHz is about 1/(beta A) of the core loop, so it falls with the
+crossover that the margin needs. The three attempts are recorded here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Core loop
+     - Rejection at 10 kHz, tt
+     - Outcome
+   * - Miller 0.38 pF, second stage 26.5u/8u
+     - -9.9 deg at 1.36 MHz
+     - 43.5 dB (-40 to 125 C: 43.2 to 43.5 dB)
+     - unstable under the loads
+   * - Miller 0.66 pF, second stage 3.3u/1u, 1 pF from vref_core to node b
+     - 50.6 to 53.6 deg
+     - 40.3 to 40.6 dB
+     - rings, sampled VREF off by 0.16 mV, operating point fails at -40 C
+   * - Miller 1.5 pF, second stage 26.5u/8u
+     - 73.5 deg at 451 kHz
+     - 33.0 dB (slow_cold 34.5 dB)
+     - kept; the row stays open
+
+Meeting rejection, margin and settling together needs a change of the error
+amplifier, for example a second stage whose output is referred to vdd so that ``pg``
+follows the supply, or less gate area on ``pg`` so that its pole moves up.
+
+Start-up testbench stalls
+-------------------------
+
+With ``reltol=1e-3`` the start-up transients stopped with ``timestep too small`` at
+node ``da`` after 16 to 51 us and at the npn devices just after the zero-current
+state's 100 ns ramp. The testbench now runs at the project's ``reltol=1e-4``.

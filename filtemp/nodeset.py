@@ -18,7 +18,7 @@ LOOPS = [
     (r"^xdut\.xscaler\.xamplifier\.", ["xdut.xscaler_amplifier."]),
     (r"^xdut\.xscaler\.xdivider\.", ["xdut.xscaler_divider."]),
     (r"^xdut\.xbuffer_(vref|vptat)\.xcore\.", ["xdut.xbuffer_\\1."]),
-    (r"^(vref|vptat)$", ["xdut.\\1_drive", "xdut.\\1_load", "\\1"]),
+    (r"^(vref|vptat)$", ["xdut.\\1_buffer_drive", "xdut.\\1_buffer_load", "\\1"]),
 ]
 
 
