@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = "benches/block/operating_point.sp"
 VALUE = re.compile(r"^([a-z0-9_.]+) = ([-+0-9.e]+)$")
 DRIVEN = re.compile(r"^vdd$|\.clock_source$")
+# Instances of the project's own subcircuits; nets inside kit devices are left out
+OWN = {"xdut", "xcore", "xamp", "xmirror", "xstartup", "xscaler", "xamplifier", "xdivider",
+       "xbuffer_vref", "xbuffer_vptat", "xload_vref", "xload_vptat"}
 
 # Nets of the top level as the loop testbench names them
 LOOPS = [
@@ -29,7 +32,8 @@ def solve():
     nets = {}
     for line in result.stdout.splitlines():
         match = VALUE.match(line.strip())
-        if match and "#" not in match.group(1) and not DRIVEN.search(match.group(1)):
+        if (match and "#" not in match.group(1) and not DRIVEN.search(match.group(1))
+                and set(match.group(1).split(".")[:-1]) <= OWN):
             nets[match.group(1)] = float(match.group(2))
     if result.returncode != 0 or "vref" not in nets or not 1.1 < nets["vref"] < 1.3:
         sys.exit("nodeset: the operating point did not solve in the working state")
