@@ -2,6 +2,7 @@ filtemp VREF supply rejection with the sampling load
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
+.option itl1=1000 gminsteps=0
 
 * The operating point has the track switch closed, so the 4 pF loads the buffer
 vdd vdd 0 {vdd} ac 1

@@ -115,3 +115,19 @@ Start-up testbench stalls
 With ``reltol=1e-3`` the start-up transients stopped with ``timestep too small`` at
 node ``da`` after 16 to 51 us and at the npn devices just after the zero-current
 state's 100 ns ramp. The testbench now runs at the project's ``reltol=1e-4``.
+
+Operating point away from tt
+----------------------------
+
+The hand-written hints solved the operating point at tt from -40 to 125 C but not
+under mismatch, where 16 of 30 offset samples failed and two landed in wrong states.
+The hints are now generated from a solved operating point by ``make nodeset`` (335
+nets of the project's own subcircuits, nets in the upper half referred to vdd), and
+all 30 offset samples at N = 16 solve. At slow_cold (-15 and 27 C) and at fast_hot
+(-40 C) the operating point of the whole macro still fails (the first whole sign-off
+run), and in the runs that do solve the r3_cmc resistors of the core report terminal
+voltages beyond their ``vmax`` during the iterations. The reading testbench therefore
+powers the macro up at each temperature (5 us ramp, 25 us transient), which needs no
+operating point. At tt it gives the same outputs as the operating-point start to
+0.02 mV. The psrr and loops testbenches need the operating point for their ac runs
+and stay open at the corners where it fails.
