@@ -37,7 +37,29 @@ input, a 4 pF capacitor tracked for the first half of each 1 us period.
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic (no block is drawn yet) and from one run of
+`signoff run signoff/filtemp.toml` on 2026-12-25, except the two offset figures at
+N = 1, which come from `make offset-n1`. The trimmed error and the offset use the
+constants A = 488.6049 C and B = -258.1481 C in `filtemp/constants.json`.
+
+| Figure | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 2.01 / 2.16 C | tt / slow_cold / fast_hot | schematic | signoff run, reading |
+| VREF box coefficient | at most 40 ppm/C | 17.1 / 36.0 / 10.0 ppm/C | tt / slow_cold / fast_hot | schematic | signoff run, reading |
+| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1791 V | tt | schematic | signoff run, reading |
+| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9284 / 0.9286 / 0.9283 V | tt / slow_cold / fast_hot | schematic | signoff run, reading |
+| supply current, both loads switching | at most 130 uA | 107.7 uA | tt | schematic | signoff run, supply |
+| start-up, worst of ramp and zero-current state | at most 50 us | 14.5 us | every corner, -40 and 125 C | schematic | signoff run, startup |
+| VREF supply rejection at 10 kHz | at least 40 dB | 34.96 dB (open) | tt 27 C | schematic | signoff run, psrr |
+| core loop phase margin | at least 45 deg | 73.1 / 73.5 / 74.1 deg | tt at -40 / 27 / 125 C | schematic | signoff run, loops |
+| VREF buffer phase margin | at least 45 deg | 70.7 / 70.8 / 70.4 deg | tt at -40 / 27 / 125 C | schematic | signoff run, loops |
+| VPTAT buffer phase margin | at least 45 deg | 71.4 / 71.4 / 71.0 deg | tt at -40 / 27 / 125 C | schematic | signoff run, loops |
+| reading offset, 1 sigma, N = 16 | at most 3 C | 2.22 C (30 of 30 samples) | tt 27 C | schematic | signoff run, offset |
+| reading offset, 1 sigma, N = 1 | none | 5.53 C (26 of 30 samples solved) | tt 27 C | schematic | make offset-n1 |
+
+The rows still open are listed in `signoff/pending` with their figures. The loop and
+rejection figures at slow_cold and fast_hot -40 C are missing because the operating
+point of those testbenches does not solve there.
 
 ## Set-up
 
@@ -58,7 +80,23 @@ Run the tests of the measurement code:
 `.ci/run` installs what it needs, runs the tests, builds the typed-out core and the
 gm/ID tables, and runs `signoff run` on `signoff/filtemp.toml`.
 
-@RUNTIME@
+## Run time
+
+Core-minutes of each testbench in the sign-off run above, on 8 cores, read from the
+start and end of each run's files. The whole run took 21 minutes of wall time for
+the rows and 5 more for the planted fault. The reading and start-up testbenches are long transients of the whole macro with both loads switching, so they take three and six times their planned share.
+
+| Bench | Prints | Runs | Core-min planned | Core-min measured |
+|---|---|---|---|---|
+| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 36.1 |
+| offset | reading_c | 30 | 15 | 0.4 |
+| startup | settle_us | 6 | 6 | 35.6 |
+| supply | idd_ua | 1 | 1 | 0.6 |
+| psrr | vref_10k_db | 9 | 2 | 5.3 |
+| loops | core_pm_deg, vref_buffer_pm_deg, vptat_buffer_pm_deg | 9 | 3 | 21.3 |
+| planted fault | startup rerun at every corner | 6 | 20 | 30.7 |
+| model, agreement, layout | not built yet | | 29 | |
+| total | | | 88 | 130.0 |
 
 ## Repository
 
