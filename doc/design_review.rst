@@ -86,7 +86,8 @@ probe. The last column names the run that covers the finding and its figure toda
      - high
      - The divider left the core. The pass device carries exactly 2I and the copy I.
        The new scaler block holds the divider behind its own amplifier (7.2 uA).
-     - supply bench: 107.7 uA at tt
+     - supply bench: 107.7 uA at tt. The project's own row ``vptat_ptat`` holds VPTAT within
+       3% of a line through 0 K: 1.70 / 1.71 / 1.70% at tt / slow_cold / fast_hot
    * - R11
      - With the divider in the core, the start-up can release while only the divider
        conducts. An amplifier offset of the sign that raises pg then turns the core

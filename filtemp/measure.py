@@ -4,6 +4,7 @@ import math
 import re
 
 TRIM_C = 27.0
+KELVIN = 273.15
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -119,3 +120,10 @@ def box_coefficient(temperatures, volts):
         raise MeasurementError("the sweep covers no temperature range")
     nominal = value_at(temperatures, volts, TRIM_C)
     return (max(volts) - min(volts)) / (nominal * span) * 1e6
+
+
+def ptat_deviation(temperatures, volts):
+    """Return in percent the largest departure from a line through 0 K and the 27 C point."""
+    nominal = value_at(temperatures, volts, TRIM_C)
+    return max(abs(v / (nominal * (t + KELVIN) / (TRIM_C + KELVIN)) - 1)
+               for t, v in zip(temperatures, volts)) * 100

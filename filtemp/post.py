@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from filtemp.measure import (MeasurementError, box_coefficient, read_points, read_values,
-                             reading, trimmed_errors, value_at, worst)
+from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, read_points,
+                             read_values, reading, trimmed_errors, value_at, worst)
 
 CONSTANTS = Path(__file__).resolve().parent / "constants.json"
 SETTLING = ["settle_vref_mv", "settle_vptat_mv", "kick_vref_core_mv", "kick_ptat_core_mv"]
@@ -33,6 +33,7 @@ def reading_figures(text, gain):
         "vref_tc_ppm": box_coefficient(temperatures, vref),
         "vref_27_v": value_at(temperatures, vref, 27.0),
         "vptat_125_v": value_at(temperatures, [row["vptat"] for row in rows], 125.0),
+        "vptat_ptat_pct": ptat_deviation(temperatures, [row["vptat"] for row in rows]),
         **{f"{name}": max(row[name] for row in rows) for name in SETTLING},
     }
 

@@ -2,8 +2,8 @@
 
 import pytest
 
-from filtemp.measure import (MeasurementError, box_coefficient, read_points, read_values,
-                             reading, reading_constants, trimmed_errors, worst)
+from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, read_points,
+                             read_values, reading, reading_constants, trimmed_errors, worst)
 
 KELVIN = 273.15
 TEMPERATURES = [-40.0 + 5.0 * k for k in range(34)] + [27.0]
@@ -102,3 +102,14 @@ def test_points_are_read_and_checked():
                 "point: temp=-40 vref=1.17 vptat 0.5\n", "other: temp=1\n"]:
         with pytest.raises(MeasurementError):
             read_points(bad, "point", ["temp", "vref", "vptat"])
+
+
+def test_ptat_deviation_of_a_pure_and_an_offset_line():
+    volts = [0.69 * (t + KELVIN) / (27.0 + KELVIN) for t in TEMPERATURES]
+    assert ptat_deviation(TEMPERATURES, volts) < 1e-9
+    # A constant 0.1 V under a PTAT part: the deviation is largest at -40 C
+    offset = [0.59 * (t + KELVIN) / (27.0 + KELVIN) + 0.1 for t in TEMPERATURES]
+    low = 0.59 * 233.15 / 300.15 + 0.1
+    expected = abs(low / (0.69 * 233.15 / 300.15) - 1) * 100
+    assert ptat_deviation(TEMPERATURES, offset) == pytest.approx(expected, rel=1e-9)
+    assert expected > 3

@@ -48,6 +48,7 @@ constants A = 488.6049 C and B = -258.1481 C in `filtemp/constants.json`.
 | VREF box coefficient | at most 40 ppm/C | 17.1 / 36.0 / 10.0 ppm/C | tt / slow_cold / fast_hot | schematic | signoff run, reading |
 | VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1791 V | tt | schematic | signoff run, reading |
 | VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9284 / 0.9286 / 0.9283 V | tt / slow_cold / fast_hot | schematic | signoff run, reading |
+| VPTAT departure from PTAT (own row) | at most 3% | 1.70 / 1.71 / 1.70% | tt / slow_cold / fast_hot | schematic | reading logs of the signoff run, post-processed |
 | supply current, both loads switching | at most 130 uA | 107.7 uA | tt | schematic | signoff run, supply |
 | start-up, worst of ramp and zero-current state | at most 50 us | 14.5 us | every corner, -40 and 125 C | schematic | signoff run, startup |
 | VREF supply rejection at 10 kHz | at least 40 dB | 34.96 dB (open) | tt 27 C | schematic | signoff run, psrr |
