@@ -37,9 +37,10 @@ input, a 4 pF capacitor tracked for the first half of each 1 us period.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and from one run of
-`signoff run signoff/filtemp.toml` on 2026-12-25, except the two offset figures at
-N = 1, which come from `make offset-n1`. The trimmed error and the offset use the
+Every figure below is from the schematic (no block is drawn yet) and is what
+`signoff run signoff/filtemp.toml` printed in `.ci/run` on a fresh clone on 2026-12-25,
+except the offset at N = 1, which comes from `make offset-n1` and was post-processed
+with the same constants. The trimmed error and the offset use the
 constants A = 488.6049 C and B = -258.1481 C in `filtemp/constants.json`.
 
 | Figure | Limit | Value | Corner | From | Run |
