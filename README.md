@@ -84,9 +84,10 @@ gm/ID tables, and runs `signoff run` on `signoff/filtemp.toml`.
 
 ## Run time
 
-Core-minutes of each testbench in the sign-off run above, on 8 cores, read from the
-start and end of each run's files. The whole run took 21 minutes of wall time for
-the rows and 5 more for the planted fault. The reading and start-up testbenches are long transients of the whole macro with both loads switching, so they take three and six times their planned share.
+Core-minutes of each testbench in a `signoff run` of the same design in the working
+tree on 2026-12-25, on 8 cores, read from the start and end of each run's files. That
+run took 21 minutes of wall time for the rows and 5 more for the planted fault, and the
+whole `.ci/run` on a fresh clone took 26 minutes. The reading and start-up testbenches are long transients of the whole macro with both loads switching, so they take three and six times their planned share.
 
 | Bench | Prints | Runs | Core-min planned | Core-min measured |
 |---|---|---|---|---|
