@@ -341,3 +341,17 @@ def test_npn13g2_array_with_contacted_rings_passes(tmp_path):
     path, name = npn_array(tmp_path, 7, tied_cells=True, gap=None)
     assert "LU.b" not in broken(path, name)
 
+
+# Plot
+
+@needs_kit
+def test_plot_of_an_npn13g2_array(tmp_path):
+    path, name = npn_array(tmp_path, 3)
+    out = tmp_path / "array.png"
+    done = subprocess.run([sys.executable, "layout/plot.py", str(path), "--cell", name,
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert "24.30 x 25.53 um" in done.stdout
+    assert out.stat().st_size < 300_000
+    assert b"layout/plot.py" in out.read_bytes()
