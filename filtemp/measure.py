@@ -127,3 +127,26 @@ def ptat_deviation(temperatures, volts):
     nominal = value_at(temperatures, volts, TRIM_C)
     return max(abs(v / (nominal * (t + KELVIN) / (TRIM_C + KELVIN)) - 1)
                for t, v in zip(temperatures, volts)) * 100
+
+
+def settling_time(samples, first, last, band=0.01, dead=(1.0, 0.3), sample_offset_us=0.4985):
+    """Return when both outputs stay within the band of their value at the window's end.
+
+    samples maps the period (us) to (vref, vptat) at its end of track. The time is that of
+    the first sample from which every later one in [first, last] is within the band. A case
+    whose outputs end below the dead levels, or that is still moving at its last two samples,
+    reads 999 us, because the window cannot show when it settles.
+    """
+    missing = [k for k in range(first, last + 1) if k not in samples]
+    if missing:
+        raise MeasurementError(f"no samples at {missing[:5]} us")
+    final = samples[last]
+    if final[0] < dead[0] or final[1] < dead[1]:
+        return 999.0
+    outside = [k for k in range(first, last + 1)
+               if any(abs(value - end) > band * end for value, end in zip(samples[k], final))]
+    if not outside:
+        return first + sample_offset_us
+    if outside[-1] >= last - 1:
+        return 999.0
+    return outside[-1] + 1 + sample_offset_us

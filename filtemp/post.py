@@ -7,11 +7,14 @@ import sys
 from pathlib import Path
 
 from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, read_points,
-                             read_values, reading, trimmed_errors, value_at, worst)
+                             read_values, reading, settling_time, trimmed_errors, value_at, worst)
 
 CONSTANTS = Path(__file__).resolve().parent / "constants.json"
 SETTLING = ["settle_vref_mv", "settle_vptat_mv", "kick_vref_core_mv", "kick_ptat_core_mv"]
 POINT_FIELDS = ["temp", "vref", "vptat", *SETTLING]
+# ngspice goes on after each of these, so a figure can come from another state than the one meant
+SOLVER_DETOURS = ["Nodeset on non-existent node", "Transient op started", "gmin stepping",
+                  "source stepping"]
 
 
 def load_constants(path=CONSTANTS):
@@ -20,30 +23,40 @@ def load_constants(path=CONSTANTS):
     return float(data["gain_c"]), float(data["offset_c"])
 
 
-def reading_figures(text, gain):
-    """Return the reading bench's figures from its temperature points."""
+def check_log(text):
+    """Refuse a log whose operating point took a detour or missed a hinted net."""
+    for detour in SOLVER_DETOURS:
+        if detour.lower() in text.lower():
+            raise MeasurementError(f"the log says '{detour}'")
+
+
+def reading_points(text, gain):
+    """Return the reading bench's rows with the ratio and trimmed error of each."""
     rows = read_points(text, "point", POINT_FIELDS)
     temperatures = [row["temp"] for row in rows]
-    vref = [row["vref"] for row in rows]
     ratios = [row["vptat"] / row["vref"] for row in rows]
-    errors = trimmed_errors(temperatures, ratios, gain)
+    return rows, temperatures, ratios, trimmed_errors(temperatures, ratios, gain)
+
+
+def reading_figures(text, gain):
+    """Return the reading bench's figures from its temperature points."""
+    rows, temperatures, _, errors = reading_points(text, gain)
+    vref = [row["vref"] for row in rows]
+    vptat = [row["vptat"] for row in rows]
     return {
         "trim_error_c": abs(worst(errors)),
         "trim_error_signed_c": worst(errors),
         "vref_tc_ppm": box_coefficient(temperatures, vref),
         "vref_27_v": value_at(temperatures, vref, 27.0),
-        "vptat_125_v": value_at(temperatures, [row["vptat"] for row in rows], 125.0),
-        "vptat_ptat_pct": ptat_deviation(temperatures, [row["vptat"] for row in rows]),
-        **{f"{name}": max(row[name] for row in rows) for name in SETTLING},
+        "vptat_125_v": value_at(temperatures, vptat, 125.0),
+        "vptat_ptat_pct": ptat_deviation(temperatures, vptat),
+        **{name: max(row[name] for row in rows) for name in SETTLING},
     }
 
 
 def reading_table(text, gain, offset):
     """Return the reading at each temperature as printable lines."""
-    rows = read_points(text, "point", POINT_FIELDS)
-    temperatures = [row["temp"] for row in rows]
-    ratios = [row["vptat"] / row["vref"] for row in rows]
-    errors = trimmed_errors(temperatures, ratios, gain)
+    rows, _, ratios, errors = reading_points(text, gain)
     lines = ["  temp_c    vref_v   vptat_v     ratio   read_c  trimmed_error_c"]
     for row, ratio, error in zip(rows, ratios, errors):
         lines.append(f"{row['temp']:8.1f} {row['vref']:9.5f} {row['vptat']:9.5f} {ratio:9.6f}"
@@ -57,15 +70,45 @@ def offset_figures(text, gain, offset):
     return {"reading_c": reading(values["vptat_v"] / values["vref_v"], gain, offset) - 27.0}
 
 
+def startup_samples(text):
+    """Return {case: {period: (vref, vptat)}} from the printed end-of-track samples."""
+    cases = {}
+    for row in read_points(text, "sample", ["case", "time_us", "vref", "vptat"]):
+        period = int(row["time_us"])
+        samples = cases.setdefault(int(row["case"]), {})
+        if period in samples:
+            raise MeasurementError(f"case {int(row['case'])} has two samples at {period} us")
+        samples[period] = (row["vref"], row["vptat"])
+    return cases
+
+
 def startup_figures(text):
-    """Return the worst settling time over the start-up cases."""
-    rows = read_points(text, "case", ["ramp_us", "settle_us"])
-    return {"settle_us": max(row["settle_us"] for row in rows)}
+    """Return the worst settling time of the ramp (case 1) and zero-current (case 0) starts.
+
+    Case 1 ramps the supply over 10 us and dips it to 1.5 V until 26.1 us; case 0 starts at
+    full supply with every PMOS off.
+    """
+    cases = startup_samples(text)
+    if sorted(cases) != [0, 1]:
+        raise MeasurementError(f"start-up cases {sorted(cases)}, expected 0 and 1")
+    ramp = settling_time(cases[1], 0, 24)
+    dead = settling_time(cases[0], 0, 29)
+    recovery = settling_time(cases[1], 26, 39)
+    return {"settle_us": max(ramp, dead), "ramp_us": ramp, "dead_us": dead,
+            "recovery_us": recovery if recovery == 999.0 else recovery - 26}
+
+
+def startup_offset_figures(text):
+    """Return the worst settling time over the four offset cases, each 30 us long."""
+    cases = startup_samples(text)
+    if sorted(cases) != [0, 1, 2, 3]:
+        raise MeasurementError(f"offset cases {sorted(cases)}, expected 0 to 3")
+    return {"settle_us": max(settling_time(samples, 0, 29) for samples in cases.values())}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["reading", "offset", "startup"])
+    parser.add_argument("bench", choices=["reading", "offset", "startup", "startup_offset", "check"])
     parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--table", action="store_true", help="also print the reading table")
     args = parser.parse_args()
@@ -73,14 +116,20 @@ def main():
 
     try:
         text = log.read_text()
-        if args.bench == "reading":
-            figures = reading_figures(text, load_constants()[0])
+        check_log(text)
+        if args.bench == "check":
+            figures = {}
+        elif args.bench == "reading":
+            gain, offset = load_constants()
+            figures = reading_figures(text, gain)
             if args.table:
-                print("\n".join(reading_table(text, *load_constants())))
+                print("\n".join(reading_table(text, gain, offset)))
         elif args.bench == "offset":
             figures = offset_figures(text, *load_constants())
-        else:
+        elif args.bench == "startup":
             figures = startup_figures(text)
+        else:
+            figures = startup_offset_figures(text)
     except (OSError, MeasurementError, KeyError, ValueError) as error:
         sys.exit(f"post {args.bench}: {error}")
     for name, value in figures.items():

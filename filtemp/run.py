@@ -3,11 +3,54 @@
 import argparse
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from filtemp.spice import CORNERS, kit_header, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "filtemp.toml"
+
+
+def spice_options():
+    """Return the .option line that signoff adds to every macro run."""
+    with CONFIG.open("rb") as handle:
+        return ".option " + tomllib.load(handle)["spice"]["options"]
+
+
+def prepare(deck, corner="tt", temperature=None, vdd=None, blocks=False, folder=None):
+    """Write the deck with the corner's models under its title and return its run folder."""
+    process, corner_vdd, corner_temperature = CORNERS[corner]
+    temperature = corner_temperature if temperature is None else temperature
+    vdd = corner_vdd if vdd is None else vdd
+    deck = Path(deck).resolve()
+    if folder is None:
+        label = corner + (f"_t{temperature:g}" if temperature != corner_temperature else "") \
+            + (f"_v{vdd:g}" if vdd != corner_vdd else "")
+        name = "_".join(deck.relative_to(ROOT).with_suffix("").parts) \
+            if deck.is_relative_to(ROOT) else deck.stem
+        folder = ROOT / "build" / "run" / name / label
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    title, _, body = deck.read_text().replace("$ROOT", str(ROOT)).partition("\n")
+    included = [f".include {path}" for path in sorted((ROOT / "blocks").glob("*.sp"))
+                if path.name != "filtemp.sp"] if blocks else []
+    text = "\n".join([title, kit_header(process), f".temp {temperature}", f".param vdd={vdd}",
+                      *([spice_options()] if blocks else []), *included, body])
+    (folder / "run.sp").write_text(text)
+    print(f"run: {deck.name} at {corner} ({process}, {vdd} V, {temperature} C) in {folder}",
+          flush=True)
+    return folder
+
+
+def simulate(folder):
+    """Run ngspice on the prepared deck; return (succeeded, log text)."""
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (Path(folder) / "run.log").write_text(result.stdout)
+    return result.returncode == 0 and "Error" not in result.stdout, result.stdout
 
 
 def main():
@@ -20,35 +63,10 @@ def main():
                         help="include every leaf block, as signoff does for a macro testbench")
     args = parser.parse_args()
 
-    process, vdd, temperature = CORNERS[args.corner]
-    if args.temp is not None:
-        temperature = args.temp
-    if args.vdd is not None:
-        vdd = args.vdd
-    deck = Path(args.deck).resolve()
-    label = args.corner + (f"_t{temperature:g}" if args.temp is not None else "") + (f"_v{vdd:g}" if args.vdd is not None else "")
-    name = "_".join(deck.relative_to(ROOT).with_suffix("").parts) if deck.is_relative_to(ROOT) else deck.stem
-    folder = ROOT / "build" / "run" / name / label
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-
-    # Put the corner's models, supply and temperature under the deck's title
-    title, _, body = deck.read_text().replace("$ROOT", str(ROOT)).partition("\n")
-    blocks = [f".include {path}" for path in sorted((ROOT / "blocks").glob("*.sp"))
-              if path.name != "filtemp.sp"] if args.blocks else []
-    options = [".option method=gear reltol=1e-4 rshunt=1e12"] if args.blocks else []
-    text = "\n".join([title, kit_header(process), f".temp {temperature}", f".param vdd={vdd}",
-                      *options, *blocks, body])
-    run_deck = folder / "run.sp"
-    run_deck.write_text(text)
-    print(f"run: {deck.name} at {args.corner} ({process}, {vdd} V, {temperature} C) in {folder}",
-          flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / "run.log").write_text(result.stdout)
-    print(result.stdout)
-    failed = result.returncode != 0 or "Error" in result.stdout
-    sys.exit(1 if failed else 0)
+    folder = prepare(args.deck, args.corner, args.temp, args.vdd, args.blocks)
+    succeeded, log = simulate(folder)
+    print(log)
+    sys.exit(0 if succeeded else 1)
 
 
 if __name__ == "__main__":

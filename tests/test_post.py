@@ -3,7 +3,8 @@
 import pytest
 
 from filtemp.measure import MeasurementError
-from filtemp.post import offset_figures, reading_figures, startup_figures
+from filtemp.post import (check_log, offset_figures, reading_figures, startup_figures,
+                          startup_offset_figures)
 
 KELVIN = 273.15
 
@@ -56,7 +57,52 @@ def test_offset_reads_zero_on_the_trim_line():
         offset_figures("vref_v = 1.2\nvptat_v = \n", gain, offset)
 
 
-@pytest.mark.parametrize("first, second", [(12.5, 30.0), (30.0, 12.5)])
-def test_startup_takes_the_slower_case_in_either_order(first, second):
-    text = f"case: ramp_us=10 settle_us={first}\ncase: ramp_us=0 settle_us={second}\n"
-    assert startup_figures(text)["settle_us"] == 30.0
+def startup_log(settle_by_case, periods_by_case, low=0.9):
+    """Return printed samples: each output low until its case's period, then on value."""
+    lines = []
+    for case, settle in settle_by_case.items():
+        for k in range(periods_by_case[case]):
+            scale = low if k < settle else 1.0
+            lines.append(f"sample: case={case} time_us={k} vref={1.18 * scale:.6f} "
+                         f"vptat={0.69 * scale:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("ramp, dead", [(8, 12), (12, 8)])
+def test_startup_takes_the_slower_case_in_either_order(ramp, dead):
+    figures = startup_figures(startup_log({1: ramp, 0: dead}, {1: 40, 0: 30}))
+    assert figures["settle_us"] == pytest.approx(max(ramp, dead) + 0.4985)
+    assert figures["ramp_us"] == pytest.approx(ramp + 0.4985)
+    assert figures["dead_us"] == pytest.approx(dead + 0.4985)
+
+
+def test_startup_that_never_rises_reads_999():
+    figures = startup_figures(startup_log({1: 8, 0: 99}, {1: 40, 0: 30}, low=0.02))
+    assert figures["settle_us"] == 999.0
+
+
+def test_startup_still_moving_at_the_window_end_reads_999():
+    figures = startup_figures(startup_log({1: 24, 0: 5}, {1: 40, 0: 30}))
+    assert figures["ramp_us"] == 999.0
+
+
+def test_startup_without_a_case_or_sample_fails():
+    with pytest.raises(MeasurementError):
+        startup_figures(startup_log({1: 8}, {1: 40}))
+    with pytest.raises(MeasurementError):
+        startup_figures(startup_log({1: 8, 0: 5}, {1: 40, 0: 20}))
+
+
+def test_offset_starts_take_the_worst_of_four():
+    text = startup_log({0: 5, 1: 9, 2: 14, 3: 7}, dict.fromkeys(range(4), 30))
+    assert startup_offset_figures(text)["settle_us"] == pytest.approx(14.4985)
+    with pytest.raises(MeasurementError):
+        startup_offset_figures(startup_log({0: 5, 1: 9}, dict.fromkeys(range(2), 30)))
+
+
+@pytest.mark.parametrize("detour", ["Warning : Nodeset on non-existent node - xdut.x, ignored",
+                                    "Transient op started", "Starting source stepping"])
+def test_log_with_a_solver_detour_fails(detour):
+    with pytest.raises(MeasurementError):
+        check_log(f"Circuit: filtemp\n{detour}\nvref_v = 1.2\n")
+    check_log("Circuit: filtemp\nvref_v = 1.2\n")
