@@ -1,38 +1,47 @@
-PYTHON ?= python3
 CONFIG := signoff/filtemp.toml
 READING_LOG := build/signoff/filtemp.sim.reading/spec/reading/tt/run.log
 
-.PHONY: all gmid core test reading constants offset offset-n1 signoff clean nodeset startup-offset
+# Python environment from requirements.txt, made on first use
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
+
+.PHONY: all gmid core test reading constants offset offset-n1 offset-corners signoff clean nodeset startup-offset
 
 all: gmid core
 
+$(SETUP): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # gm/ID tables at -40, 27 and 125 C
 gmid: build/gmid/sg13_hv_nmos.csv
-build/gmid/sg13_hv_nmos.csv: filtemp/gmid.py filtemp/spice.py
+build/gmid/sg13_hv_nmos.csv: filtemp/gmid.py filtemp/spice.py $(SETUP)
 	$(PYTHON) -m filtemp.gmid
 
 # Typed-out npn array and resistor strings; fails if the committed core differs
-core:
+core: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 16 --out build/core/core.sp
 	cmp build/core/core.sp blocks/core.sp
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # Whole macro at typical, reading from -40 to 125 C
-reading:
+reading: $(SETUP)
 	signoff sim $(CONFIG) reading --corner tt
 	$(PYTHON) -m filtemp.post reading --log $(READING_LOG) --table
 
 # Datasheet constants A and B from the typical reading
-constants:
+constants: $(SETUP)
 	-signoff sim $(CONFIG) reading --corner tt
 	$(PYTHON) -m filtemp.constants $(READING_LOG)
 
 # Offset at N = 16 (the product) and N = 1, 30 samples at tt
 offset:
 	signoff sim $(CONFIG) offset --corner tt --out build/offset/n16
-offset-n1:
+offset-n1: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 1 --out build/n1/core.sp
 	signoff sim $(CONFIG) offset --corner tt -D core=build/n1/core.sp --out build/offset/n1
 
@@ -43,9 +52,14 @@ clean:
 	rm -rf build
 
 # Operating-point hints of the macro testbenches
-nodeset:
+nodeset: $(SETUP)
 	$(PYTHON) -m filtemp.nodeset
 
 # Start-up with an amplifier offset of either sign, schematic at tt and -40 C
 startup-offset:
-	$(PYTHON) -m filtemp.run benches/block/startup_offset.sp --blocks --temp -40
+	signoff sim $(CONFIG) startup_offset --corner tt --out build/startup_offset
+
+# Offset at the slow and fast corners, 30 samples each
+offset-corners:
+	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 --out build/offset/slow_cold
+	signoff sim $(CONFIG) offset --corner fast_hot --samples 30 --out build/offset/fast_hot
