@@ -53,6 +53,11 @@ xload_vptat vptat sample_vptat vdd 0 adc_load
 .option itl1=1000 gminsteps=0
 
 .control
+* Pick the hints of this temperature
+set run_temp = $temp
+alterparam hint_t = $run_temp
+reset
+option temp = $run_temp
 op
 echo "operating point: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core) pg=$&v(xdut.core_load)"
 

@@ -9,6 +9,11 @@ xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 
 .control
+* Pick the hints of this temperature
+set run_temp = $temp
+alterparam hint_t = $run_temp
+reset
+option temp = $run_temp
 op
 echo "vref_v = $&v(sample_vref)"
 echo "vptat_v = $&v(sample_vptat)"

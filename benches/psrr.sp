@@ -12,6 +12,11 @@ xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 
 .control
+* Pick the hints of this temperature
+set run_temp = $temp
+alterparam hint_t = $run_temp
+reset
+option temp = $run_temp
 op
 ac dec 20 100 1meg
 meas ac vref_gain find vdb(vref) at=10k

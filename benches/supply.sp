@@ -13,6 +13,11 @@ xload_vptat vptat sample_vptat vdd_load 0 adc_load
 .save i(vdd)
 
 .control
+* Pick the hints of this temperature
+set run_temp = $temp
+alterparam hint_t = $run_temp
+reset
+option temp = $run_temp
 op
 tran 2n 10u
 meas tran idd_average avg i(vdd) from=2u to=10u

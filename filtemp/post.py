@@ -13,8 +13,9 @@ CONSTANTS = Path(__file__).resolve().parent / "constants.json"
 SETTLING = ["settle_vref_mv", "settle_vptat_mv", "kick_vref_core_mv", "kick_ptat_core_mv"]
 POINT_FIELDS = ["temp", "vref", "vptat", *SETTLING]
 # ngspice goes on after each of these, so a figure can come from another state than the one meant
-SOLVER_DETOURS = ["Nodeset on non-existent node", "Transient op started", "gmin stepping",
-                  "source stepping"]
+SOLVER_DETOURS = ["Nodeset on non-existent node", "Transient op started"]
+# Stepping is expected only where a start-up bench solves its dead or unpowered state
+STEPPING = ["gmin stepping", "source stepping"]
 
 
 def load_constants(path=CONSTANTS):
@@ -23,9 +24,9 @@ def load_constants(path=CONSTANTS):
     return float(data["gain_c"]), float(data["offset_c"])
 
 
-def check_log(text):
+def check_log(text, start_state=False):
     """Refuse a log whose operating point took a detour or missed a hinted net."""
-    for detour in SOLVER_DETOURS:
+    for detour in SOLVER_DETOURS + ([] if start_state else STEPPING):
         if detour.lower() in text.lower():
             raise MeasurementError(f"the log says '{detour}'")
 
@@ -116,7 +117,7 @@ def main():
 
     try:
         text = log.read_text()
-        check_log(text)
+        check_log(text, start_state=args.bench.startswith("startup"))
         if args.bench == "check":
             figures = {}
         elif args.bench == "reading":

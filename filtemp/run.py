@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from filtemp.spice import CORNERS, kit_header, write_spiceinit
+from filtemp.spice import CORNERS, CROSSINGS, kit_header, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "filtemp.toml"
@@ -20,7 +20,7 @@ def spice_options():
 
 def prepare(deck, corner="tt", temperature=None, vdd=None, blocks=False, folder=None):
     """Write the deck with the corner's models under its title and return its run folder."""
-    process, corner_vdd, corner_temperature = CORNERS[corner]
+    process, corner_vdd, corner_temperature = {**CORNERS, **CROSSINGS}[corner]
     temperature = corner_temperature if temperature is None else temperature
     vdd = corner_vdd if vdd is None else vdd
     deck = Path(deck).resolve()
@@ -56,7 +56,7 @@ def simulate(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="block testbench, with no model lines of its own")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted({**CORNERS, **CROSSINGS}))
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
     parser.add_argument("--blocks", action="store_true",

@@ -8,6 +8,8 @@ CORNER_LIBS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ"),
     "ss": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs"),
     "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"),
+    "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", "hbt_bcs"),
+    "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", "hbt_wcs"),
 }
 
 # Same corners as the locked limits: process, supply, temperature
@@ -15,6 +17,14 @@ CORNERS = {
     "tt": ("tt", 3.3, 27),
     "slow_cold": ("ss", 3.0, -40),
     "fast_hot": ("ff", 3.6, 125),
+}
+
+# Crossings of the specification's ranges that no locked corner reaches
+CROSSINGS = {
+    "slow_hot_low": ("ss", 3.0, 125),
+    "fast_hot_low": ("ff", 3.0, 125),
+    "slow_mos_fast_passives": ("ss_bcs", 3.0, -40),
+    "fast_mos_slow_passives": ("ff_wcs", 3.0, 125),
 }
 
 

@@ -1,0 +1,47 @@
+filtemp start-up with an error-amplifier offset of either sign
+.include $ROOT/blocks/filtemp.sp
+
+* No sampling loads, so that the run is short; the offset only bears on the core loop.
+* The zero-current case holds the supply at full value and forces the PMOS gate lines to
+* vdd in the initial operating point.
+.param v_start=0 ramp_s=10u pg_start=0
+vdd vdd 0 pwl(0 {v_start} {ramp_s} {vdd})
+xdut vdd 0 vref vptat filtemp
+cload_vref vref 0 4p
+cload_vptat vptat 0 4p
+.ic v(xdut.pg)={pg_start} v(xdut.pc)={pg_start} v(xdut.xamp.na)={pg_start}
+.save v(vref) v(vptat) v(vdd)
+
+.control
+* Shift the threshold of the load device on node da by 3 mV of either sign. The load's
+* gm is 0.39 of the pair's, so that is 1.2 mV at the input, eight sigma of the pair.
+let case = 0
+foreach shift 3m -3m
+  foreach dead 0 1
+    if $dead = 0
+      alterparam v_start = 0
+      alterparam ramp_s = 10u
+      alterparam pg_start = 0
+    else
+      alterparam v_start = $&supply
+      alterparam ramp_s = 1n
+      alterparam pg_start = $&supply
+    end
+    reset
+    alter @n.xdut.xamp.xmla.nsg13_hv_nmos[delvto] = $shift
+    tran 5n 30u
+    meas tran supply find v(vdd) at=29u
+    let k = 0
+    while k <= 29
+      let instant = k * 1u + 498.5n
+      meas tran at_vref find v(vref) at=$&instant
+      meas tran at_vptat find v(vptat) at=$&instant
+      echo "sample: case=$&case time_us=$&k vref=$&at_vref vptat=$&at_vptat"
+      let k = k + 1
+    end
+    echo "offset: case=$&case shift_v=$shift dead=$dead"
+    let case = case + 1
+  end
+end
+.endc
+.end
