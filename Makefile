@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/filtemp.toml
 READING_LOG := build/signoff/filtemp.sim.reading/spec/reading/tt/run.log
 
-.PHONY: all gmid core test reading constants offset offset-n1 signoff clean nodeset startup-offset
+.PHONY: all gmid core test reading constants offset offset-n1 signoff clean nodeset startup-offset layout
 
 all: gmid core
 
@@ -15,6 +15,10 @@ build/gmid/sg13_hv_nmos.csv: filtemp/gmid.py filtemp/spice.py
 core:
 	$(PYTHON) blocks/core_array.py --per-unit 16 --out build/core/core.sp
 	cmp build/core/core.sp blocks/core.sp
+
+# Drawn core for sign-off
+layout:
+	$(PYTHON) layout/core.py --out build/layout/filtemp_core.gds
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""filtemp core layout"""
+
+import argparse
+import os
+from pathlib import Path
+
+import gdstk
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+SALBLOCK = (28, 0)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+METAL3 = (30, 0)
+VIA2 = (29, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+# npn13G2 array pitch, with the cells' Activ rings abutted
+NPN_DX = 6.3
+NPN_DY = 6.71
+NPN_COUNT = 14
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def via_column(cell, layer, x, y0, y1, pitch=0.41):
+    """Place vias of 0.19 um centred on x, from y0 up to y1."""
+    count = max(1, int((y1 - y0 - 0.19) / pitch) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    for k in range(count):
+        y = start + k * pitch
+        rect(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def cont_row(cell, x0, x1, y, pitch=0.36):
+    """Place contacts of 0.16 um centred on y, from x0 to x1."""
+    count = max(1, int((x1 - x0 - 0.16) / pitch) + 1)
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for k in range(count):
+        x = start + k * pitch
+        rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def label(cell, layer, name, x, y, half=0.5):
+    rect(cell, PIN[layer], x - half, y - half, x + half, y + half)
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def npn_role(col, row):
+    """Return the net of a cell's collector and base: 'a' for Q1, 'c' for Q2, None for a dummy."""
+    if col in (0, NPN_COUNT - 1) or row in (0, NPN_COUNT - 1):
+        return None
+    return "a" if ((col - 1) // 4, (row - 1) // 4) == (1, 1) else "c"
+
+
+def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
+    """Draw the npn13G2 array with its substrate ties and return it with its track ends."""
+    cell = lib.new_cell("npn_array")
+    tracks = {"a": 1.4, "c": 2.1}
+
+    for col in range(count):
+        for row in range(count):
+            x, y = col * NPN_DX, row * NPN_DY
+            cell.add(gdstk.Reference(kit_cell, (x, y)))
+            net = role(col, row)
+
+            # emitter strap to the left ring
+            rect(cell, METAL1, x - 3.0, y - 0.5, x - 0.3, y + 0.5)
+
+            # collector and base joined on the right
+            right = x + 3.0 if net is None else x + 2.4
+            rect(cell, METAL1, x + 0.7, y - 1.26, right, y + 1.25)
+            if net is not None:
+                rect(cell, VIA1, x + tracks[net] - 0.095, y - 0.5, x + tracks[net] + 0.095, y - 0.31)
+                rect(cell, VIA1, x + tracks[net] - 0.095, y + 0.31, x + tracks[net] + 0.095, y + 0.5)
+
+    # substrate ties on the abutted Activ rings
+    columns = [-2.9] + [k * NPN_DX - NPN_DX / 2 for k in range(1, count)] + [(count - 1) * NPN_DX + 2.9]
+    rows = [-2.88] + [k * NPN_DY - 3.13 for k in range(1, count)] + [(count - 1) * NPN_DY + 3.33]
+    for x in columns:
+        rect(cell, METAL1, x - 0.3, rows[0] - 0.3, x + 0.3, rows[-1] + 0.3)
+        for row in range(count):
+            for y in (-2.23, 0.22, 2.67):
+                rect(cell, CONT, x - 0.08, row * NPN_DY + y - 0.08, x + 0.08, row * NPN_DY + y + 0.08)
+    for y in rows:
+        rect(cell, METAL1, columns[0] - 0.3, y - 0.3, columns[-1] + 0.3, y + 0.3)
+        for col in range(count):
+            for x in (-2.25, 0.0, 2.25):
+                rect(cell, CONT, col * NPN_DX + x - 0.08, y - 0.08, col * NPN_DX + x + 0.08, y + 0.08)
+
+    # collector tracks up to a bus per net above the array
+    top = rows[-1] + 0.3
+    buses = {"c": top + 1.0, "a": top + 2.4}
+    for col in range(count):
+        for net, offset in tracks.items():
+            used = [row for row in range(count) if role(col, row) == net]
+            if not used:
+                continue
+            x = col * NPN_DX + offset
+            rect(cell, METAL2, x - 0.2, min(used) * NPN_DY - 1.0, x + 0.2, buses[net] + 0.9)
+            via_column(cell, VIA2, x, buses[net] + 0.05, buses[net] + 0.85)
+    for net, y in buses.items():
+        rect(cell, METAL3, columns[0] - 0.3, y, columns[-1] + 0.3, y + 0.9)
+
+    return cell, {net: (columns[0] - 0.3, y, columns[-1] + 0.3, y + 0.9) for net, y in buses.items()}
+
+
+def build(out):
+    lib = gdstk.Library("filtemp_core")
+    kit = gdstk.read_gds(os.path.join(os.environ["PDK_ROOT"], KIT_CELLS))
+    npn = kit["npn13G2"]
+    for each in [npn, *npn.dependencies(True)]:
+        lib.add(each)
+    top = lib.new_cell("filtemp_core")
+    array, buses = npn_array(lib, npn)
+    top.add(gdstk.Reference(array))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the filtemp core.")
+    parser.add_argument("--out", default="build/layout/filtemp_core.gds")
+    args = parser.parse_args()
+    build(args.out)
+    print(f"core: wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
