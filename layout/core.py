@@ -17,6 +17,8 @@ METAL2 = (10, 0)
 VIA1 = (19, 0)
 METAL3 = (30, 0)
 VIA2 = (29, 0)
+METAL4 = (50, 0)
+VIA3 = (49, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 EXTBLOCK = (111, 0)
@@ -30,6 +32,15 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 NPN_DX = 6.3
 NPN_DY = 6.71
 NPN_COUNT = 14
+
+# rppd strings, units in each of four rows
+RUN = {"r1a": 15, "r1b": 15, "r3": 2, "rl": 25}
+RES_ROWS = 4
+RES_PITCH = 3.0
+ROW_PITCH = 18.2
+LANE_PITCH = 0.8
+RES_BOTTOM = -4.5
+RES_TOP = (RES_ROWS - 1) * ROW_PITCH + 14.6
 
 
 def snap(value):
@@ -122,6 +133,121 @@ def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
         rect(cell, METAL3, columns[0] - 0.3, y, columns[-1] + 0.3, y + 0.9)
 
     return cell, {net: (columns[0] - 0.3, y, columns[-1] + 0.3, y + 0.9) for net, y in buses.items()}
+
+
+def rppd_unit(lib):
+    """Draw one rppd of w = 2 um and l = 10 um, body corner at the origin."""
+    cell = lib.new_cell("rppd_unit")
+    rect(cell, POLYRES, 0, 0, 2, 10)
+    rect(cell, SALBLOCK, -0.2, 0, 2.2, 10)
+    rect(cell, EXTBLOCK, -0.2, 0, 2.2, 10)
+    rect(cell, EXTBLOCK, -0.18, -0.61, 2.18, 10.61)
+    rect(cell, PSD, -0.18, -0.61, 2.18, 10.61)
+    for y in (-0.28, 10.28):
+        rect(cell, GATPOLY, 0, y - 0.15, 2, y + 0.15)
+        rect(cell, CONT, 0.07, y - 0.08, 1.93, y + 0.08)
+        rect(cell, METAL1, 0.02, y - 0.15, 1.98, y + 0.15)
+    rect(cell, GATPOLY, 0, -0.43, 2, 0)
+    rect(cell, GATPOLY, 0, 10, 2, 10.43)
+    return cell
+
+
+def resistor_pattern():
+    """Return one row's order of strings, each spread evenly along the row."""
+    total = sum(RUN.values())
+    slots = sorted(((k + 0.5) * total / count, (index + k) % 2, name)
+                   for index, (name, count) in enumerate(RUN.items()) for k in range(count))
+    return [name for *_, name in slots]
+
+
+def lane(row, side, index):
+    """Return the y range of a string's lane below (side -1) or above (side 1) a row."""
+    y = row * ROW_PITCH
+    if side < 0:
+        return y - 1.5 - index * LANE_PITCH, y - 1.1 - index * LANE_PITCH
+    return y + 11.1 + index * LANE_PITCH, y + 11.5 + index * LANE_PITCH
+
+
+def head_stub(cell, x, row, side, y_end):
+    """Run Metal1 from a unit's head at x to y_end."""
+    y = row * ROW_PITCH
+    start = y - 0.2 if side < 0 else y + 10.2
+    rect(cell, METAL1, x - 0.3, start, x + 0.3, y_end)
+
+
+def via_stack(cell, x, y, top):
+    """Stack vias from a Metal1 line on x at y up to a pad on Metal2, Metal3 or Metal4 (top 2, 3, 4)."""
+    levels = [(VIA1, METAL2), (VIA2, METAL3), (VIA3, METAL4)][:top - 1]
+    for level, (cut, metal) in enumerate(levels):
+        shift = 0.25 if level % 2 else -0.15
+        rect(cell, cut, x + shift - 0.095, y - 0.095, x + shift + 0.095, y + 0.095)
+        rect(cell, metal, x - 0.45, y - 0.2, x + 0.45, y + 0.2)
+
+
+def resistor_array(lib):
+    """Draw the interdigitated rppd rows and return the strings' end points."""
+    cell = lib.new_cell("resistors")
+    unit = rppd_unit(lib)
+    pattern = resistor_pattern()
+    columns = len(pattern) + 2
+    names = list(RUN)
+
+    # units with a dummy at each end of every row
+    for row in range(RES_ROWS):
+        for col in range(columns):
+            cell.add(gdstk.Reference(unit, (col * RES_PITCH, row * ROW_PITCH)))
+
+    # series links, each string serpentine along its row
+    ends = {}
+    for name in names:
+        index = names.index(name)
+        order = [1 + k for k, each in enumerate(pattern) if each == name]
+        for row in range(RES_ROWS):
+            units = order if row % 2 == 0 else order[::-1]
+            xs = [col * RES_PITCH + 1.0 for col in units]
+            for k in range(len(xs) - 1):
+                side = 1 if k % 2 == 0 else -1
+                low, high = lane(row, side, index)
+                for x in xs[k:k + 2]:
+                    head_stub(cell, x, row, side, low if side < 0 else high)
+                    rect(cell, VIA1, x - 0.095, (low + high) / 2 - 0.095, x + 0.095, (low + high) / 2 + 0.095)
+                rect(cell, METAL2, min(xs[k:k + 2]) - 0.3, low, max(xs[k:k + 2]) + 0.3, high)
+
+            # next row, straight up on Metal1 from a top exit or on Metal3 from a bottom exit
+            exit_side = 1 if len(xs) % 2 else -1
+            if row == 0:
+                ends[name, "first"] = xs[0], RES_BOTTOM
+                head_stub(cell, xs[0], row, -1, RES_BOTTOM - 0.2)
+                via_stack(cell, xs[0], RES_BOTTOM, 2)
+            if row == RES_ROWS - 1:
+                ends[name, "last"] = xs[-1], RES_TOP
+                if exit_side > 0:
+                    head_stub(cell, xs[-1], row, 1, RES_TOP + 0.2)
+                    via_stack(cell, xs[-1], RES_TOP, 2)
+                else:
+                    y = row * ROW_PITCH - 0.28
+                    via_stack(cell, xs[-1], y, 3)
+                    rect(cell, METAL3, xs[-1] - 0.05, y - 0.2, xs[-1] + 0.45, RES_TOP + 0.2)
+                    rect(cell, VIA2, xs[-1] + 0.155, RES_TOP - 0.095, xs[-1] + 0.345, RES_TOP + 0.095)
+                    rect(cell, METAL2, xs[-1] - 0.45, RES_TOP - 0.2, xs[-1] + 0.45, RES_TOP + 0.2)
+            elif exit_side > 0:
+                head_stub(cell, xs[-1], row, 1, (row + 1) * ROW_PITCH - 0.2)
+            else:
+                y = row * ROW_PITCH - 0.28
+                via_stack(cell, xs[-1], y, 3)
+                via_stack(cell, xs[-1], y + ROW_PITCH, 3)
+                rect(cell, METAL3, xs[-1] - 0.05, y - 0.2, xs[-1] + 0.45, y + ROW_PITCH + 0.2)
+
+    # dummies tied at both heads to a Metal1 strap on each side
+    for x, side in ((-0.9, 1), (columns * RES_PITCH - 0.1, -1)):
+        rect(cell, METAL1, x - 0.3, -0.43, x + 0.3, RES_TOP + 0.2)
+        via_stack(cell, x, RES_TOP, 2)
+        ends["dummy", side] = x, RES_TOP
+        for row in range(RES_ROWS):
+            for y in (row * ROW_PITCH - 0.28, row * ROW_PITCH + 10.28):
+                rect(cell, METAL1, x, y - 0.15, x + side * 1.5, y + 0.15)
+
+    return cell, ends
 
 
 def build(out):
