@@ -42,6 +42,13 @@ LANE_PITCH = 0.8
 RES_BOTTOM = -4.5
 RES_TOP = (RES_ROWS - 1) * ROW_PITCH + 14.6
 
+# input pair: groups of two fingers sharing a drain, dummies at both ends
+PAIR_GROUPS = "abbaabbaab"
+FINGER_W = 25.0
+FINGER_L = 4.0
+STRIP = 0.38
+GATE_PITCH = FINGER_L + STRIP
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -53,13 +60,13 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def via_column(cell, layer, x, y0, y1, pitch=0.41):
-    """Place vias of 0.19 um centred on x, from y0 up to y1."""
-    count = max(1, int((y1 - y0 - 0.19) / pitch) + 1)
+def via_column(cell, layer, x, y0, y1, pitch=0.41, size=0.19):
+    """Place square cuts centred on x, from y0 up to y1."""
+    count = max(1, int((y1 - y0 - size) / pitch) + 1)
     start = (y0 + y1) / 2 - (count - 1) * pitch / 2
     for k in range(count):
         y = start + k * pitch
-        rect(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def cont_row(cell, x0, x1, y, pitch=0.36):
@@ -248,6 +255,70 @@ def resistor_array(lib):
                 rect(cell, METAL1, x, y - 0.15, x + side * 1.5, y + 0.15)
 
     return cell, ends
+
+
+def input_pair(lib):
+    """Draw the hv PMOS pair with its NWell ring and return it with its bus positions."""
+    cell = lib.new_cell("input_pair")
+    gates = ["tail"] + [net for group in PAIR_GROUPS for net in (group, group)] + ["tail"]
+    strips = ["tail", "tail"]
+    for group in PAIR_GROUPS:
+        strips += ["d" + group, "tail"]
+    strips.append("tail")
+    width = len(gates) * GATE_PITCH + STRIP
+
+    # diffusion, gates and implants
+    rect(cell, ACTIV, 0, 0, width, FINGER_W)
+    rect(cell, PSD, -0.18, -0.8, width + 0.18, FINGER_W + 0.4)
+    buses = {"tail": (1.0, 3.0), "da": (11.0, 13.0), "db": (20.0, 22.0), "b": (-3.4, -2.4), "a": (-4.8, -3.8)}
+    for k, net in enumerate(gates):
+        x = STRIP + k * GATE_PITCH
+        rect(cell, GATPOLY, x, -0.6, x + FINGER_L, FINGER_W + 0.18)
+        cont_row(cell, x + 0.15, x + FINGER_L - 0.15, -0.42)
+        rect(cell, METAL1, x + 0.1, -0.6, x + FINGER_L - 0.1, -0.25)
+        if net == "tail":
+            side = x - STRIP / 2 if k == 0 else x + FINGER_L + STRIP / 2
+            rect(cell, METAL1, min(side, x + 1), -0.6, max(side, x + FINGER_L - 1), -0.25)
+            continue
+        middle = x + FINGER_L / 2
+        rect(cell, VIA1, middle - 0.095, -0.52, middle + 0.095, -0.33)
+        low = buses[net][0]
+        rect(cell, METAL2, middle - 0.25, low, middle + 0.25, -0.2)
+        via_column(cell, VIA2, middle, low + 0.05, low + 0.95)
+
+    # source and drain strips onto the Metal2 buses
+    for k, net in enumerate(strips):
+        x = k * GATE_PITCH + STRIP / 2
+        via_column(cell, CONT, x, 0.07, FINGER_W - 0.07, pitch=0.36, size=0.16)
+        rect(cell, METAL1, x - 0.15, -0.6 if k in (0, len(strips) - 1) else 0, x + 0.15, FINGER_W)
+        low, high = buses[net]
+        via_column(cell, VIA1, x, low + 0.05, high - 0.05)
+
+    # NWell ring on tail
+    ring = (-1.3, -1.9, width + 1.3, FINGER_W + 1.3)
+    x0, y0, x1, y1 = ring
+    for box in ((x0, y0, x0 + 0.6, y1), (x1 - 0.6, y0, x1, y1), (x0, y0, x1, y0 + 0.6), (x0, y1 - 0.6, x1, y1)):
+        rect(cell, ACTIV, *box)
+        rect(cell, METAL1, *box)
+    for x in (x0 + 0.3, x1 - 0.3):
+        via_column(cell, CONT, x, y0 + 0.1, y1 - 0.1, pitch=0.36, size=0.16)
+    for y in (y0 + 0.3, y1 - 0.3):
+        cont_row(cell, x0 + 0.7, x1 - 0.7, y)
+    rect(cell, NWELL, x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
+    rect(cell, THICKGATEOX, x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
+
+    # Metal2 buses, tail reaching the ring
+    for net in ("tail", "da", "db"):
+        low, high = buses[net]
+        left, right = (x0, x1) if net == "tail" else (-0.2, width + 0.2)
+        rect(cell, METAL2, left, low, right, high)
+    for x in (x0 + 0.3, x1 - 0.3):
+        via_column(cell, VIA1, x, 1.05, 2.95)
+    for net in ("a", "b"):
+        low, high = buses[net]
+        rect(cell, METAL3, 0, low, width, high)
+
+    return cell, buses, (x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
 
 
 def build(out):
