@@ -7,13 +7,6 @@
 xmpa da a tail tail sg13_hv_pmos w=250u l=4u ng=10
 xmpb db b tail tail sg13_hv_pmos w=250u l=4u ng=10
 
-* Wire loads
-cw_a a vss 20f
-cw_b b vss 20f
-cw_c c vss 30f
-cw_da da vss 10f
-cw_db db vss 10f
-
 * begin of typed-out array
 * Typed out by blocks/core_array.py --per-unit 16; do not edit by hand.
 * Q1: one unit of 16 npn13G2, diode-connected

@@ -125,21 +125,21 @@ def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
             for x in (-2.25, 0.0, 2.25):
                 rect(cell, CONT, col * NPN_DX + x - 0.08, y - 0.08, col * NPN_DX + x + 0.08, y + 0.08)
 
-    # collector tracks up to a bus per net above the array
-    top = rows[-1] + 0.3
-    buses = {"c": top + 1.0, "a": top + 2.4}
+    # collector tracks down past the bottom edge, and substrate drops beside them
+    bottom = rows[0] - 1.0
+    drops = {"a": [], "c": [], "vss": columns}
     for col in range(count):
         for net, offset in tracks.items():
             used = [row for row in range(count) if role(col, row) == net]
-            if not used:
-                continue
-            x = col * NPN_DX + offset
-            rect(cell, METAL2, x - 0.2, min(used) * NPN_DY - 1.0, x + 0.2, buses[net] + 0.9)
-            via_column(cell, VIA2, x, buses[net] + 0.05, buses[net] + 0.85)
-    for net, y in buses.items():
-        rect(cell, METAL3, columns[0] - 0.3, y, columns[-1] + 0.3, y + 0.9)
+            if used:
+                x = col * NPN_DX + offset
+                rect(cell, METAL2, x - 0.2, bottom, x + 0.2, max(used) * NPN_DY + 1.0)
+                drops[net].append(x)
+    for x in columns:
+        rect(cell, VIA1, x - 0.095, rows[0] - 0.095, x + 0.095, rows[0] + 0.095)
+        rect(cell, METAL2, x - 0.2, bottom, x + 0.2, rows[0] + 0.2)
 
-    return cell, {net: (columns[0] - 0.3, y, columns[-1] + 0.3, y + 0.9) for net, y in buses.items()}
+    return cell, drops, bottom
 
 
 def rppd_unit(lib):
@@ -328,8 +328,60 @@ def build(out):
     for each in [npn, *npn.dependencies(True)]:
         lib.add(each)
     top = lib.new_cell("filtemp_core")
-    array, buses = npn_array(lib, npn)
-    top.add(gdstk.Reference(array))
+
+    # resistors at the bottom, a bus channel, then the npn array and the pair side by side
+    resistors, ends = resistor_array(lib)
+    top.add(gdstk.Reference(resistors))
+    channel = {net: RES_TOP + 2.0 + 2.0 * k for k, net in enumerate(("vss", "c", "b", "a"))}
+    array, tracks, array_bottom = npn_array(lib, npn)
+    array_x, array_y = 8.4, RES_TOP + 14.0
+    top.add(gdstk.Reference(array, (array_x, array_y)))
+    pair, pair_buses, _ = input_pair(lib)
+    pair_x, pair_y = 97.0, RES_TOP + 16.0
+    top.add(gdstk.Reference(pair, (pair_x, pair_y)))
+
+    # drops onto the channel buses on Metal2
+    drops = {net: [] for net in channel}
+    for net, xs in tracks.items():
+        for x in xs:
+            x += array_x
+            rect(top, METAL2, x - 0.2, channel[net], x + 0.2, array_y + array_bottom + 0.1)
+            drops[net].append(x)
+    for key, net in ((("r1a", "last"), "a"), (("r1b", "last"), "b"), (("r3", "last"), "c"),
+                     (("rl", "last"), "vss"), (("dummy", 1), "vss"), (("dummy", -1), "vss")):
+        x, y = ends[key]
+        rect(top, METAL2, x - 0.2, y, x + 0.2, channel[net] + 1.0)
+        drops[net].append(x)
+    for net, offset in (("a", 1.5), ("b", 3.0)):
+        x = pair_x + offset
+        rect(top, METAL2, x - 0.2, channel[net], x + 0.2, pair_y + pair_buses[net][1])
+        via_column(top, VIA2, x, pair_y + pair_buses[net][0] + 0.05, pair_y + pair_buses[net][1] - 0.05)
+        drops[net].append(x)
+    for net, y in channel.items():
+        rect(top, METAL3, min(drops[net]) - 0.5, y, max(drops[net]) + 0.5, y + 1.0)
+        for x in drops[net]:
+            via_column(top, VIA2, x, y + 0.05, y + 0.95)
+
+    # R3's lower end up to b on Metal4
+    x, y = ends["r3", "first"]
+    via_stack(top, x, y, 4)
+    rect(top, METAL4, x - 0.45, y - 0.2, x + 0.45, channel["b"] + 1.0)
+    via_column(top, VIA3, x - 0.15, channel["b"] + 0.05, channel["b"] + 0.95)
+
+    # vref_core and ptat_core at the lower ends
+    x0, y = ends["r1a", "first"]
+    x1, _ = ends["r1b", "first"]
+    rect(top, METAL2, x0, y - 0.2, x1, y + 0.2)
+    label(top, METAL2, "vref_core", (x0 + x1) / 2, y, 0.15)
+    x, y = ends["rl", "first"]
+    label(top, METAL2, "ptat_core", x, y, 0.15)
+
+    # pair ports and ground
+    for net in ("tail", "da", "db"):
+        low, high = pair_buses[net]
+        label(top, METAL2, net, pair_x + GATE_PITCH, pair_y + (low + high) / 2, 0.3)
+    label(top, METAL3, "vss", min(drops["vss"]), channel["vss"] + 0.5, 0.3)
+
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
 
