@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""filtemp core layout"""
+"""Kuijk core layout"""
 
 import argparse
 import os
@@ -28,12 +28,12 @@ TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
-# npn13G2 array pitch, with the cells' Activ rings abutted
+# npn13G2 array, pitch with the cells' Activ rings abutted
 NPN_DX = 6.3
 NPN_DY = 6.71
 NPN_COUNT = 14
 
-# rppd strings, units in each of four rows
+# rppd strings, units of each string in every row
 RUN = {"r1a": 15, "r1b": 15, "r3": 2, "rl": 25}
 RES_ROWS = 4
 RES_PITCH = 3.0
@@ -42,7 +42,7 @@ LANE_PITCH = 0.8
 RES_BOTTOM = -4.5
 RES_TOP = (RES_ROWS - 1) * ROW_PITCH + 14.6
 
-# input pair: groups of two fingers sharing a drain, dummies at both ends
+# Input pair, groups of two fingers sharing a drain
 PAIR_GROUPS = "abbaabbaab"
 FINGER_W = 25.0
 FINGER_L = 4.0
@@ -93,6 +93,8 @@ def npn_role(col, row):
 def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
     """Draw the npn13G2 array with its substrate ties and return it with its track ends."""
     cell = lib.new_cell("npn_array")
+
+    # Keep the tracks clear of the emitter's Metal2 pad, which is 1.85 um wide under a narrower pin.
     tracks = {"a": 1.4, "c": 2.1}
 
     for col in range(count):
@@ -101,17 +103,17 @@ def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
             cell.add(gdstk.Reference(kit_cell, (x, y)))
             net = role(col, row)
 
-            # emitter strap to the left ring
+            # Strap the emitter to the left ring
             rect(cell, METAL1, x - 3.0, y - 0.5, x - 0.3, y + 0.5)
 
-            # collector and base joined on the right
+            # Join collector and base on the right
             right = x + 3.0 if net is None else x + 2.4
             rect(cell, METAL1, x + 0.7, y - 1.26, right, y + 1.25)
             if net is not None:
                 rect(cell, VIA1, x + tracks[net] - 0.095, y - 0.5, x + tracks[net] + 0.095, y - 0.31)
                 rect(cell, VIA1, x + tracks[net] - 0.095, y + 0.31, x + tracks[net] + 0.095, y + 0.5)
 
-    # substrate ties on the abutted Activ rings
+    # Contact the abutted rings as substrate ties
     columns = [-2.9] + [k * NPN_DX - NPN_DX / 2 for k in range(1, count)] + [(count - 1) * NPN_DX + 2.9]
     rows = [-2.88] + [k * NPN_DY - 3.13 for k in range(1, count)] + [(count - 1) * NPN_DY + 3.33]
     for x in columns:
@@ -125,7 +127,7 @@ def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
             for x in (-2.25, 0.0, 2.25):
                 rect(cell, CONT, col * NPN_DX + x - 0.08, y - 0.08, col * NPN_DX + x + 0.08, y + 0.08)
 
-    # collector tracks down past the bottom edge, and substrate drops beside them
+    # Run collector tracks and ground drops past the bottom edge
     bottom = rows[0] - 1.0
     drops = {"a": [], "c": [], "vss": columns}
     for col in range(count):
@@ -199,12 +201,12 @@ def resistor_array(lib):
     columns = len(pattern) + 2
     names = list(RUN)
 
-    # units with a dummy at each end of every row
+    # Place the rows with a dummy at each end
     for row in range(RES_ROWS):
         for col in range(columns):
             cell.add(gdstk.Reference(unit, (col * RES_PITCH, row * ROW_PITCH)))
 
-    # series links, each string serpentine along its row
+    # Link each string's units along its row
     ends = {}
     for name in names:
         index = names.index(name)
@@ -220,7 +222,8 @@ def resistor_array(lib):
                     rect(cell, VIA1, x - 0.095, (low + high) / 2 - 0.095, x + 0.095, (low + high) / 2 + 0.095)
                 rect(cell, METAL2, min(xs[k:k + 2]) - 0.3, low, max(xs[k:k + 2]) + 0.3, high)
 
-            # next row, straight up on Metal1 from a top exit or on Metal3 from a bottom exit
+            # Carry the string to the next row or out of the block.
+            # A string with an even count in a row leaves it at the bottom, so it hops over on Metal3.
             exit_side = 1 if len(xs) % 2 else -1
             if row == 0:
                 ends[name, "first"] = xs[0], RES_BOTTOM
@@ -245,7 +248,7 @@ def resistor_array(lib):
                 via_stack(cell, xs[-1], y + ROW_PITCH, 3)
                 rect(cell, METAL3, xs[-1] - 0.05, y - 0.2, xs[-1] + 0.45, y + ROW_PITCH + 0.2)
 
-    # dummies tied at both heads to a Metal1 strap on each side
+    # Tie the dummies' heads to a strap on each side
     for x, side in ((-0.9, 1), (columns * RES_PITCH - 0.1, -1)):
         rect(cell, METAL1, x - 0.3, -0.43, x + 0.3, RES_TOP + 0.2)
         via_stack(cell, x, RES_TOP, 2)
@@ -267,7 +270,7 @@ def input_pair(lib):
     strips.append("tail")
     width = len(gates) * GATE_PITCH + STRIP
 
-    # diffusion, gates and implants
+    # Draw diffusion, gates and gate contacts
     rect(cell, ACTIV, 0, 0, width, FINGER_W)
     rect(cell, PSD, -0.18, -0.8, width + 0.18, FINGER_W + 0.4)
     buses = {"tail": (1.0, 3.0), "da": (11.0, 13.0), "db": (20.0, 22.0), "b": (-3.4, -2.4), "a": (-4.8, -3.8)}
@@ -276,6 +279,7 @@ def input_pair(lib):
         rect(cell, GATPOLY, x, -0.6, x + FINGER_L, FINGER_W + 0.18)
         cont_row(cell, x + 0.15, x + FINGER_L - 0.15, -0.42)
         rect(cell, METAL1, x + 0.1, -0.6, x + FINGER_L - 0.1, -0.25)
+        # Tie each dummy gate to its outer strip, so that drain, gate and source are all tail
         if net == "tail":
             side = x - STRIP / 2 if k == 0 else x + FINGER_L + STRIP / 2
             rect(cell, METAL1, min(side, x + 1), -0.6, max(side, x + FINGER_L - 1), -0.25)
@@ -286,7 +290,7 @@ def input_pair(lib):
         rect(cell, METAL2, middle - 0.25, low, middle + 0.25, -0.2)
         via_column(cell, VIA2, middle, low + 0.05, low + 0.95)
 
-    # source and drain strips onto the Metal2 buses
+    # Contact the strips and drop them onto their buses
     for k, net in enumerate(strips):
         x = k * GATE_PITCH + STRIP / 2
         via_column(cell, CONT, x, 0.07, FINGER_W - 0.07, pitch=0.36, size=0.16)
@@ -294,7 +298,7 @@ def input_pair(lib):
         low, high = buses[net]
         via_column(cell, VIA1, x, low + 0.05, high - 0.05)
 
-    # NWell ring on tail
+    # Ring the well with NWell ties
     ring = (-1.3, -1.9, width + 1.3, FINGER_W + 1.3)
     x0, y0, x1, y1 = ring
     for box in ((x0, y0, x0 + 0.6, y1), (x1 - 0.6, y0, x1, y1), (x0, y0, x1, y0 + 0.6), (x0, y1 - 0.6, x1, y1)):
@@ -307,7 +311,7 @@ def input_pair(lib):
     rect(cell, NWELL, x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
     rect(cell, THICKGATEOX, x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
 
-    # Metal2 buses, tail reaching the ring
+    # Draw the buses, with tail reaching the ring
     for net in ("tail", "da", "db"):
         low, high = buses[net]
         left, right = (x0, x1) if net == "tail" else (-0.2, width + 0.2)
@@ -329,18 +333,22 @@ def build(out):
         lib.add(each)
     top = lib.new_cell("filtemp_core")
 
-    # resistors at the bottom, a bus channel, then the npn array and the pair side by side
+    # Place resistors, bus channel, npn array and pair
     resistors, ends = resistor_array(lib)
     top.add(gdstk.Reference(resistors))
+    print(f"core: resistors, {RES_ROWS} rows of {sum(RUN.values())} units and 2 dummies")
     channel = {net: RES_TOP + 2.0 + 2.0 * k for k, net in enumerate(("vss", "c", "b", "a"))}
     array, tracks, array_bottom = npn_array(lib, npn)
+    # Shift the array by 8.4 um, so that none of its drops meets a resistor drop in the channel.
     array_x, array_y = 8.4, RES_TOP + 14.0
     top.add(gdstk.Reference(array, (array_x, array_y)))
+    print(f"core: npn13G2 array, {NPN_COUNT} x {NPN_COUNT} cells with the outer ring as dummies")
     pair, pair_buses, _ = input_pair(lib)
     pair_x, pair_y = 97.0, RES_TOP + 16.0
     top.add(gdstk.Reference(pair, (pair_x, pair_y)))
+    print(f"core: input pair, groups {PAIR_GROUPS.upper()} between two dummy gates")
 
-    # drops onto the channel buses on Metal2
+    # Drop the block ends onto the channel buses
     drops = {net: [] for net in channel}
     for net, xs in tracks.items():
         for x in xs:
@@ -362,13 +370,13 @@ def build(out):
         for x in drops[net]:
             via_column(top, VIA2, x, y + 0.05, y + 0.95)
 
-    # R3's lower end up to b on Metal4
+    # Lift R3's lower end to b on Metal4
     x, y = ends["r3", "first"]
     via_stack(top, x, y, 4)
     rect(top, METAL4, x - 0.45, y - 0.2, x + 0.45, channel["b"] + 1.0)
     via_column(top, VIA3, x - 0.15, channel["b"] + 0.05, channel["b"] + 0.95)
 
-    # vref_core and ptat_core at the lower ends
+    # Join and label the lower ends
     x0, y = ends["r1a", "first"]
     x1, _ = ends["r1b", "first"]
     rect(top, METAL2, x0, y - 0.2, x1, y + 0.2)
@@ -376,7 +384,7 @@ def build(out):
     x, y = ends["rl", "first"]
     label(top, METAL2, "ptat_core", x, y, 0.15)
 
-    # pair ports and ground
+    # Label the pair's ports and ground
     for net in ("tail", "da", "db"):
         low, high = pair_buses[net]
         label(top, METAL2, net, pair_x + GATE_PITCH, pair_y + (low + high) / 2, 0.3)
@@ -384,6 +392,8 @@ def build(out):
 
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
 
 def main():
