@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met while building the first whole circuit, with its cause and
-fix. Figures name the run that showed them; every run here is on the schematic.
+fix. Figures name the run that showed them. The runs are on the schematic, except in
+the entries on the drawn core, which name a KLayout DRC run of ``layout/core.py``.
 
 Cascode line starved the mirror
 -------------------------------
@@ -131,3 +132,33 @@ powers the macro up at each temperature (5 us ramp, 25 us transient), which need
 operating point. At tt it gives the same outputs as the operating-point start to
 0.02 mV. The psrr and loops testbenches need the operating point for their ac runs
 and stay open at the corners where it fails.
+
+Collector tracks against the emitter pad
+----------------------------------------
+
+The first DRC run of a 4 x 4 npn13G2 array reported five M2.b errors between the
+collector tracks and the emitters. The track had been spaced from the emitter's pin,
+which is 1.49 um wide, but the Metal2 pad under it is 1.85 um wide. The tracks now
+run 1.4 and 2.1 um right of the cell's centre, 0.275 um clear of the pad, which
+meets the 0.24 um space beside a wide line.
+
+NWell ties inside ThickGateOx
+-----------------------------
+
+The first DRC run of the input pair reported NW.e1 on all four sides of its tie ring.
+Inside ThickGateOx the NWell must enclose an N+ tie by 0.62 um, not the 0.24 um of a
+thin-oxide well. The NWell and the ThickGateOx now reach 0.7 um beyond the ring.
+The same run showed M1.b at each dummy gate, whose Metal1 stopped 0.15 um short of
+the outer strip that ties it to tail. The outer strips' Metal1 now runs down to the
+gate contacts.
+
+Drops crowding the bus channel
+------------------------------
+
+The first DRC run of the whole core reported M2.b in the bus channel, where a
+resistor end and a substrate drop of the npn array came down 0.1 um apart. A first
+shift of the array by 1.25 um to the left laid two Via2 columns over each other
+(V2.a) and brought a collector track 0.1 um from R1b's end. The array's first column
+now sits at x = 8.4 um, which keeps every drop of the array at least 1.5 um from
+every resistor drop.
+
