@@ -90,9 +90,10 @@ def npn_role(col, row):
     return "a" if ((col - 1) // 4, (row - 1) // 4) == (1, 1) else "c"
 
 
-def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
-    """Draw the npn13G2 array with its substrate ties and return it with its track ends."""
+def npn_array(lib, kit_cell):
+    """Draw the npn13G2 array with its substrate ties and return it with its drops."""
     cell = lib.new_cell("npn_array")
+    count = NPN_COUNT
 
     # Keep the tracks clear of the emitter's Metal2 pad, which is 1.85 um wide under a narrower pin.
     tracks = {"a": 1.4, "c": 2.1}
@@ -101,7 +102,7 @@ def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
         for row in range(count):
             x, y = col * NPN_DX, row * NPN_DY
             cell.add(gdstk.Reference(kit_cell, (x, y)))
-            net = role(col, row)
+            net = npn_role(col, row)
 
             # Strap the emitter to the left ring
             rect(cell, METAL1, x - 3.0, y - 0.5, x - 0.3, y + 0.5)
@@ -132,7 +133,7 @@ def npn_array(lib, kit_cell, count=NPN_COUNT, role=npn_role):
     drops = {"a": [], "c": [], "vss": columns}
     for col in range(count):
         for net, offset in tracks.items():
-            used = [row for row in range(count) if role(col, row) == net]
+            used = [row for row in range(count) if npn_role(col, row) == net]
             if used:
                 x = col * NPN_DX + offset
                 rect(cell, METAL2, x - 0.2, bottom, x + 0.2, max(used) * NPN_DY + 1.0)
@@ -322,7 +323,7 @@ def input_pair(lib):
         low, high = buses[net]
         rect(cell, METAL3, 0, low, width, high)
 
-    return cell, buses, (x0 - 0.7, y0 - 0.7, x1 + 0.7, y1 + 0.7)
+    return cell, buses
 
 
 def build(out):
@@ -343,7 +344,7 @@ def build(out):
     array_x, array_y = 8.4, RES_TOP + 14.0
     top.add(gdstk.Reference(array, (array_x, array_y)))
     print(f"core: npn13G2 array, {NPN_COUNT} x {NPN_COUNT} cells with the outer ring as dummies")
-    pair, pair_buses, _ = input_pair(lib)
+    pair, pair_buses = input_pair(lib)
     pair_x, pair_y = 97.0, RES_TOP + 16.0
     top.add(gdstk.Reference(pair, (pair_x, pair_y)))
     print(f"core: input pair, groups {PAIR_GROUPS.upper()} between two dummy gates")
