@@ -5,10 +5,11 @@ READING_LOG := build/signoff/filtemp.sim.reading/spec/reading/tt/run.log
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
+GDS := build/layout/filtemp_core.gds
 
-.PHONY: all gmid core test reading constants offset offset-n1 offset-corners signoff clean nodeset startup-offset
+.PHONY: all gmid core test reading constants offset offset-n1 offset-corners signoff clean nodeset startup-offset layout rules layout-plot
 
-all: gmid core
+all: gmid core layout
 
 $(SETUP): requirements.txt
 	python3 -m venv $(VENV)
@@ -24,6 +25,18 @@ build/gmid/sg13_hv_nmos.csv: filtemp/gmid.py filtemp/spice.py $(SETUP)
 core: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 16 --out build/core/core.sp
 	cmp build/core/core.sp blocks/core.sp
+
+# Drawn core for sign-off
+layout: $(SETUP)
+	$(PYTHON) layout/core.py --out $(GDS)
+
+# The project's own latch-up tie and wide-line space check on the drawn core
+rules: layout
+	$(PYTHON) -m filtemp.rules $(GDS) --cell filtemp_core
+
+# Picture of the drawn core for the documents
+layout-plot: layout
+	$(PYTHON) layout/plot.py $(GDS) --cell filtemp_core --out doc/core_layout.png
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
