@@ -106,3 +106,12 @@ def test_log_with_a_solver_detour_fails(detour):
     with pytest.raises(MeasurementError):
         check_log(f"Circuit: filtemp\n{detour}\nvref_v = 1.2\n")
     check_log("Circuit: filtemp\nvref_v = 1.2\n")
+
+
+def test_stepping_is_refused_only_from_the_working_state():
+    text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    check_log(text, start_state=True)
+    with pytest.raises(MeasurementError):
+        check_log(text)
+    with pytest.raises(MeasurementError):
+        check_log("Transient op started\n", start_state=True)
