@@ -7,9 +7,9 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 GDS := build/layout/filtemp_core.gds
 
-.PHONY: all gmid core test reading constants offset offset-n1 offset-corners signoff clean nodeset startup-offset layout rules layout-plot
+.PHONY: all gmid core test reading constants offset offset-n1 offset-corners signoff clean nodeset startup-offset layout extracted rules layout-plot
 
-all: gmid core layout
+all: gmid core layout extracted
 
 $(SETUP): requirements.txt
 	python3 -m venv $(VENV)
@@ -29,6 +29,11 @@ core: $(SETUP)
 # Drawn core for sign-off
 layout: $(SETUP)
 	$(PYTHON) layout/core.py --out $(GDS)
+
+# Simulation netlist of the drawn core: Magic's extraction less the shorted dummies, selft=0
+extracted: layout
+	signoff extract signoff/filtemp_core.toml filtemp_core
+	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --out build/layout/filtemp_core.extracted.spice
 
 # The project's own latch-up tie and wide-line space check on the drawn core
 rules: layout
@@ -56,7 +61,7 @@ offset:
 	signoff sim $(CONFIG) offset --corner tt --out build/offset/n16
 offset-n1: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 1 --out build/n1/core.sp
-	signoff sim $(CONFIG) offset --corner tt -D core=build/n1/core.sp --out build/offset/n1
+	signoff sim $(CONFIG) offset --corner tt --schematic -D core=build/n1/core.sp --out build/offset/n1
 
 signoff:
 	signoff run $(CONFIG)
