@@ -2,6 +2,7 @@ filtemp untrimmed outputs at the operating point
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
+.option itl1=1000 gminsteps=0
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp

@@ -2,6 +2,7 @@ filtemp supply current with both sampling loads switching
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
+.option itl1=1000 gminsteps=0
 
 * Loads on their own supply, so that only the macro's current is read
 vdd vdd 0 {vdd}

@@ -15,8 +15,6 @@ DRIVEN = re.compile(r"^vdd$|\.clock_source$")
 # Instances of the project's own subcircuits; nets inside kit devices are left out
 OWN = {"xdut", "xcore", "xamp", "xmirror", "xstartup", "xscaler", "xamplifier", "xdivider",
        "xbuffer_vref", "xbuffer_vptat", "xload_vref", "xload_vptat"}
-# Inner nets of the core's rppd strings, which the extracted core merges away
-STRING = re.compile(r"^xdut\.xcore\.(r1a|r1b|r3|rl)_\d+$")
 
 # Nets of the top level as the loop testbench names them
 LOOPS = [
@@ -54,9 +52,8 @@ def last_point(raw):
 
 
 def keep(net):
-    """Say whether a net is the project's own and exists in the extracted netlist too."""
-    return (not DRIVEN.search(net) and "#" not in net and not STRING.match(net)
-            and set(net.split(".")[:-1]) <= OWN)
+    """Say whether a net is the project's own; layout/extracted.py keeps the core's names."""
+    return not DRIVEN.search(net) and "#" not in net and set(net.split(".")[:-1]) <= OWN
 
 
 def working_state(corner, temperature):
