@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 GDS := build/layout/filtemp_core.gds
 
-.PHONY: all gmid core test reading constants offset offset-n1 offset-corners signoff clean nodeset startup-offset layout extracted rules layout-plot
+.PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean nodeset startup-offset layout extracted rules layout-plot
 
 all: gmid core layout extracted
 
@@ -76,6 +76,10 @@ nodeset: $(SETUP)
 # Start-up with an amplifier offset of either sign, schematic at tt and -40 C
 startup-offset:
 	signoff sim $(CONFIG) startup_offset --corner tt --out build/startup_offset
+
+# Each block's shortest testbench at the crossings of the specification's ranges
+crossings: $(SETUP)
+	$(PYTHON) -m filtemp.crossings | tee build/crossings.log
 
 # Offset at the slow and fast corners, 30 samples each
 offset-corners:

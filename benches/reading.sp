@@ -2,7 +2,7 @@ filtemp reading from -40 to 125 C
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 .include $ROOT/benches/nodeset.sp
-.option itl1=1000 gminsteps=0
+.option itl1=1000 gminsteps=0 noinit
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp
