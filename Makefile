@@ -6,6 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
 GDS := build/layout/filtemp_core.gds
+EXTRACTED := build/layout/filtemp_core.extracted.spice
 
 .PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean nodeset startup-offset layout extracted rules layout-plot
 
@@ -27,43 +28,45 @@ core: $(SETUP)
 	cmp build/core/core.sp blocks/core.sp
 
 # Drawn core for sign-off
-layout: $(SETUP)
+layout: $(GDS)
+$(GDS): layout/core.py $(SETUP)
 	$(PYTHON) layout/core.py --out $(GDS)
 
 # Simulation netlist of the drawn core: Magic's extraction less the shorted dummies, selft=0
-extracted: layout
+extracted: $(EXTRACTED)
+$(EXTRACTED): $(GDS) blocks/core.sp layout/extracted.py
 	signoff extract signoff/filtemp_core.toml filtemp_core
-	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --out build/layout/filtemp_core.extracted.spice
+	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --out $(EXTRACTED)
 
 # The project's own latch-up tie and wide-line space check on the drawn core
-rules: layout
+rules: $(GDS)
 	$(PYTHON) -m filtemp.rules $(GDS) --cell filtemp_core
 
 # Picture of the drawn core for the documents
-layout-plot: layout
+layout-plot: $(GDS)
 	$(PYTHON) layout/plot.py $(GDS) --cell filtemp_core --out doc/core_layout.png
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # Whole macro at typical, reading from -40 to 125 C
-reading: $(SETUP)
+reading: $(EXTRACTED)
 	signoff sim $(CONFIG) reading --corner tt
 	$(PYTHON) -m filtemp.post reading --log $(READING_LOG) --table
 
 # Datasheet constants A and B from the typical reading
-constants: $(SETUP)
+constants: $(EXTRACTED)
 	-signoff sim $(CONFIG) reading --corner tt
 	$(PYTHON) -m filtemp.constants $(READING_LOG)
 
 # Offset at N = 16 (the product) and N = 1, 30 samples at tt
-offset:
+offset: $(EXTRACTED)
 	signoff sim $(CONFIG) offset --corner tt --out build/offset/n16
 offset-n1: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 1 --out build/n1/core.sp
 	signoff sim $(CONFIG) offset --corner tt --schematic -D core=build/n1/core.sp --out build/offset/n1
 
-signoff:
+signoff: all
 	signoff run $(CONFIG)
 
 clean:
@@ -73,8 +76,8 @@ clean:
 nodeset: $(SETUP)
 	$(PYTHON) -m filtemp.nodeset
 
-# Start-up with an amplifier offset of either sign, schematic at tt and -40 C
-startup-offset:
+# Start-up with an amplifier offset of either sign, tt at both temperature ends
+startup-offset: $(EXTRACTED)
 	signoff sim $(CONFIG) startup_offset --corner tt --out build/startup_offset
 
 # Each block's shortest testbench at the crossings of the specification's ranges
@@ -82,6 +85,6 @@ crossings: $(SETUP)
 	$(PYTHON) -m filtemp.crossings | tee build/crossings.log
 
 # Offset at the slow and fast corners, 30 samples each
-offset-corners:
+offset-corners: $(EXTRACTED)
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 --out build/offset/slow_cold
 	signoff sim $(CONFIG) offset --corner fast_hot --samples 30 --out build/offset/fast_hot
