@@ -133,6 +133,51 @@ operating point. At tt it gives the same outputs as the operating-point start to
 0.02 mV. The psrr and loops testbenches need the operating point for their ac runs
 and stay open at the corners where it fails.
 
+Hints from each corner's own state
+----------------------------------
+
+The tt hints were 0.09 V off at ``pg`` for slow_cold and 0.19 V off for fast_hot, so
+the ac runs at -40 C of both corners did not solve, and tt at -40 C and slow_cold at
+27 C solved only through ngspice's silent transient fallback. ``make nodeset`` now
+powers the macro up at each corner and at -40, 27 and 125 C (``benches/block/power_up.sp``,
+29.45 us) and writes the state at the end as hints. The hint file picks the corner by
+its supply (``.if``) and the temperature by the parameter ``hint_t``, which every
+testbench sets to its own temperature before a ``reset``. With these hints the psrr
+run at slow_cold -40 C and the loops run at fast_hot -40 C solved by plain Newton
+(``signoff sim``, schematic). Every testbench that starts from the operating point now
+fails when its log shows stepping, the transient fallback or a hint on a net that does
+not exist (``filtemp/post.py``).
+
+Hints lost on the extracted core
+--------------------------------
+
+Magic names the inner nets of the core's rppd strings after their positions, so 224
+hints named nets that the extracted netlist does not have. With those hints left out,
+the reading at tt 125 C and the supply run at tt 125 C solved their operating point
+only through source stepping (``signoff sim``, extracted core). ``layout/extracted.py``
+now walks each string from its top and gives its inner nets the schematic's names,
+so every hint reaches its net on both netlists.
+
+Reading testbench run time
+--------------------------
+
+The power-up at every temperature took 14 minutes a corner in one thread, and at
+slow_cold VPTAT still rose by 0.16 to 0.20 mV through the averaging window. With the
+corner's own hints the reading starts each temperature from its operating point, which
+is also the quiet state that the end-of-track errors are compared with, runs 12 us and
+averages periods 4 to 11. The tt corner took 4.7 minutes on the schematic.
+
+End-of-track error through nbias
+--------------------------------
+
+Against the quiet state, the sampled VREF missed by 146 uV at tt 27 C, and vref_core
+sat 73 uV low at every end of track (``benches/block/end_of_track.sp``, schematic).
+The buffers' output sinks and the scaler hang on nbias, and each track edge kicked
+the line through their gate-drain capacitance into the core loop's bias. A 10 pF
+cap_cmim on nbias brought the sampled VREF to 19 uV and vref_core to 28 uV at tt.
+At slow_cold -40 C the VREF buffer itself then remained 210 uV short of its input at
+the sampling instant.
+
 Collector tracks against the emitter pad
 ----------------------------------------
 
