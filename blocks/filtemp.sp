@@ -34,4 +34,10 @@ cw_vptat vptat vss 40f
 * track. 6724 um2 of cap_cmim (10 pF) keeps the end-of-track error within 0.04 mV from -40 to
 * 125 C, at a time constant of about 1.3 us with RL.
 xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
+
+* Reservoir on nbias
+* The buffers' output sinks hang on nbias, and each track edge kicked it through their
+* gate-drain capacitance into the core loop's bias. vref_core then sat 73 uV low at the
+* end of track (tt 27 C). 6724 um2 of cap_cmim (10 pF) holds it to 28 uV.
+xcreservoir_nbias nbias vss cap_cmim w=82u l=82u
 .ends filtemp
