@@ -23,28 +23,30 @@ xmcascode_ref cascode cascode sink vss sg13_hv_nmos w=1u l=2u
 xmsink_ref sink sink vss vss sg13_hv_nmos w=1.6u l=20u
 
 * input pair
-* tail, two reference units: 2.1 uA at tt 27 C, Vds - Vdsat 0.43 V at slow_cold with 1.18 V in
-xmtail tail pbias vdd vdd sg13_hv_pmos w=6u l=4u ng=2
-* pair, gm/ID 10 at -40 C, L=8u (gm/ID table): 0.073 uA/um, so I_tail/gm stays >= 0.2 V at every corner (0.21 V at slow_cold)
-xminn fold_a inn tail vdd sg13_hv_pmos w=10u l=8u ng=2
-* matched to xminn, kept small so its gate charge settles through 140 kohm within the track phase
-xminp fold_b in tail vdd sg13_hv_pmos w=10u l=8u ng=2
+* tail, four reference units: 4.1 uA at tt 27 C, Vds - Vdsat 0.41 V at slow_cold with 1.18 V in
+xmtail tail pbias vdd vdd sg13_hv_pmos w=12u l=4u ng=4
+* pair, gm/ID 9.3 at -40 C, L=4u (gm/ID table): 0.18 uA/um at slow_cold, so I_tail/gm stays >= 0.2 V at every corner (0.22 V at -40 C)
+xminn fold_a inn tail vdd sg13_hv_pmos w=8u l=4u ng=2
+* matched to xminn, 32 um2 of gate so that its charge settles through 140 kohm within the track phase
+xminp fold_b in tail vdd sg13_hv_pmos w=8u l=4u ng=2
 
 * folding
-* fold sinks, 2.1x the sink reference: 2.2 uA, Vds - Vdsat 0.76 V at slow_cold
-xmsink_a fold_a sink vss vss sg13_hv_nmos w=3.2u l=20u
-xmsink_b fold_b sink vss vss sg13_hv_nmos w=3.2u l=20u
-* folding cascodes, gm/ID 9 at 27 C, L=2u (gm/ID table): 0.91 uA/um, 1.1 uA each, Vds - Vdsat 0.89 V at slow_cold
-xmcascode_a top cascode fold_a vss sg13_hv_nmos w=1u l=2u
-xmcascode_b stage1 cascode fold_b vss sg13_hv_nmos w=1u l=2u
-* top mirror, gm/ID 13 at 27 C, L=4u (gm/ID table): 0.054 uA/um, so its Vsg matches the output device and the mirror sees equal Vds
+* fold sinks, 3x the sink reference: 3.3 uA, Vds - Vdsat 0.77 V at slow_cold
+xmsink_a fold_a sink vss vss sg13_hv_nmos w=4.8u l=20u
+xmsink_b fold_b sink vss vss sg13_hv_nmos w=4.8u l=20u
+* folding cascodes, gm/ID 8.7 at 27 C, L=2u (gm/ID table): 1.0 uA/um, 1.3 uA each, Vds - Vdsat 0.94 V at slow_cold
+xmcascode_a top cascode fold_a vss sg13_hv_nmos w=1.3u l=2u
+xmcascode_b stage1 cascode fold_b vss sg13_hv_nmos w=1.3u l=2u
+* top mirror, gm/ID 13 at 27 C, L=4u (gm/ID table): 0.054 uA/um, long for matching
 xmtop_a top top vdd vdd sg13_hv_pmos w=24u l=4u ng=4
-* mirror output, Vds - Vdsat 0.72 V at slow_cold
+* mirror output, Vds - Vdsat 0.69 V at slow_cold
 xmtop_b stage1 top vdd vdd sg13_hv_pmos w=24u l=4u ng=4
 
 * output stage
-* output device, gm/ID 13 at 27 C, L=1u (gm/ID table): 0.22 uA/um, 20.6 uA in 96u, gm/ID 16.7 at slow_cold, sources the track charge
-xmout out stage1 vdd vdd sg13_hv_pmos w=96u l=1u ng=12
+* output device, gm/ID 13 at 27 C, L=0.5u (gm/ID table): 0.43 uA/um, 20.6 uA in 48u, gm/ID 16.6 at slow_cold, sources the track charge
+* L=0.5u keeps the gate on stage1 small, because that gate and the 4 pF load set the second pole.
+* Its Vsg sits about 50 mV below the mirror's, which leaves less than 30 uV of systematic offset.
+xmout out stage1 vdd vdd sg13_hv_pmos w=48u l=0.5u ng=12
 * output sink, 8x the nbias diode: 20.6 uA at tt 27 C, 14.9 uA at slow_cold, Vds - Vdsat 1.03 V at slow_cold
 xmsink_out out nbias vss vss sg13_hv_nmos w=64u l=4u ng=8
 * nulling resistor, 200 squares of rppd (about 52 kohm), puts the left-half-plane zero near 5 MHz
