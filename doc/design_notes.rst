@@ -162,3 +162,70 @@ shift of the array by 1.25 um to the left laid two Via2 columns over each other
 now sits at x = 8.4 um, which keeps every drop of the array at least 1.5 um from
 every resistor drop.
 
+
+Output buffer short of the sampling instant
+-------------------------------------------
+
+At slow_cold the sampled VREF ended the track phase 0.25 mV below its quiet value,
+while ``vref_scaled`` was only 38 uV low (end-of-track probe of the whole macro,
+``benches/block/end_of_track.sp``). The buffer slewed and overshot for about 200 ns
+after the track edge and then settled as one exponential with a time constant of
+about 70 ns. A 1 mV input step on the buffer alone, with 4 pF on its output, decayed
+at the same rate down to 1 uV, so no slow doublet was involved. The tail was the
+closed loop's own pole, because the loop crossed over at only 1.6 MHz at slow_cold
+(loop testbench, ``benches/block/buffer_loop.sp``).
+
+The crossover was raised to 2.9 MHz at slow_cold:
+
+- The tail went from two to four reference units, and the fold sinks to three sink
+  units.
+- The pair went to 8u/4u, which keeps I_tail/gm at 0.22 V at -40 C with less gate on
+  the core nodes. At 10u/4u it was 0.204 V.
+- The folding cascodes went to 1.3 um, so that they stay at the density of their gate
+  diode.
+- The output device went to 48u/0.5u, which halves the gate on stage1 and lifts the
+  second pole.
+
+A Miller capacitor of 0.3 pF was tried first and was dropped. It left 41 deg of
+phase margin at slow_cold and 33 deg at fast_hot, because the output device's gate
+is about as large as the Miller capacitor and the second pole fell with it.
+
+.. list-table:: End of track against the quiet value, whole macro
+   :header-rows: 1
+
+   * - Case
+     - VREF before
+     - VREF after
+     - VPTAT before
+     - VPTAT after
+   * - slow_cold, -40 C
+     - -254 uV
+     - +7 uV
+     - +59 uV
+     - +16 uV
+   * - tt, 27 C
+     - -19 uV
+     - +6 uV
+     - +45 uV
+     - +16 uV
+   * - fast_hot, 125 C
+     - -37 uV
+     - -4 uV
+     - +51 uV
+     - +18 uV
+   * - slow_cold process at 125 C
+     - not solved
+     - +38 uV
+     - not solved
+     - +48 uV
+   * - fast_hot process at -40 C
+     - -17 uV
+     - +2 uV
+     - +35 uV
+     - +13 uV
+
+Before the change, the operating point of the slow_cold case at 125 C fell back to a
+transient start, so its quiet value was not a settled state. After it, that case
+solves by source stepping. Most of its VPTAT figure (+32 uV) is ptat_core itself. The
+phase margin is at least 69 deg at every corner from -40 to 125 C, and the macro draws
+112.5 uA at tt (107.7 uA before).
