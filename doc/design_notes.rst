@@ -183,8 +183,8 @@ The crossover was raised to 2.9 MHz at slow_cold:
   the core nodes. At 10u/4u it was 0.204 V.
 - The folding cascodes went to 1.3 um, so that they stay at the density of their gate
   diode.
-- The output device went to 48u/0.5u, which halves the gate on stage1 and lifts the
-  second pole.
+- The output device went to 48u/0.5u, which cuts its gate on stage1 to a quarter
+  and lifts the second pole.
 
 A Miller capacitor of 0.3 pF was tried first and was dropped. It left 41 deg of
 phase margin at slow_cold and 33 deg at fast_hot, because the output device's gate
