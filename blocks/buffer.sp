@@ -45,7 +45,7 @@ xmtop_b stage1 top vdd vdd sg13_hv_pmos w=24u l=4u ng=4
 * output stage
 * output device, gm/ID 13 at 27 C, L=0.5u (gm/ID table): 0.43 uA/um, 20.6 uA in 48u, gm/ID 16.6 at slow_cold, sources the track charge
 * L=0.5u keeps the gate on stage1 small, because that gate and the 4 pF load set the second pole.
-* Its Vsg sits about 50 mV below the mirror's, which leaves less than 30 uV of systematic offset.
+* Its Vsg sits 50 to 70 mV below the mirror's, which leaves under 30 uV of systematic offset.
 xmout out stage1 vdd vdd sg13_hv_pmos w=48u l=0.5u ng=12
 * output sink, 8x the nbias diode: 20.6 uA at tt 27 C, 14.9 uA at slow_cold, Vds - Vdsat 1.03 V at slow_cold
 xmsink_out out nbias vss vss sg13_hv_nmos w=64u l=4u ng=8
