@@ -1,4 +1,5 @@
 filtemp loop gains with every loop closed at its operating point
+.include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
 
 * The top level is wired out here with a zero-volt source and an idle current source at
@@ -25,20 +26,8 @@ vinj_vptat_buffer vptat_buffer_load vptat_buffer_drive dc 0 ac 0
 iinj_vptat_buffer vss vptat_buffer_load dc 0 ac 0
 vlink_vptat vptat_buffer_drive vptat dc 0
 
-* Wire loads and reservoir as in the top level
-cw_vref_core vref_core vss 30f
-cw_ptat_core ptat_core vss 30f
-cw_tail tail vss 20f
-cw_da da vss 10f
-cw_db db vss 10f
-cw_pg core_load vss 30f
-cw_pc pc vss 20f
-cw_nbias nbias vss 40f
-cw_sense sense vss 10f
-cw_vref_scaled vref_scaled vss 20f
-cw_vref vref vss 40f
-cw_vptat vptat vss 40f
-xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
+* Wiring as in the top level, with pg on the load side of the break
+xwiring vss vref_core ptat_core tail da db core_load pc nbias sense vref_scaled vref vptat filtemp_wiring
 .ends filtemp_loops
 
 vdd vdd 0 {vdd}

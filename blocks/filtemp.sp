@@ -13,6 +13,14 @@ xscaler vdd vss vref_core vref_scaled nbias filtemp_scaler
 xbuffer_vref vdd vss vref_scaled vref nbias filtemp_buffer
 xbuffer_vptat vdd vss ptat_core vptat nbias filtemp_buffer
 
+* Wiring between the blocks
+xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat filtemp_wiring
+.ends filtemp
+
+* Wire loads and reservoirs of the nets between blocks, apart so that the loop testbench
+* can open the loops around the same wiring
+.subckt filtemp_wiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat
+
 * Wire loads between blocks
 * Runs of 100 to 300 um at about 0.1 fF/um, the output pins at 400 um
 cw_vref_core vref_core vss 30f
@@ -40,4 +48,4 @@ xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
 * gate-drain capacitance into the core loop's bias. vref_core then sat 73 uV low at the
 * end of track (tt 27 C). 6724 um2 of cap_cmim (10 pF) holds it to 28 uV.
 xcreservoir_nbias nbias vss cap_cmim w=82u l=82u
-.ends filtemp
+.ends filtemp_wiring
