@@ -1,42 +1,68 @@
 * filtemp error amplifier
 
+* The pair in the core folds into NMOS sinks, and cascodes carry its current up to a
+* PMOS mirror, so the first stage's output na sits near vdd. The second stage is a PMOS
+* from vdd into pg, and the Miller network across it makes pg follow vdd above the
+* dominant pole. na keeps its name because the start-up testbenches force it to vdd.
 .subckt filtemp_amp vdd vss tail da db pg pc nbias sense
 
 * Tail, 1.5 mirror units from pg
 xrt vdd st vdd rppd w=1u l=46u b=3
 xmt tail pg st vdd sg13_hv_pmos w=37.5u l=8u
 
-* NMOS mirror load, long for offset
-* 3.75 uA at 0.19 uA/um is gm/ID 7 at 27 C (gm/ID table, L=8u)
-xmla da da vss vss sg13_hv_nmos w=20u l=8u
-xmlb db da vss vss sg13_hv_nmos w=20u l=8u
+* Fold bias, a quarter mirror unit into the sink reference
+* The sink line carries about 170 um2 of gate. With 20 um sinks (1900 um2) it charged so
+* slowly that the first stage stayed saturated after each start-up pulse at tt -40 C.
+xrf vdd sf vdd rppd w=1u l=46u b=23
+xmf sink pg sf vdd sg13_hv_pmos w=6.25u l=8u
+xmsr sink sink vss vss sg13_hv_nmos w=2.4u l=8u
 
-* Second stage, same density as the load so that db sits at V(da)
-xm2 pg db vss vss sg13_hv_nmos w=26.5u l=8u
-xr2 vdd s2 vdd rppd w=1u l=46u b=5
-xm2l pg na s2 vdd sg13_hv_pmos w=25u l=8u
+* Cascode gate, an eighth of a mirror unit
+* A diode at the sink density plus 44 rppd segments (0.34 V at tt 27 C) puts da and db
+* 0.16 to 0.29 V above the sinks' Vdsat over the corners. Fed from its own copy, because
+* in series with the sink reference it starved the sinks whenever pg ran low.
+xrg vdd sg vdd rppd w=1u l=46u b=47
+xmg cascode pg sg vdd sg13_hv_pmos w=3.125u l=8u
+xrb cascode bottom vss rppd w=1u l=46u b=43
+xmgd bottom bottom vss vss sg13_hv_nmos w=1.2u l=8u
+
+* Fold sinks, one mirror unit each
+* 5.3 uA at 0.54 uA/um is gm/ID 6.2 at 27 C (gm/ID table, L=8u)
+xmsa da sink vss vss sg13_hv_nmos w=9.6u l=8u ng=2
+xmsb db sink vss vss sg13_hv_nmos w=9.6u l=8u ng=2
+
+* Folding cascodes
+* 1.3 uA at 0.13 uA/um is gm/ID 17.6 at 27 C (gm/ID table, L=2u)
+xmca mirror cascode da vss sg13_hv_nmos w=10u l=2u
+xmcb na cascode db vss sg13_hv_nmos w=10u l=2u
+
+* Top mirror
+* 1.3 uA at 0.21 uA/um is gm/ID 5.4 at 27 C (gm/ID table, L=8u), so its share of offset stays small
+xmta mirror mirror vdd vdd sg13_hv_pmos w=6u l=8u
+xmtb na mirror vdd vdd sg13_hv_pmos w=6u l=8u
+
+* Second stage
+* 5.3 uA at 0.13 uA/um is gm/ID 11.8 at 27 C (gm/ID table, L=2u), 63 uS against 3.5 pF of gate on pg
+xm2 pg na vdd vdd sg13_hv_pmos w=40u l=2u ng=4
+* one mirror unit, twice the nbias diode
+xm2s pg nbias vss vss sg13_hv_nmos w=16u l=4u ng=4
 
 * Miller network
 xrz pg pgz vss rppd w=1u l=46u b=2
-* 1024 um2 of cap_cmim (1.5 pF) puts the core loop's crossover near 450 kHz with 74 deg of margin
-* at tt 27 C. With 256 um2 it crossed at 1.4 MHz with -10 deg, and the macro rang up under the
-* sampling loads.
-xcc pgz db cap_cmim w=32u l=32u
+* 1024 um2 of cap_cmim (1.5 pF), core loop crossover near 0.5 MHz at tt 27 C
+xcc pgz na cap_cmim w=32u l=32u
 
 * Bias line nbias, half a mirror unit from pg
 xrn vdd sn vdd rppd w=1u l=46u b=11
 xmn nbias pg sn vdd sg13_hv_pmos w=12.5u l=8u
 xmnd nbias nbias vss vss sg13_hv_nmos w=8u l=4u ng=2
 
-* Load reference for the second stage, a fifth of a mirror unit
-xmas na nbias vss vss sg13_hv_nmos w=3.2u l=4u
-xra vdd sa vdd rppd w=1u l=46u b=29
-xma na na sa vdd sg13_hv_pmos w=5u l=8u
-
-* Cascode line: the 0.96 V rppd drop sets the mirror's Vsd
-* xmb runs at the cascodes' density with the same source potential, so their body effect matches
+* Cascode line: the rppd drop sets the mirror's Vsd
+* xmb runs at the cascodes' density with the same source potential, so their body effect matches.
+* 28 segments (0.86 V at tt 27 C) leave xmbs 0.19 V above Vdsat at ss 3.0 V 125 C and the
+* mirror device 0.19 V at -40 C. With 32 segments xmbs sat 3 mV from triode at ss 3.0 V 125 C.
 xmbs pc nbias vss vss sg13_hv_nmos w=8u l=4u ng=2
-xrx vdd sx vdd rppd w=1u l=46u b=31
+xrx vdd sx vdd rppd w=1u l=46u b=27
 xmb pc pc sx vdd sg13_hv_pmos w=12.5u l=4u
 
 * Start-up sense copy, 0.4 of a mirror unit
@@ -47,6 +73,9 @@ xms sense pg ss vdd sg13_hv_pmos w=10u l=8u
 cw_tail tail vdd 10f
 cw_pg pg vss 30f
 cw_na na vdd 5f
+cw_mirror mirror vdd 5f
+cw_cascode cascode vss 5f
+cw_sink sink vss 5f
 cw_pc pc vdd 10f
 cw_nbias nbias vss 10f
 .ends filtemp_amp
