@@ -131,3 +131,59 @@ powers the macro up at each temperature (5 us ramp, 25 us transient), which need
 operating point. At tt it gives the same outputs as the operating-point start to
 0.02 mV. The psrr and loops testbenches need the operating point for their ac runs
 and stay open at the corners where it fails.
+
+Folded error amplifier
+----------------------
+
+The Miller network of the first amplifier held ``pg`` to the ground-referenced node
+``db``, so supply ripple landed on the pass device's Vsg above about 0.5 kHz. The
+amplifier now folds the pair's current through NMOS sinks and cascodes up to a PMOS
+mirror, and its second stage is a PMOS from vdd into ``pg``. The Miller capacitor
+across that PMOS makes it look like a diode from vdd at high frequency, so ``pg``
+follows the supply. At tt 27 C the rejection of VREF at 10 kHz went from 35.0 dB to
+50.8 dB and that of ``vref_core`` from 37.5 dB to 76.8 dB (psrr testbench). The core
+loop crosses over near 0.5 MHz with 70 deg of margin at 27 and 125 C (loop testbench).
+The faults met on the way are listed below.
+
+Cascode gate in series with the sink reference
+----------------------------------------------
+
+The first cut took the cascode gate from the top of an rppd string above the sink
+reference diode, all in one quarter-unit branch. When the start-up pulse held ``pg``
+low, the drop on the string grew with the current until the branch's PMOS left
+saturation, the sinks fell below half the tail current, and the folded stage saturated
+with ``na`` low. The driver then pulled ``pg`` to about vdd - 0.7 V, the core
+collapsed and the start-up fired again, every 2 to 3 us (power-up transient of the
+core loop, tt -40 C). The cascode gate now has its own eighth-unit branch.
+
+Slow sink line at start-up
+--------------------------
+
+With the sinks at L = 20 um for offset, the sink line carried about 1900 um2 of NMOS
+gate, which the 1 uA reference took several microseconds to charge. During that time
+the sinks sat at 0.1 to 0.2 V of gate while the tail already ran at full current, the
+first stage saturated as above, and the macro never left the start-up cycle at
+tt -40 C (power-up transient of the core loop, 300 us). The sinks are now at
+L = 8 um with 170 um2 on the line, and the core settles within 20 us of the ramp. The
+price is offset: the sinks' share rises to about 1.5 times that of the former mirror
+load, so the offset run must be repeated.
+
+Operating point of the folded amplifier
+---------------------------------------
+
+The hints of the seed file (``da`` and ``db`` at 0.75 V, no hints on the new nets)
+left gmin and source stepping stalled at tt 27 C, so ``make nodeset`` failed. The
+operating-point testbench now also hints the amplifier, mirror, scaler and buffer nets.
+With the hints generated at 27 C, the psrr testbench still fails to solve at tt -40 C
+and 125 C, and the loop testbench at tt -40 C, while the old amplifier solved them by
+source stepping. The core loop testbench solves at every temperature and crossing, and
+the power-up transients settle at -40 C.
+
+Cascode line headroom
+---------------------
+
+At ss 3.0 V 125 C the cascode-line sink ``xmbs`` sat 3 mV from triode, because ``pc``
+is one PTAT rppd drop plus one body-biased Vsg below vdd (core loop testbench,
+slow_cold). The rppd string went from 32 to 28 segments. ``xmbs`` now has 0.19 V of
+margin there and the mirror device keeps 0.19 V at -40 C, where the PTAT drop is
+smallest.
