@@ -31,8 +31,8 @@ foreach t -40 27 125
   let m9 = @n.xamp.xm2.nsg13_hv_pmos[vds]-@n.xamp.xm2.nsg13_hv_pmos[vdss]
   let m10 = @n.xamp.xm2s.nsg13_hv_nmos[vds]-@n.xamp.xm2s.nsg13_hv_nmos[vdss]
   let m11 = @n.xamp.xmbs.nsg13_hv_nmos[vds]-@n.xamp.xmbs.nsg13_hv_nmos[vdss]
-  let m14 = @n.xamp.xmf.nsg13_hv_pmos[vds]-@n.xamp.xmf.nsg13_hv_pmos[vdss]
-  echo "  margins pass=$&m1 cas=$&m2 copycas=$&m3 tail=$&m4 pair=$&m5 sink=$&m6 fold=$&m7 top=$&m8 drive=$&m9 load2=$&m10 casbias=$&m11 foldcopy=$&m14"
+  let m12 = @n.xamp.xmf.nsg13_hv_pmos[vds]-@n.xamp.xmf.nsg13_hv_pmos[vdss]
+  echo "  margins pass=$&m1 cas=$&m2 copycas=$&m3 tail=$&m4 pair=$&m5 sink=$&m6 fold=$&m7 top=$&m8 drive=$&m9 load2=$&m10 casbias=$&m11 foldcopy=$&m12"
   echo "  levels na=$&v(xamp.na) mirror=$&v(xamp.mirror) cascode=$&v(xamp.cascode) sink=$&v(xamp.sink)"
   echo "  ids pass=$&@n.xmirror.xmp1.nsg13_hv_pmos[ids] tail=$&@n.xamp.xmt.nsg13_hv_pmos[ids] sink=$&@n.xamp.xmsa.nsg13_hv_nmos[ids] fold=$&@n.xamp.xmca.nsg13_hv_nmos[ids] st2=$&@n.xamp.xm2.nsg13_hv_pmos[ids] load2=$&@n.xamp.xm2s.nsg13_hv_nmos[ids] nb=$&@n.xamp.xmnd.nsg13_hv_nmos[ids] ref=$&@n.xamp.xmf.nsg13_hv_pmos[ids]"
 end
