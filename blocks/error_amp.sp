@@ -42,8 +42,12 @@ xmta mirror mirror vdd vdd sg13_hv_pmos w=6u l=8u
 xmtb na mirror vdd vdd sg13_hv_pmos w=6u l=8u
 
 * Second stage
+* The series device, two mirror units wide and gated by pg, caps the pull-up at the current
+* the core runs at. Without it the driver threw pg past the working point after each start-up
+* pulse, the core collapsed and the start-up fired again (two to three pulses, 14 us at tt).
+xm2lim s2 pg vdd vdd sg13_hv_pmos w=50u l=8u ng=2
 * 5.3 uA at 0.13 uA/um is gm/ID 11.8 at 27 C (gm/ID table, L=2u), 63 uS against 3.5 pF of gate on pg
-xm2 pg na vdd vdd sg13_hv_pmos w=40u l=2u ng=4
+xm2 pg na s2 vdd sg13_hv_pmos w=40u l=2u ng=4
 * one mirror unit, twice the nbias diode
 xm2s pg nbias vss vss sg13_hv_nmos w=16u l=4u ng=4
 

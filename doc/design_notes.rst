@@ -141,9 +141,9 @@ amplifier now folds the pair's current through NMOS sinks and cascodes up to a P
 mirror, and its second stage is a PMOS from vdd into ``pg``. The Miller capacitor
 across that PMOS makes it look like a diode from vdd at high frequency, so ``pg``
 follows the supply. At tt 27 C the rejection of VREF at 10 kHz went from 35.0 dB to
-50.8 dB and that of ``vref_core`` from 37.5 dB to 76.8 dB (psrr testbench). The core
-loop crosses over near 0.5 MHz with 70 deg of margin at 27 and 125 C (loop testbench).
-The faults met on the way are listed below.
+50.8 dB and that of ``vref_core`` from 37.5 dB to 78.3 dB (psrr testbench, 50.6 and
+79.8 dB at 125 C). The core loop crosses over at 0.46 MHz with 58.6 deg of margin at
+27 and 125 C (loop testbench). The faults met on the way are listed below.
 
 Cascode gate in series with the sink reference
 ----------------------------------------------
@@ -174,10 +174,24 @@ Operating point of the folded amplifier
 The hints of the seed file (``da`` and ``db`` at 0.75 V, no hints on the new nets)
 left gmin and source stepping stalled at tt 27 C, so ``make nodeset`` failed. The
 operating-point testbench now also hints the amplifier, mirror, scaler and buffer nets.
-With the hints generated at 27 C, the psrr testbench still fails to solve at tt -40 C
-and 125 C, and the loop testbench at tt -40 C, while the old amplifier solved them by
-source stepping. The core loop testbench solves at every temperature and crossing, and
-the power-up transients settle at -40 C.
+With the hints generated at 27 C, the psrr and loop testbenches still fail to solve at
+tt -40 C, while the old amplifier solved them by source stepping. They solve at 27 and
+125 C. The core loop testbench solves at every temperature and crossing, and the
+power-up transients of the whole macro settle at -40 C.
+
+Driver overshoot after the start-up pulse
+-----------------------------------------
+
+The start-up pulse drags ``na`` down with ``pg`` through the Miller capacitor, so on
+release the PMOS driver is fully on. It threw ``pg`` far past the working point, the
+core collapsed and the start-up fired again, two to three times before the loop caught
+(power-up transient of the core loop, 14 us at tt 27 C). In the reading testbench the
+core was still settling in the sampling window from -40 to 50 C, and the trimmed error
+read 4.13 C. A two-unit PMOS gated by ``pg`` now sits in series with the driver. It
+runs in triode at the working point (37 mV at tt 27 C) and caps the pull-up at the
+current that the core already carries, so ``pg`` can no longer be thrown into the
+collapsed state. One start-up pulse suffices, the core settles within 12 us, and the
+trimmed error is 1.66 C. The source resistance costs the core loop 11 deg of margin.
 
 Cascode line headroom
 ---------------------
