@@ -274,3 +274,73 @@ transient start, so its quiet value was not a settled state. After it, that case
 solves by source stepping. Most of its VPTAT figure (+32 uV) is ptat_core itself. The
 phase margin is at least 69 deg at every corner from -40 to 125 C, and the macro draws
 112.5 uA at tt (107.7 uA before).
+
+Folded error amplifier
+----------------------
+
+The Miller network of the first amplifier held ``pg`` to the ground-referenced node
+``db``, so supply ripple landed on the pass device's Vsg above about 0.5 kHz. The
+amplifier now folds the pair's current through NMOS sinks and cascodes up to a PMOS
+mirror, and its second stage is a PMOS from vdd into ``pg``. The Miller capacitor
+across that PMOS makes it look like a diode from vdd at high frequency, so ``pg``
+follows the supply. At tt 27 C the rejection of VREF at 10 kHz went from 35.0 dB to
+50.8 dB and that of ``vref_core`` from 37.5 dB to 78.3 dB (psrr testbench, 50.6 and
+79.8 dB at 125 C). The core loop crosses over at 0.46 MHz with 58.6 deg of margin at
+27 and 125 C (loop testbench). The faults met on the way are listed below.
+
+Cascode gate in series with the sink reference
+----------------------------------------------
+
+The first cut took the cascode gate from the top of an rppd string above the sink
+reference diode, all in one quarter-unit branch. When the start-up pulse held ``pg``
+low, the drop on the string grew with the current until the branch's PMOS left
+saturation, the sinks fell below half the tail current, and the folded stage saturated
+with ``na`` low. The driver then pulled ``pg`` to about vdd - 0.7 V, the core
+collapsed and the start-up fired again, every 2 to 3 us (power-up transient of the
+core loop, tt -40 C). The cascode gate now has its own eighth-unit branch.
+
+Slow sink line at start-up
+--------------------------
+
+With the sinks at L = 20 um for offset, the sink line carried about 1900 um2 of NMOS
+gate, which the 1 uA reference took several microseconds to charge. During that time
+the sinks sat at 0.1 to 0.2 V of gate while the tail already ran at full current, the
+first stage saturated as above, and the macro never left the start-up cycle at
+tt -40 C (power-up transient of the core loop, 300 us). The sinks are now at
+L = 8 um with 170 um2 on the line, and the core settles within 20 us of the ramp. The
+price is offset: the sinks' share rises to about 1.5 times that of the former mirror
+load, so the offset run must be repeated.
+
+Operating point of the folded amplifier
+---------------------------------------
+
+The hints of the seed file (``da`` and ``db`` at 0.75 V, no hints on the new nets)
+left gmin and source stepping stalled at tt 27 C, so ``make nodeset`` failed. The
+operating-point testbench now also hints the amplifier, mirror, scaler and buffer nets.
+With the hints generated at 27 C, the psrr and loop testbenches still fail to solve at
+tt -40 C, while the old amplifier solved them by source stepping. They solve at 27 and
+125 C. The core loop testbench solves at every temperature and crossing, and the
+power-up transients of the whole macro settle at -40 C.
+
+Driver overshoot after the start-up pulse
+-----------------------------------------
+
+The start-up pulse drags ``na`` down with ``pg`` through the Miller capacitor, so on
+release the PMOS driver is fully on. It threw ``pg`` far past the working point, the
+core collapsed and the start-up fired again, two to three times before the loop caught
+(power-up transient of the core loop, 14 us at tt 27 C). In the reading testbench the
+core was still settling in the sampling window from -40 to 50 C, and the trimmed error
+read 4.13 C. A two-unit PMOS gated by ``pg`` now sits in series with the driver. It
+runs in triode at the working point (37 mV at tt 27 C) and caps the pull-up at the
+current that the core already carries, so ``pg`` can no longer be thrown into the
+collapsed state. One start-up pulse suffices, the core settles within 12 us, and the
+trimmed error is 1.66 C. The source resistance costs the core loop 11 deg of margin.
+
+Cascode line headroom
+---------------------
+
+At ss 3.0 V 125 C the cascode-line sink ``xmbs`` sat 3 mV from triode, because ``pc``
+is one PTAT rppd drop plus one body-biased Vsg below vdd (core loop testbench,
+slow_cold). The rppd string went from 32 to 28 segments. ``xmbs`` now has 0.19 V of
+margin there and the mirror device keeps 0.19 V at -40 C, where the PTAT drop is
+smallest.
