@@ -13,10 +13,10 @@ cload_vptat vptat 0 4p
 .save v(vref) v(vptat) v(vdd)
 
 .control
-* Shift the threshold of the load device on node da by 3 mV of either sign. The load's
-* gm is 0.39 of the pair's, so that is 1.2 mV at the input, eight sigma of the pair.
+* Shift the threshold of the fold sink on node da by 2.5 mV of either sign. The sink's
+* gm is about half the pair's, so that is 1.2 mV at the input, eight sigma of the pair.
 let case = 0
-foreach shift 3m -3m
+foreach shift 2.5m -2.5m
   foreach dead 0 1
     if $dead = 0
       alterparam v_start = 0
@@ -28,7 +28,7 @@ foreach shift 3m -3m
       alterparam pg_start = $&supply
     end
     reset
-    alter @n.xdut.xamp.xmla.nsg13_hv_nmos[delvto] = $shift
+    alter @n.xdut.xamp.xmsa.nsg13_hv_nmos[delvto] = $shift
     tran 5n 30u
     meas tran supply find v(vdd) at=29u
     let k = 0

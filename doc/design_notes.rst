@@ -18,7 +18,7 @@ cascodes' density with their source potential, so the body effect cancels. The
 mirror's Vsd is the rppd drop less its own degeneration.
 
 Input pair squeezed at 125 C
----------------------------
+----------------------------
 
 With the NMOS mirror load at L = 16 um, ``da`` sat at 0.82 V at 125 C while the
 tail fell to 1.04 V, so the input pair had 66 mV of Vds - Vdsat (core loop testbench,
