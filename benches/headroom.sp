@@ -1,0 +1,39 @@
+filtemp saturation margins at the operating point
+.include $ROOT/blocks/filtemp.sp
+.include $ROOT/benches/adc_load.sp
+.include $ROOT/benches/nodeset.sp
+.option itl1=1000 gminsteps=0 noinit
+
+vdd vdd 0 {vdd}
+xdut vdd 0 vref vptat filtemp
+xload_vref vref sample_vref vdd 0 adc_load
+xload_vptat vptat sample_vptat vdd 0 adc_load
+
+.control
+* Pick the hints of this temperature
+set run_temp = $temp
+alterparam hint_t = $run_temp
+reset
+option temp = $run_temp
+op
+
+* Vds - Vdsat of every mirror, cascode and sink that carries the loop's current; the pair
+* sits in the drawn core, whose devices are renumbered, and is read at the crossings
+let worst = 10
+foreach device xmirror.xmp1 xmirror.xmp2 xmirror.xmpc1 xmirror.xmpc2 xmirror.xmc xmirror.xmcc xamp.xmt xamp.xmta xamp.xmtb xamp.xm2 xamp.xmf xamp.xmg xamp.xmn xamp.xmb xscaler.xamplifier.xmtail xscaler.xamplifier.xmin xscaler.xamplifier.xmfb xscaler.xamplifier.xmsource
+  let margin = @n.xdut.{$device}.nsg13_hv_pmos[vds] - @n.xdut.{$device}.nsg13_hv_pmos[vdss]
+  echo "margin: $device $&margin"
+  if margin < worst
+    let worst = margin
+  end
+end
+foreach device xamp.xmsa xamp.xmsb xamp.xmca xamp.xmcb xamp.xm2s xamp.xmbs xamp.xmnd xscaler.xamplifier.xmload xscaler.xamplifier.xmmirror xscaler.xamplifier.xmdrive
+  let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
+  echo "margin: $device $&margin"
+  if margin < worst
+    let worst = margin
+  end
+end
+echo "margin_v = $&worst"
+.endc
+.end
