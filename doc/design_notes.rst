@@ -344,3 +344,71 @@ is one PTAT rppd drop plus one body-biased Vsg below vdd (core loop testbench,
 slow_cold). The rppd string went from 32 to 28 segments. ``xmbs`` now has 0.19 V of
 margin there and the mirror device keeps 0.19 V at -40 C, where the PTAT drop is
 smallest.
+
+Start-up released a starved core
+--------------------------------
+
+With the folded amplifier and 10 pF on nbias, the power-up at slow_cold -40 C ended
+with vref_core at 0.42 V, ptat_core at 0 V and both outputs railed near 2.3 V
+(``make nodeset``, schematic). nbias charged slowly, so the cascode line pc stayed
+near vdd (2.75 V) and the mirror's cascodes cut the core off, while the start-up's
+sense copy, which had no cascode, still carried a quarter of its normal current and
+released the pull-down. Without the reservoir, or with 2 pF, the same power-up
+reached the working state. The sense copy now has its own cascode on pc, so it
+conducts only when the core's branches can, and the power-up at slow_cold -40 C with
+10 pF on nbias reaches vref_core = 1.050 V.
+
+Block testbenches at the crossings
+----------------------------------
+
+``make crossings`` runs each block's shortest testbench at slow and cold (ss, 3.0 V,
+-40 C), slow and hot at low supply (ss, 3.0 V, 125 C), fast and hot at low supply
+(ff, 3.0 V, 125 C), and with MOS and passives at opposite corners (ss MOS with bcs
+passives and hbt at 3.0 V and -40 C, ff MOS with wcs passives and hbt at 3.0 V and
+125 C). The table holds the figures of the run on the schematic after the folded
+amplifier and the faster buffer were merged, and before the start-up's sense copy got
+its cascode, which moves none of them. The core loop testbench sweeps -40, 27 and 125 C
+itself, so its two ss 3.0 V rows are one run. Every run completed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Core loop, least Vds - Vdsat (V)
+     - Scaler, margin (deg) and kick residual (mV)
+     - Buffers, end-of-track error VREF / VPTAT (mV)
+     - Start-up, release / re-engage (uA)
+   * - ss, 3.0 V, -40 C
+     - 0.161 (fold sink), 0.186 (cascode-line sink), 0.194 (pass)
+     - 71.3, 0.068
+     - 0.021 / 0.019
+     - 0.331 / 0.217
+   * - ss, 3.0 V, 125 C
+     - as above
+     - 64.8, 0.670
+     - 0.013 / 0.013
+     - 0.503 / 0.214
+   * - ff, 3.0 V, 125 C
+     - 0.160 (fold sink), 0.186 (pass), 0.196 (pair)
+     - 48.9, 3.137
+     - 0.042 / 0.043
+     - 0.616 / 0.259
+   * - ss MOS, bcs passives, 3.0 V, -40 C
+     - 0.147 (cascode-line sink), 0.158 (fold sink), 0.175 (pass)
+     - 54.6, 0.128
+     - 0.017 / 0.018
+     - 0.402 / 0.246
+   * - ff MOS, wcs passives, 3.0 V, 125 C
+     - 0.163 (fold sink), 0.205 (pass), 0.217 (pair)
+     - 64.9, 0.690
+     - 0.039 / 0.038
+     - 0.506 / 0.234
+
+Every device of the core loop keeps at least 0.1 V of Vds - Vdsat at every crossing.
+The scaler's kick residual at 125 C and 3.0 V reads high because its testbench picks
+the stand-in nbias current from the supply alone, so at 3.0 V and 125 C it runs the
+scaler at the slow and cold current (1.8 uA instead of about 3.3 uA). In the macro the
+scaler is biased from the core, and the project's headroom row holds the slow corner
+at 125 C (ss, 3.0 V) on the whole macro. A testbench that picks the bias from both
+supply and temperature has not been written, so the scaler's kick at ff, 3.0 V and
+125 C with its real bias is not measured.
