@@ -12,10 +12,12 @@ xload_vptat vptat sample_vptat vdd 0 adc_load
 .save v(sample_vref) v(sample_vptat) v(vref) v(vptat) v(xdut.vref_core) v(xdut.ptat_core)
 
 .control
+* Start at -40 C from the corner's own hints, then walk up in temperature: each operating
+* point starts from the state at the temperature before, because Newton from the hints
+* alone did not solve at 100 and 125 C
+alterparam hint_t = -40
+reset
 foreach t -40 -15 10 27 50 75 100 125
-  * Start from the operating point at this temperature, hinted from its own corner's state
-  alterparam hint_t = $t
-  reset
   option temp = $t
   tran 2n 12u
 
