@@ -16,6 +16,7 @@ alterparam hint_t = $run_temp
 reset
 option temp = $run_temp
 op
+echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 
 * Vds - Vdsat of every mirror, cascode and sink that carries the loop's current; the pair
 * sits in the drawn core, whose devices are renumbered, and is read at the crossings

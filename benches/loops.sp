@@ -48,7 +48,7 @@ alterparam hint_t = $run_temp
 reset
 option temp = $run_temp
 op
-echo "operating point: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core) pg=$&v(xdut.core_load)"
+echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 
 foreach loop core scaler vref_buffer vptat_buffer
   * Inject a voltage: T_v = -v(drive)/v(load)

@@ -18,6 +18,7 @@ alterparam hint_t = $run_temp
 reset
 option temp = $run_temp
 op
+echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 ac dec 20 100 1meg
 meas ac vref_gain find vdb(vref) at=10k
 meas ac core_gain find vdb(xdut.vref_core) at=10k

@@ -20,6 +20,7 @@ alterparam hint_t = $run_temp
 reset
 option temp = $run_temp
 op
+echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 tran 2n 10u
 meas tran idd_average avg i(vdd) from=2u to=10u
 let idd = -idd_average * 1e6

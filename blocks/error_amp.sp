@@ -69,9 +69,12 @@ xmbs pc nbias vss vss sg13_hv_nmos w=8u l=4u ng=2
 xrx vdd sx vdd rppd w=1u l=46u b=27
 xmb pc pc sx vdd sg13_hv_pmos w=12.5u l=4u
 
-* Start-up sense copy, 0.4 of a mirror unit
+* Start-up sense copy, 0.4 of a mirror unit, cascoded like the core's branches
+* Without the cascode the copy conducted in a state where pc sat near vdd and cut the core
+* off, so the start-up released a dead core (power-up at slow_cold -40 C with 10 pF on nbias).
 xrs vdd ss vdd rppd w=1u l=46u b=14
-xms sense pg ss vdd sg13_hv_pmos w=10u l=8u
+xms dsense pg ss vdd sg13_hv_pmos w=10u l=8u
+xmsc sense pc dsense vdd sg13_hv_pmos w=10u l=4u
 
 * Wire loads
 cw_tail tail vdd 10f

@@ -46,8 +46,6 @@ xcreservoir_ptat ptat_core vss cap_cmim w=82u l=82u
 * Reservoir on nbias
 * The buffers' output sinks hang on nbias, and each track edge kicked it through their
 * gate-drain capacitance into the core loop's bias. vref_core then sat 73 uV low at the
-* end of track (tt 27 C). 1296 um2 of cap_cmim (2 pF) holds the line. With 10 pF the line
-* lagged so far at power-up (slow_cold -40 C) that the cascode line cut the core off while
-* the start-up's sense copy already released.
-xcreservoir_nbias nbias vss cap_cmim w=36u l=36u
+* end of track (tt 27 C). 6724 um2 of cap_cmim (10 pF) holds it to 28 uV.
+xcreservoir_nbias nbias vss cap_cmim w=82u l=82u
 .ends filtemp_wiring

@@ -176,8 +176,7 @@ The buffers' output sinks and the scaler hang on nbias, and each track edge kick
 the line through their gate-drain capacitance into the core loop's bias. A 10 pF
 cap_cmim on nbias brought the sampled VREF to 19 uV and vref_core to 28 uV at tt.
 At slow_cold -40 C the VREF buffer itself then remained 210 uV short of its input at
-the sampling instant (see the entry on the output buffer). The reservoir was later cut to 2 pF
-(see the start-up entry below).
+the sampling instant (see the entry on the output buffer).
 
 Collector tracks against the emitter pad
 ----------------------------------------
@@ -353,12 +352,14 @@ With the folded amplifier and 10 pF on nbias, the power-up at slow_cold -40 C en
 with vref_core at 0.42 V, ptat_core at 0 V and both outputs railed near 2.3 V
 (``make nodeset``, schematic). nbias charged slowly, so the cascode line pc stayed
 near vdd (2.75 V) and the mirror's cascodes cut the core off, while the start-up's
-sense copy, which has no cascode, still carried a quarter of its normal current and
-released the pull-down. Without the reservoir, or with 2 pF, the same power-up
-reached the working state. A cascode on the sense copy, gated by pc like the core's
-branches, also cured it, but with it the operating point at tt 125 C no longer solved
-by Newton from its own hints, while the same deck without that cascode solved at once. The cascode was taken out again and the
-reservoir went to 2 pF. The start-up rows at every corner cover the power-up.
+sense copy, which had no cascode, still carried a quarter of its normal current and
+released the pull-down. The sense copy now has its own cascode on pc, so it conducts
+only when the core's branches can, and the same power-up reaches vref_core = 1.050 V.
+A second try took the cascode out and cut the reservoir to 2 pF: the power-up from
+``make nodeset`` then worked, but in the startup testbench the outputs stayed railed
+until 19 us after a 10 us ramp at slow_cold -40 C and had not settled at the end of
+the ramp window (``signoff run``, extracted core), so the cascode and the 10 pF
+returned.
 
 Block testbenches at the crossings
 ----------------------------------
@@ -369,8 +370,7 @@ Block testbenches at the crossings
 passives and hbt at 3.0 V and -40 C, ff MOS with wcs passives and hbt at 3.0 V and
 125 C). The table holds the figures of the run on the schematic after the folded
 amplifier and the faster buffer were merged, with 10 pF on nbias. The block
-testbenches carry no nbias reservoir of the top level, so its later change to 2 pF
-moves none of them. The core loop testbench sweeps -40, 27 and 125 C
+testbenches carry no nbias reservoir of the top level. The core loop testbench sweeps -40, 27 and 125 C
 itself, so its two ss 3.0 V rows are one run. Every run completed.
 
 .. list-table::

@@ -31,6 +31,14 @@ def check_log(text, start_state=False):
             raise MeasurementError(f"the log says '{detour}'")
 
 
+def working_state(text):
+    """Refuse an operating point that is not the core's working state."""
+    for row in read_points(text, "state", ["vref_core", "ptat_core"]):
+        if not (0.95 < row["vref_core"] < 1.15 and row["ptat_core"] > 0.3):
+            raise MeasurementError(f"operating point off the working state: {row}")
+    return {}
+
+
 def reading_points(text, gain):
     """Return the reading bench's rows with the ratio and trimmed error of each."""
     rows = read_points(text, "point", POINT_FIELDS)
@@ -117,9 +125,12 @@ def main():
 
     try:
         text = log.read_text()
-        check_log(text, start_state=args.bench.startswith("startup"))
+        # The reading's power-up from a dead supply may step; its start from the working state may not
+        working, _, powered = text.partition("power-up:")
+        check_log(working, start_state=args.bench.startswith("startup"))
+        check_log(powered, start_state=True)
         if args.bench == "check":
-            figures = {}
+            figures = working_state(text)
         elif args.bench == "reading":
             gain, offset = load_constants()
             figures = reading_figures(text, gain)

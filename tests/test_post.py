@@ -4,7 +4,7 @@ import pytest
 
 from filtemp.measure import MeasurementError
 from filtemp.post import (check_log, offset_figures, reading_figures, startup_figures,
-                          startup_offset_figures)
+                          startup_offset_figures, working_state)
 
 KELVIN = 273.15
 
@@ -115,3 +115,15 @@ def test_stepping_is_refused_only_from_the_working_state():
         check_log(text)
     with pytest.raises(MeasurementError):
         check_log("Transient op started\n", start_state=True)
+
+
+@pytest.mark.parametrize("state", ["state: vref_core=0.41 ptat_core=0.0\n",
+                                   "state: vref_core=1.048 ptat_core=0.01\n",
+                                   "state: vref_core=1.048\n", "vref_v = 1.18\n"])
+def test_operating_point_off_the_working_state_fails(state):
+    with pytest.raises(MeasurementError):
+        working_state(state)
+
+
+def test_working_state_passes():
+    assert working_state("state: vref_core=1.0483 ptat_core=0.6876\n") == {}
