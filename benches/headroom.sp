@@ -20,19 +20,22 @@ echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 
 * Vds - Vdsat of every mirror, cascode and sink that carries the loop's current; the pair
 * sits in the drawn core, whose devices are renumbered, and is read at the crossings
-let worst = 10
+let worst = -1
+let first = 1
 foreach device xmirror.xmp1 xmirror.xmp2 xmirror.xmpc1 xmirror.xmpc2 xmirror.xmc xmirror.xmcc xamp.xmt xamp.xmta xamp.xmtb xamp.xm2 xamp.xmf xamp.xmg xamp.xmn xamp.xmb xscaler.xamplifier.xmtail xscaler.xamplifier.xmin xscaler.xamplifier.xmfb xscaler.xamplifier.xmsource
   let margin = @n.xdut.{$device}.nsg13_hv_pmos[vds] - @n.xdut.{$device}.nsg13_hv_pmos[vdss]
   echo "margin: $device $&margin"
-  if margin < worst
+  if first = 1 | margin < worst
     let worst = margin
+    let first = 0
   end
 end
 foreach device xamp.xmsa xamp.xmsb xamp.xmca xamp.xmcb xamp.xm2s xamp.xmbs xamp.xmnd xscaler.xamplifier.xmload xscaler.xamplifier.xmmirror xscaler.xamplifier.xmdrive
   let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
   echo "margin: $device $&margin"
-  if margin < worst
+  if first = 1 | margin < worst
     let worst = margin
+    let first = 0
   end
 end
 echo "margin_v = $&worst"

@@ -11,7 +11,7 @@ xdut vdd 0 vref vptat filtemp
 xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 
-.save i(vdd)
+.save i(vdd) v(xdut.vref_core) v(xdut.ptat_core)
 
 .control
 * Pick the hints of this temperature

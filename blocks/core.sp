@@ -9,6 +9,8 @@ xmpb db b tail tail sg13_hv_pmos w=250u l=4u ng=10
 
 * begin of typed-out array
 * Typed out by blocks/core_array.py --per-unit 16; do not edit by hand.
+* selft=0: a Q1 device carries at most 0.5 uA at about 0.7 V, under 0.4 uW, and heats
+* by well under 0.01 K; the self-heating network also stalls at zero current
 * Q1: one unit of 16 npn13G2, diode-connected
 xq1_00 a a vss vss npn13G2 Nx=1 selft=0
 xq1_01 a a vss vss npn13G2 Nx=1 selft=0

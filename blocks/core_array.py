@@ -17,7 +17,9 @@ ENDS = {"r1a": ("vref_core", "a"), "r1b": ("vref_core", "b"),
 
 def npn_lines(per_unit):
     """Return Q1 (one unit) and Q2 (eight units), each unit a cluster of separate devices."""
-    lines = [f"* Q1: one unit of {per_unit} npn13G2, diode-connected"]
+    lines = ["* selft=0: a Q1 device carries at most 0.5 uA at about 0.7 V, under 0.4 uW, and heats",
+             "* by well under 0.01 K; the self-heating network also stalls at zero current",
+             f"* Q1: one unit of {per_unit} npn13G2, diode-connected"]
     lines += [f"xq1_{k:02d} a a vss vss npn13G2 Nx=1 selft=0" for k in range(per_unit)]
     lines.append(f"* Q2: eight units of {per_unit} npn13G2, diode-connected")
     for unit in range(8):

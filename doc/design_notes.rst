@@ -163,9 +163,12 @@ Reading testbench run time
 
 The power-up at every temperature took 14 minutes a corner in one thread, and at
 slow_cold VPTAT still rose by 0.16 to 0.20 mV through the averaging window. With the
-corner's own hints the reading starts each temperature from its operating point, which
-is also the quiet state that the end-of-track errors are compared with, runs 12 us and
-averages periods 4 to 11. The tt corner took 4.7 minutes on the schematic.
+corner's own hints the reading starts each temperature from -40 to 75 C at its
+operating point, which is also the quiet state that the end-of-track errors are
+compared with, runs 12 us and averages periods 4 to 11. At 100 and 125 C the operating
+point did not solve (see "Operating point at 125 C"), so those two temperatures power
+the macro up over 5 us and average periods 27 to 34. A corner took 18 minutes with the
+extracted core (``signoff run``).
 
 End-of-track error through nbias
 --------------------------------
@@ -415,3 +418,39 @@ scaler is biased from the core, and the project's headroom row holds the slow co
 at 125 C (ss, 3.0 V) on the whole macro. A testbench that picks the bias from both
 supply and temperature has not been written, so the scaler's kick at ff, 3.0 V and
 125 C with its real bias is not measured.
+
+Operating point at 125 C, three attempts
+----------------------------------------
+
+With the folded amplifier and the extracted core, the operating point at tt 125 C and
+at slow_cold 125 C does not solve by Newton, so the psrr, loops and headroom runs there
+either step or fall back on a transient and are refused (``signoff run``, extracted
+core). Every other corner and temperature solves by plain Newton.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Outcome
+   * - Hints from each corner's own power-up at -40, 27 and 125 C, with the string nets
+       named on the extracted core
+     - ``signoff run``, extracted core
+     - -40 and 27 C solve at every corner; tt 125 C steps and then falls back, slow_cold
+       125 C needs source stepping
+   * - Walk in temperature from 27 C in steps of 25 K, each operating point starting
+       from the one before
+     - op testbench at tt, slow_cold and fast_hot, schematic
+     - tt failed at 100 C, slow_cold stepped at 51 C, fast_hot failed at -40 C
+   * - Solver settings: rshunt 1e10 and 1e11, gmin 1e-10, abstol 1e-10 with vntol 1e-5,
+       reltol 1e-3
+     - op testbench at tt 125 C, schematic
+     - every setting still stepped
+
+At tt 125 C two schematic decks that differ only in the order in which the
+blocks are included gave different outcomes: one solved by Newton at once, the other
+stepped. The operating point there is numerically marginal, and its cause is not
+found. The rows at 125 C of tt and slow_cold
+stay open in ``signoff/pending`` with the figures of their stepped runs. The reading
+testbench powers the macro up at 100 and 125 C instead of starting from the operating
+point, so the reading rows do not depend on it.

@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan of filtemp was reviewed against the specification and its locked limits
-before any circuit was drawn, and again when the scaling divider left the core. Each
-finding below holds a failing case that was shown by hand calculation or by a kit
-probe. The last column names the run that covers the finding and its figure today;
-"tt" is the typical corner (3.3 V, 27 C) and every figure is from the schematic.
+before any circuit was drawn, again when the scaling divider left the core, and again
+after the first whole circuit, before the core was drawn (R12 to R21 and L1 to L5).
+Each finding below holds a failing case that was shown by hand calculation, a kit
+probe or a run. The last column names the run that covers the finding and its figure;
+"tt" is the typical corner (3.3 V, 27 C). Figures of R1 to R11 are from the schematic
+as it stood then. Figures of R12 onwards name their level, and "the sign-off run" is
+``signoff run`` of both configurations on the design as committed, with the core
+extracted, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +100,123 @@ probe. The last column names the run that covers the finding and its figure toda
      - Cured with R10: every microampere of the pass device now flows in the npn
        branches. The start-up case is run with amplifier offsets of both signs.
      - ``make startup-offset``: with +1 mV and -1 mV on the pair at -40 C (tt) the macro starts from the ramp and from the zero-current state, VREF 1.187 V and 1.165 V at 20 us
+   * - R12
+     - 10 kHz ripple on vdd at tt 27 C: VREF rejected 35.0 dB. The Miller network from
+       pg to node b held pg to ground above 0.5 kHz, so the ripple sat on the pass
+       device's Vsg.
+     - high
+     - The error amplifier folds the pair's current up to a PMOS mirror at vdd, and a
+       PMOS second stage from vdd drives pg with its Miller network, so pg follows vdd
+       above the dominant pole. A 10 pF reservoir on nbias and a faster buffer came
+       with R15.
+     - psrr bench, extracted core: 61.65 to 64.61 dB at the seven runs whose operating
+       point solves by Newton. tt 125 C gives no operating point and slow_cold 125 C
+       steps (see R13)
+   * - R13
+     - The ac runs at slow_cold and fast_hot -40 C had no operating point, two more
+       solved only through the transient fallback, and 224 of 301 hints named nets that
+       the extracted core does not have.
+     - high
+     - ``make nodeset`` writes hints from a power-up at every corner and at -40, 27 and
+       125 C, picked by supply and ``hint_t``. ``layout/extracted.py`` gives the
+       extracted string nets their schematic names. A testbench fails when its log
+       shows stepping, the transient fallback or a hint on a missing net, or when its
+       operating point is not the working state.
+     - psrr and loops benches, extracted core: every run at -40 and 27 C solves by
+       Newton. tt 125 C and slow_cold 125 C do not, after three attempts (design
+       notes, "Operating point at 125 C"), and stay open
+   * - R14
+     - ss, 3.0 V, 125 C: the cascode-line sink sat 3 mV from triode; at ff, 3.0 V,
+       125 C the pair had 0.167 V.
+     - high
+     - The cascode line's rppd string went from 32 to 28 segments, and the amplifier's
+       new devices were sized for 0.1 V at every crossing.
+     - ``make crossings``, schematic: at least 0.147 V at every crossing. The project's
+       row ``headroom`` holds 0.1 V at both temperature ends of every corner, which
+       includes ss, 3.0 V, 125 C (extracted core)
+   * - R15
+     - Against its quiet value the sampled VREF missed by 0.14 to 0.29 mV at the
+       extreme corners, and the bench compared it with vref_scaled, itself kicked.
+     - medium
+     - Each output is compared with its own quiet value (the operating point, or the
+       end of the reset phase for a power-up). The buffers' output sinks kicked nbias,
+       so nbias got a 10 pF reservoir, and the VREF buffer was made faster (design
+       notes).
+     - reading bench, rows ``settle_vref`` and ``settle_vptat``, extracted core:
+       VREF 0.041 / 0.037 / 0.047 mV and VPTAT 0.015 / 0.017 / 0.015 mV at tt / slow_cold / fast_hot (worst over -40 to 125 C)
+   * - R16
+     - At slow_cold VPTAT still rose by 0.16 to 0.20 mV through the averaging window.
+     - medium
+     - From -40 to 75 C the reading starts at the operating point, the quiet state, and
+       averages periods 4 to 11. At 100 and 125 C it powers up and averages periods
+       27 to 34, after the 18.5 us start-up.
+     - reading bench, extracted core
+   * - R17
+     - ``make test`` on a fresh clone stopped with "No module named pytest".
+     - high
+     - Every make target builds ``build/venv`` from ``requirements.txt`` on first use.
+     - the README's two commands in a fresh clone with an empty home folder, in
+       ``.ci/run``
+   * - R18
+     - CI took 31 minutes on 8 cores before any extraction; the reading took 14 minutes
+       a corner and the start-up fault reran 7-minute transients.
+     - high
+     - The reading starts from the operating point where it solves (4.7 minutes at tt
+       on the schematic), the start-up bench runs 70 us instead of 120 us, the planted
+       start-up fault aims at the short ``startup_offset`` bench, the extracted core
+       loses its shorted dummies and runs its npn13G2 at selft=0, and both
+       configurations start at once.
+     - README, run-time table, measured
+   * - R19
+     - The start-up with an amplifier offset of either sign ran outside CI.
+     - medium
+     - The ``startup_offset`` bench (no sampling loads) starts from the ramp and from
+       the zero-current state with 2.5 mV of either sign on a fold sink, 1.2 mV at
+       the input, at every corner and both temperature ends.
+     - project row ``startup_offset``, extracted core: 12.5 to 18.5 us over the six runs; with the start-up pull-down removed (planted fault) 999 us at four of six
+   * - R20
+     - Test inputs lived inside the tests.
+     - low
+     - A reading log captured from ngspice, a truncated copy and a garbled copy live in
+       ``tests/cases``.
+     - ``tests/test_cases.py``
+   * - R21
+     - A capacitance-only extraction can fail ``core_function`` only when the core is
+       dead or miswired.
+     - medium
+     - The end-of-track error of each output and the end-of-track excursion of
+       vref_core and ptat_core are rows of the project's own configuration at every
+       corner, each at most 0.1 mV.
+     - reading bench, rows ``settle_vref``, ``settle_vptat``, ``kick_vref_core`` and
+       ``kick_ptat_core``, extracted core
+   * - L1
+     - The offset row with the extracted core: hints on the string nets that Magic
+       renames; with partial hints 16 of 30 samples failed.
+     - high
+     - As R13: the string nets keep their schematic names.
+     - offset bench, extracted core: 2.59 C, 30 of 30 samples solved
+   * - L2
+     - Compensation to vdd by a capacitor from pg alone needs 15 nF for 43 deg.
+     - high
+     - As R12: Miller splitting around a PMOS second stage from vdd.
+     - loops bench, extracted core: core loop 55.5 to 62.5 deg at the seven runs that
+       solve; start-up row 12.5 to 18.5 us over the six runs
+   * - L3
+     - CI with the drawn core on 8 cores: 36 to 43 minutes.
+     - high
+     - As R18.
+     - README, run-time table
+   * - L4
+     - LU.b on a 14 x 14 npn13G2 array: the cells' p+ rings are uncontacted, and a pair
+       dummy at a drain end stays in LVS.
+     - high
+     - Every ring is contacted to vss with Metal1. The project's own rule check counts
+       only contacted p+ as a tie. The pair's groups end on tail and its dummies tie
+       drain, gate and source to tail.
+     - ``make rules`` (0 violations), DRC and LVS of ``signoff/filtemp_core.toml`` (pass)
+   * - L5
+     - ``core_function`` cannot be moved by a capacitance-only extraction.
+     - medium
+     - Kept as the analog configuration's smoke test; the rows of R21 judge the drawn
+       core's capacitance.
+     - ``core_function``: 1.1791 / 1.1812 / 1.1741 V at tt / slow_cold / fast_hot; R21 rows

@@ -21,7 +21,7 @@ def main():
     gain, offset = reading_constants(temperatures, ratios)
     data = {
         "generated_by": "make constants (filtemp/constants.py); do not edit by hand",
-        "source": "reading testbench at tt, schematic",
+        "source": "reading testbench at tt, extracted core",
         "gain_c": round(gain, 4),
         "offset_c": round(offset, 4),
         "points": len(rows),

@@ -21,7 +21,9 @@ npn13G2, rppd and cap_cmim only.
       └───────────────────────────────────────────────────┘
 ```
 
-A Kuijk core makes both voltages from one PTAT current. The error amplifier forces
+A Kuijk core makes both voltages from one PTAT current, and it is drawn: `layout/core.py`
+places the npn array, the rppd strings and the amplifier input pair, and every testbench of
+the macro simulates the core's extracted netlist with the other blocks as schematics. The error amplifier forces
 the tops of Q1 (one unit) and of R3 (over Q2, eight units) equal, so each branch
 carries I = ΔVbe/R3 and the copy of that current into RL gives VPTAT = (RL/R3)·ΔVbe.
 The core's zero-TC voltage is about 1.05 V on this kit, so a regulated scaler lifts
@@ -37,78 +39,103 @@ input, a 4 pF capacitor tracked for the first half of each 1 us period.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and is what
-`signoff run signoff/filtemp.toml` printed in `.ci/run` on a fresh clone on 2026-12-25,
-except the offset at N = 1, which comes from `make offset-n1` and was post-processed
-with the same constants. The trimmed error and the offset use the
-constants A = 488.6049 C and B = -258.1481 C in `filtemp/constants.json`.
+Every figure of the macro below is from the extracted core with every other block as its
+schematic, and comes from `signoff run` of both configurations in the working tree on
+2026-12-25 (the design as committed, except the supply current, which comes from
+`signoff sim ... supply --corner tt` after its testbench saved the nets that its state
+check reads). The trimmed errors were post-processed from that run's reading logs with the
+constants A = 488.7661 C and B = -258.1531 C that `make constants` then made from its
+typical reading (`filtemp/constants.json`). The three corners are tt, slow_cold and
+fast_hot, in that order.
 
-| Figure | Limit | Value | Corner | From | Run |
+| Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
-| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 2.01 / 2.16 C | tt / slow_cold / fast_hot | schematic | signoff run, reading |
-| VREF box coefficient | at most 40 ppm/C | 17.1 / 36.0 / 10.0 ppm/C | tt / slow_cold / fast_hot | schematic | signoff run, reading |
-| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1791 V | tt | schematic | signoff run, reading |
-| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9284 / 0.9286 / 0.9283 V | tt / slow_cold / fast_hot | schematic | signoff run, reading |
-| VPTAT departure from PTAT (own row) | at most 3% | 1.70 / 1.71 / 1.70% | tt / slow_cold / fast_hot | schematic | reading logs of the signoff run, post-processed |
-| supply current, both loads switching | at most 130 uA | 107.7 uA | tt | schematic | signoff run, supply |
-| start-up, worst of ramp and zero-current state | at most 50 us | 14.5 us | every corner, -40 and 125 C | schematic | signoff run, startup |
-| VREF supply rejection at 10 kHz | at least 40 dB | 34.96 dB (open) | tt 27 C | schematic | signoff run, psrr |
-| core loop phase margin | at least 45 deg | 73.1 / 73.5 / 74.1 deg | tt at -40 / 27 / 125 C | schematic | signoff run, loops |
-| VREF buffer phase margin | at least 45 deg | 70.7 / 70.8 / 70.4 deg | tt at -40 / 27 / 125 C | schematic | signoff run, loops |
-| VPTAT buffer phase margin | at least 45 deg | 71.4 / 71.4 / 71.0 deg | tt at -40 / 27 / 125 C | schematic | signoff run, loops |
-| reading offset, 1 sigma, N = 16 | at most 3 C | 2.22 C (30 of 30 samples) | tt 27 C | schematic | signoff run, offset |
-| reading offset, 1 sigma, N = 1 | none | 5.53 C (26 of 30 samples solved) | tt 27 C | schematic | make offset-n1 |
+| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.15 C | all three | extracted | signoff run, reading |
+| VREF box coefficient | at most 40 ppm/C | 16.6 / 34.3 / 9.6 ppm/C | all three | extracted | signoff run, reading |
+| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | signoff run, reading |
+| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9280 / 0.9282 / 0.9277 V | all three | extracted | signoff run, reading |
+| VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | signoff run, reading |
+| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.047 / 0.017 mV worst | all three | extracted | signoff run, reading |
+| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.029 / 0.008 mV worst | all three | extracted | signoff run, reading |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.59 C (30 of 30 solved) | tt | extracted | signoff run, offset |
+| supply current, both loads switching | at most 130 uA | 116.4 uA | tt | extracted | signoff sim, supply |
+| start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | signoff run, startup |
+| start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | signoff run, startup_offset |
+| VREF supply rejection at 10 kHz | at least 40 dB | 61.65 to 64.61 dB (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, psrr |
+| core loop phase margin | at least 45 deg | 55.5 to 62.5 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
+| scaler loop phase margin | at least 45 deg | 68.2 to 81.6 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
+| VREF buffer phase margin | at least 45 deg | 73.3 to 79.7 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
+| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.1 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
+| least Vds - Vdsat in the loop (own row) | at least 0.1 V | 0.158 to 0.161 V (4 of 6 runs) | all three, -40 and 125 C | extracted | signoff run, headroom |
+| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1741 V | all three, own temperature | extracted | signoff run, core (filtemp_core) |
+| DRC and LVS of the drawn core | none, match | 0 errors, 374 devices and 6 ports match | | layout | signoff run (filtemp_core) |
+| latch-up ties and wide-metal space (own check) | none | 0 violations | | layout | make rules |
 
-The rows still open are listed in `signoff/pending` with their figures. The loop and
-rejection figures at slow_cold and fast_hot -40 C are missing because the operating
-point of those testbenches does not solve there.
+The psrr, loops and headroom runs at tt 125 C and slow_cold 125 C have no figure that the
+testbenches accept: their operating point does not solve by Newton on the extracted core
+(the design notes, "Operating point at 125 C"). Those rows are listed in `signoff/pending`
+with the figures of the stepped runs. The model, the agreement with the transistors and the
+stretch rows are not built yet. The drawn core measures 197.1 x 178.9 um (35270 um^2):
+
+![Drawn core](doc/core_layout.png)
 
 ## Set-up
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK
-under `$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`, which judges every
-row against the specification's limits. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
-`signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under
+`$PDK_ROOT`, Magic, Netgen and KLayout, Python 3.11 with its `venv` module, and the
+sign-off command `signoff`, which judges every row against the specification's limits.
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failure is listed in `signoff/pending`. Every make target builds its own Python
+environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole macro at the typical corner and print the reading from -40 to 125 C:
 
     make reading
 
-Run the tests of the measurement code:
+Run the tests of the measurement and layout-rule code:
 
     make test
 
-`.ci/run` installs what it needs, runs the tests, builds the typed-out core and the
-gm/ID tables, and runs `signoff run` on `signoff/filtemp.toml`.
+`.ci/run` installs what it needs, runs the tests, draws and extracts the core, checks the
+drawn core against the project's own latch-up and wide-metal rules (`make rules`), and runs
+`signoff run` on `signoff/filtemp.toml` (the macro, kind models) and
+`signoff/filtemp_core.toml` (the drawn core, kind analog: DRC, LVS and the core's own row)
+at once.
 
 ## Run time
 
-Core-minutes of each testbench in a `signoff run` of the same design in the working
-tree on 2026-12-25, on 8 cores, read from the start and end of each run's files. That
-run took 21 minutes of wall time for the rows and 5 more for the planted fault, and the
-whole `.ci/run` on a fresh clone took 26 minutes. The reading and start-up testbenches are long transients of the whole macro with both loads switching, so they take three and six times their planned share.
+Core-minutes of each testbench in the working-tree `signoff run` that the results come
+from, on 8 cores, read from the start and end of each run's files. The macro's rows took
+19.2 minutes of wall time and its planted fault 2.1 more; the drawn core's configuration
+(DRC, LVS, extraction, its own row and the layout fault) took 1.8 minutes beside them.
+Six runs at 125 C ran into their time limits (psrr 4 minutes, loops 6 minutes) because their
+operating point does not solve. The reading and start-up testbenches are long transients of
+the whole macro with both loads switching.
 
 | Bench | Prints | Runs | Core-min planned | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 36.1 |
-| offset | reading_c | 30 | 15 | 0.4 |
-| startup | settle_us | 6 | 6 | 35.6 |
-| supply | idd_ua | 1 | 1 | 0.6 |
-| psrr | vref_10k_db | 9 | 2 | 5.3 |
-| loops | core_pm_deg, vref_buffer_pm_deg, vptat_buffer_pm_deg | 9 | 3 | 21.3 |
-| planted fault | startup rerun at every corner | 6 | 20 | 30.7 |
-| model, agreement, layout | not built yet | | 29 | |
-| total | | | 88 | 130.0 |
+| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 55.1 |
+| offset | reading_c | 30 | 15 | 1.8 |
+| startup | settle_us | 6 | 6 | 42.6 |
+| startup_offset | settle_us | 6 | | 13.1 |
+| supply | idd_ua | 1 | 1 | 1.3 |
+| headroom | margin_v | 6 | | 3.3 |
+| psrr | vref_10k_db | 9 | 2 | 7.1 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 12.3 |
+| planted start-up fault | startup_offset rerun at every corner | 6 | 20 | about 13, not read (runs in a copy) |
+| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | 3.2 |
+| model, agreement | not built yet | | 19 | |
+| total | | | 88 | 153 |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | blocks | one subcircuit a file, the top level in `filtemp.sp`; `core_array.py` types out the npn array and rppd strings of `core.sp` |
+| layout | `core.py` draws the core, `extracted.py` makes its simulation netlist from Magic's extraction, `plot.py` draws `doc/core_layout.png` |
 | benches | testbenches of the sign-off rows, the ADC load and operating-point hints |
 | benches/block | block testbenches run with `python3 -m filtemp.run` |
-| filtemp | gm/ID tables, reading arithmetic, testbench post-processing |
-| signoff | sign-off configuration, locked limits and the pending list |
-| tests | pytest tests, planted faults |
-| doc | design review and design notes |
+| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, hint generation, crossing runs and the layout-rule check |
+| signoff | sign-off configurations, locked limits and the pending list |
+| tests | pytest tests, their inputs in `tests/cases`, planted faults |
+| doc | design review, design notes and the picture of the drawn core |
