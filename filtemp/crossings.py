@@ -2,9 +2,8 @@
 
 import argparse
 import re
-from concurrent.futures import ThreadPoolExecutor
 
-from filtemp.run import ROOT, prepare, simulate
+from filtemp.run import ROOT, prepare, run_cases, simulate
 from filtemp.spice import CROSSINGS
 
 BENCHES = ["core_loop", "scaler", "buffer", "startup"]
@@ -28,8 +27,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args()
     cases = [(bench, corner) for bench in BENCHES for corner in CASES]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda case: run(*case), cases))
+    results = run_cases(run, cases, args.jobs)
     failed = 0
     for (bench, corner), (succeeded, lines) in zip(cases, results):
         print(f"== {bench} at {corner}: {'ran' if succeeded else 'FAILED'}")

@@ -3,10 +3,9 @@
 import argparse
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from filtemp.run import ROOT, prepare, simulate
+from filtemp.run import ROOT, prepare, run_cases, simulate
 from filtemp.spice import CORNERS
 
 DECK = ROOT / "benches/block/power_up.sp"
@@ -121,8 +120,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="power-up runs at once")
     args = parser.parse_args()
     cases = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        states = dict(zip(cases, pool.map(lambda case: working_state(*case), cases)))
+    states = dict(zip(cases, run_cases(working_state, cases, args.jobs)))
     write(ROOT / "benches/nodeset.sp", states, lambda net: [net],
           "Operating-point hints of the macro as xdut")
     write(ROOT / "benches/nodeset_loops.sp", states, loop_names,

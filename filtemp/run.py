@@ -4,6 +4,7 @@ import argparse
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from filtemp.spice import CORNERS, CROSSINGS, kit_header, write_spiceinit
@@ -51,6 +52,12 @@ def simulate(folder):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (Path(folder) / "run.log").write_text(result.stdout)
     return result.returncode == 0 and "Error" not in result.stdout, result.stdout
+
+
+def run_cases(function, cases, jobs):
+    """Return function(*case) for every case, with jobs runs at once, in the cases' order."""
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(lambda case: function(*case), cases))
 
 
 def main():
