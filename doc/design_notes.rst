@@ -454,3 +454,29 @@ found. The rows at 125 C of tt and slow_cold
 stay open in ``signoff/pending`` with the figures of their stepped runs. The reading
 testbench powers the macro up at 100 and 125 C instead of starting from the operating
 point, so the reading rows do not depend on it.
+
+Reading offset at the slow and fast corners
+-------------------------------------------
+
+``make offset-corners`` runs the offset testbench with 30 mismatch samples at
+slow_cold and at fast_hot, each at its own corner's temperature, on the extracted core.
+The spread of the untrimmed reading is the figure that the offset row holds at tt
+(2.59 C there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples accepted
+     - Reading spread, 1 sigma
+   * - slow_cold, -40 C
+     - 30 of 30
+     - 2.59 C
+   * - fast_hot, 125 C
+     - 0 of 30
+     - 2.41 C from the 29 logs that reached an operating point
+
+At fast_hot 125 C every sample's operating point needed source stepping, so the
+testbench refused all 30 (see "Operating point at 125 C"). The 2.41 C is the sample
+standard deviation read from the 29 logs whose stepped operating point completed,
+post-processed with the same constants, and one log fell back on a transient.
