@@ -40,13 +40,12 @@ input, a 4 pF capacitor tracked for the first half of each 1 us period.
 ## Results
 
 Every figure of the macro below is from the extracted core with every other block as its
-schematic, and comes from `signoff run` of both configurations in the working tree on
-2026-12-25 (the design as committed, except the supply current, which comes from
-`signoff sim ... supply --corner tt` after its testbench saved the nets that its state
-check reads). The trimmed errors were post-processed from that run's reading logs with the
-constants A = 488.7661 C and B = -258.1531 C that `make constants` then made from its
-typical reading (`filtemp/constants.json`). The three corners are tt, slow_cold and
-fast_hot, in that order.
+schematic (signoff's own table marks these runs "schematic", because all blocks but the
+core are schematics). The figures come from `.ci/run` on a fresh clone of commit 6eb7608
+on 2026-12-25, which printed the same figures as the working-tree `signoff run` before it.
+The trimmed errors use the constants A = 488.7661 C and B = -258.1531 C that
+`make constants` made from the typical reading of that working-tree run
+(`filtemp/constants.json`). The three corners are tt, slow_cold and fast_hot, in that order.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
@@ -57,8 +56,8 @@ fast_hot, in that order.
 | VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | signoff run, reading |
 | end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.047 / 0.017 mV worst | all three | extracted | signoff run, reading |
 | end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.029 / 0.008 mV worst | all three | extracted | signoff run, reading |
-| reading offset, 1 sigma, 30 samples | at most 3 C | 2.59 C (30 of 30 solved) | tt | extracted | signoff run, offset |
-| supply current, both loads switching | at most 130 uA | 116.4 uA | tt | extracted | signoff sim, supply |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.59 C (30 of 30 solved) | tt | extracted | signoff run, offset; slow_cold and fast_hot in the design notes |
+| supply current, both loads switching | at most 130 uA | 116.4 uA | tt | extracted | signoff run, supply |
 | start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | signoff run, startup |
 | start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | signoff run, startup_offset |
 | VREF supply rejection at 10 kHz | at least 40 dB | 61.65 to 64.61 dB (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, psrr |
@@ -104,28 +103,29 @@ at once.
 
 ## Run time
 
-Core-minutes of each testbench in the working-tree `signoff run` that the results come
-from, on 8 cores, read from the start and end of each run's files. The macro's rows took
-19.2 minutes of wall time and its planted fault 2.1 more; the drawn core's configuration
-(DRC, LVS, extraction, its own row and the layout fault) took 1.8 minutes beside them.
-Six runs at 125 C ran into their time limits (psrr 4 minutes, loops 6 minutes) because their
-operating point does not solve. The reading and start-up testbenches are long transients of
-the whole macro with both loads switching.
+Core-minutes of each testbench in the `signoff run` of `.ci/run` on a fresh clone of commit
+6eb7608 on 8 cores, read from the start and end of each run's files. The whole `.ci/run`
+took 23.3 minutes: 3 for the tests, the build and the rule check, then 19.8 for the macro's
+rows and 2.1 for its planted fault, with the drawn core's configuration (DRC, LVS,
+extraction, its own row and the layout fault) done in 1.5 minutes beside them. Three runs at
+125 C ran into their time limits (psrr at tt after 4 minutes, loops at tt and slow_cold
+after 6 minutes) because their operating point does not solve. The reading and start-up testbenches are long transients of the whole
+macro with both loads switching.
 
 | Bench | Prints | Runs | Core-min planned | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 55.1 |
-| offset | reading_c | 30 | 15 | 1.8 |
-| startup | settle_us | 6 | 6 | 42.6 |
-| startup_offset | settle_us | 6 | | 13.1 |
+| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 55.7 |
+| offset | reading_c | 30 | 15 | 1.6 |
+| startup | settle_us | 6 | 6 | 41.8 |
+| startup_offset | settle_us | 6 | | 13.3 |
 | supply | idd_ua | 1 | 1 | 1.3 |
-| headroom | margin_v | 6 | | 3.3 |
-| psrr | vref_10k_db | 9 | 2 | 7.1 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 12.3 |
+| headroom | margin_v | 6 | | 3.2 |
+| psrr | vref_10k_db | 9 | 2 | 6.0 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 12.4 |
 | planted start-up fault | startup_offset rerun at every corner | 6 | 20 | about 13, not read (runs in a copy) |
-| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | 3.2 |
+| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | 2.7 |
 | model, agreement | not built yet | | 19 | |
-| total | | | 88 | 153 |
+| total | | | 88 | 151 |
 
 ## Repository
 
