@@ -87,7 +87,8 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 that every failure is listed in `signoff/pending`. Every make target builds its own Python
 environment in `build/venv` from `requirements.txt` on first use.
 
-Run the whole macro at the typical corner and print the reading from -40 to 125 C:
+Run the whole macro at the typical corner and print the reading from -40 to 125 C (on a
+fresh clone with an empty home folder this took 17 minutes on 2026-12-25, set-up included):
 
     make reading
 
