@@ -110,7 +110,9 @@ took 23.3 minutes: 3 for the tests, the build and the rule check, then 19.8 for 
 rows and 2.1 for its planted fault, with the drawn core's configuration (DRC, LVS,
 extraction, its own row and the layout fault) done in 1.5 minutes beside them. Three runs at
 125 C ran into their time limits (psrr at tt after 4 minutes, loops at tt and slow_cold
-after 6 minutes) because their operating point does not solve. The reading and start-up testbenches are long transients of the whole
+after 6 minutes) because their operating point does not solve. A second `.ci/run` on a fresh clone of
+commit 55a3a8f printed the same figures and took 27.9 minutes, with the reading at 68.9 and
+the start-up at 55.8 core-minutes, so the margin to 30 minutes is small. The reading and start-up testbenches are long transients of the whole
 macro with both loads switching.
 
 | Bench | Prints | Runs | Core-min planned | Core-min measured |
