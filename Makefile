@@ -8,7 +8,7 @@ SETUP := $(VENV)/installed
 GDS := build/layout/filtemp_core.gds
 EXTRACTED := build/layout/filtemp_core.extracted.spice
 
-.PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean nodeset startup-offset layout extracted rules layout-plot
+.PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean nodeset startup-offset layout extracted rules layout-plot model agreement datasheet
 
 all: gmid core layout extracted
 
@@ -88,3 +88,15 @@ crossings: $(SETUP)
 offset-corners: $(EXTRACTED)
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 --out build/offset/slow_cold
 	signoff sim $(CONFIG) offset --corner fast_hot --samples 30 --out build/offset/fast_hot
+
+# The reading's model at typical and its 30 mismatch samples, from block runs
+model: $(EXTRACTED) $(SETUP)
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+# The model against a shortened transistor reading, tt
+agreement: $(EXTRACTED) $(SETUP)
+	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
+
+# doc/datasheet.rst and its plots from the last whole sign-off run (make signoff, .ci/run)
+datasheet: $(SETUP)
+	$(PYTHON) -m filtemp.datasheet

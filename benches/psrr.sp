@@ -20,6 +20,11 @@ option temp = $run_temp
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 ac dec 20 100 1meg
+* The whole curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vref_rejection_db = -vdb(vref)
+wrdata psrr_curve.txt vref_rejection_db
 meas ac vref_gain find vdb(vref) at=10k
 meas ac core_gain find vdb(xdut.vref_core) at=10k
 let vref_10k = -vref_gain

@@ -14,12 +14,17 @@ xload_vptat vptat sample_vptat vdd 0 adc_load
 .save v(sample_vref) v(sample_vptat) v(vref) v(vptat) v(xdut.vref_core) v(xdut.ptat_core)
 
 .control
+* Temperatures of the walk from the operating point and of the power-up segment; the
+* agreement bench (filtemp/agreement.py) runs this deck with fewer of each
+set op_temps = ( -40 -15 10 27 50 75 )
+set power_up_temps = ( 100 125 )
+
 * From -40 to 75 C start at the operating point, the quiet state with the track switch
 * closed. The walk begins at -40 C from the corner's own hints, and each operating point
 * starts from the state at the temperature before.
 alterparam hint_t = -40
 reset
-foreach t -40 -15 10 27 50 75
+foreach t $op_temps
   option temp = $t
   tran 2n 12u
   let quiet_vref = v(vref)[0]
@@ -65,7 +70,7 @@ alterparam ramp_s = 5u
 alterparam hint_on = 0
 reset
 echo "power-up: from a dead supply"
-foreach t 100 125
+foreach t $power_up_temps
   option temp = $t
   tran 2n 35u
 

@@ -480,3 +480,105 @@ At fast_hot 125 C every sample's operating point needed source stepping, so the
 testbench refused all 30 (see "Operating point at 125 C"). The 2.41 C is the sample
 standard deviation read from the 29 logs whose stepped operating point completed,
 post-processed with the same constants, and one log fell back on a transient.
+
+Model of the reading
+--------------------
+
+``filtemp/model.py`` writes VPTAT and VREF as the core's terms and each stage's gain and
+offset (its docstring has the equations), with its terms from three block runs that the
+model bench (``filtemp/model_bench.py``, ``benches/model/``) makes at signoff's corner or
+sample: the core loop's operating points at -40, 0, 45, 85 and 125 C, the scaler and
+buffers driven at those levels and 10 mV above them, and the macro's ``.noise`` at the
+run's temperature. Three failures while building it:
+
+- A first fit of dVbe as (kT/q) times a line in T left 19 uV at 85 C and 16 uV at
+  125 C on the typical core (``signoff sim``, model at tt). dVbe/(kT/q) rose by 0.00036
+  a kelvin up to 85 C and by 0.00039 above it: the npn's collector-substrate leakage,
+  which grows as exp(-Eg/kT), pulls it at the hot end. With a term in exp(-Eg/kT)
+  (Eg = 1.12 eV) the fit leaves under 0.5 uV at the five points, and the model meets the
+  core loop within 7 uV on vref_core and ptat_core.
+- The output path's testbench set the temperature before ``reset``, which restores the
+  header's temperature, so every operating point of a corner ran at the corner's own
+  temperature. At slow_cold the "125 C" points then ran at -40 C with the 125 C levels and
+  the scaler's output stood still at 1.1669 V for both inputs. The temperature now comes
+  after ``reset``, and the bench refuses a log whose analyses are not at the temperatures
+  meant.
+- The output path's operating points needed gmin stepping from no hints, and 3 of 30
+  mismatch samples fell back on a transient (``signoff sim``, model at tt with 30 samples).
+  With the macro's hints for the scaler, the buffers and the sampling loads, all 30 solve
+  by Newton.
+- Each stage's gain from the 10 mV step is only good to a few 0.1% at the macro's
+  reltol of 1e-4: at slow_cold the VPTAT buffer's gain read 1.0039 at 45 C and 1.0000 at
+  the other temperatures, with its offset off by the same amount the other way. Fitting
+  gain and offset apart over temperature then moved the model's trimmed error at
+  slow_cold from 1.98 to 2.04 C (``signoff run``, working tree). Each stage now keeps one
+  gain, the mean over the five temperatures, and takes its offset against that gain at
+  each temperature, so the model is exact at the block runs' levels: 1.977 C.
+
+The core loop's point at 125 C is reached through source stepping at tt. The model bench
+accepts a source-stepped point, because it is a DC solution of the loop, which has no
+latch, and it refuses the transient fallback and any point off the working state
+(vref_core 0.95 to 1.15 V, ptat_core above 0.3 V). The macro testbenches keep refusing
+stepping, because their sampling loads carry latches.
+
+Model against the transistors
+-----------------------------
+
+The agreement bench (``filtemp/agreement.py``) compares the model with the reading
+testbench's deck at -40, 10 and 75 C from the operating point and 125 C from a power-up,
+all at tt with the extracted core (``signoff run``, agreement at tt, 8.8 minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Transistors
+     - Model
+     - Difference
+   * - -40 C
+     - -38.611 C
+     - -38.609 C
+     - 0.002 C
+   * - 10 C
+     - 10.196 C
+     - 10.201 C
+     - 0.005 C
+   * - 75 C
+     - 75.083 C
+     - 75.091 C
+     - 0.008 C
+   * - 125 C
+     - 126.383 C
+     - 126.392 C
+     - 0.009 C
+
+The worst, 0.009 C, is well within the limit of 0.4 C. Before the output path's
+temperature was set after ``reset`` (above), the same comparison gave 0.041 C at 125 C.
+The model's trimmed error on its 1 C grid is 1.386, 1.977 and 2.146 C at tt, slow_cold and
+fast_hot, against 1.389, 1.989 and 2.147 C from the reading testbench in the same run.
+
+Reading noise
+-------------
+
+The model's reading noise at tt, 27 C is 0.021 C rms with the correlation of VPTAT and
+VREF and 0.036 C without it (``signoff sim``, model at tt). The first transistor
+estimate in the plan was 0.028 C, or 0.017 C with the correlation. Of the 51 uV rms of
+VPTAT - r VREF, 48 uV lie between 1 Hz and 1 kHz, where the density falls from
+20 uV/sqrt(Hz) at 1 Hz to 0.58 uV/sqrt(Hz) at 1 kHz (1/f noise), and 16 uV is the
+wideband part folded by the 1 MHz sampling. The model lands 25% above the plan's estimate
+with the correlation; the plan left out the folded part and the correlation taken here is
+that of the whole macro. Which devices make the 1/f noise was not broken down. The figure
+is an estimate: ngspice has no periodic noise analysis, and the sampled load is in
+``.noise`` only as its track switch closed onto 4 pF.
+
+Trimmed error over mismatch
+---------------------------
+
+The stretch row holds the model's trimmed error of every one of 30 mismatch samples at tt
+to 2 C. The samples gave 1.15 to 2.48 C (sigma 0.31 C), and 4 of 30 exceed 2 C
+(``signoff sim``, model at tt with 30 samples). The core alone gives about 1.4 C at tt
+(curvature of one sign, largest at -40 C), so mismatch has about 0.6 C left. Over the 30
+samples the worst error follows Vbe1 most (correlation -0.53 with Vbe1 at 45 C, which
+spreads by 1.0 mV and tilts VREF), then the copy gain (0.31, spread 0.18%) and the
+amplifier offset (-0.31, spread 0.48 mV); no single term explains it. The row is a
+stretch row and stays printed as missed.

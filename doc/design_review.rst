@@ -3,7 +3,8 @@ Design review
 
 The plan of filtemp was reviewed against the specification and its locked limits
 before any circuit was drawn, again when the scaling divider left the core, and again
-after the first whole circuit, before the core was drawn (R12 to R21 and L1 to L5).
+after the first whole circuit, before the core was drawn (R12 to R21 and L1 to L5),
+and once more when the model of the reading was built (M1 to M4).
 Each finding below holds a failing case that was shown by hand calculation, a kit
 probe or a run. The last column names the run that covers the finding and its figure;
 "tt" is the typical corner (3.3 V, 27 C). Figures of R1 to R11 are from the schematic
@@ -220,3 +221,36 @@ extracted, on 2026-12-25.
      - Kept as the analog configuration's smoke test; the rows of R21 judge the drawn
        core's capacitance.
      - ``core_function``: 1.1791 / 1.1812 / 1.1741 V at tt / slow_cold / fast_hot; R21 rows
+   * - M1
+     - A model that interpolates the core between five block temperatures with smooth
+       laws misses any term that turns on at one end: dVbe/(kT/q) rises faster above
+       85 C (the npn's collector-substrate leakage), and a line in T left 19 uV there.
+     - high
+     - dVbe carries a term in exp(-Eg/kT); the agreement bench checks the model against
+       the transistors at temperatures that are not the block runs'.
+     - agreement bench at tt: 0.009 C worst (limit 0.4 C)
+   * - M2
+     - The two stretch rows gate nothing, so a circuit fault aimed at them catches
+       nothing, and a slip that moves the model's reading would go unseen.
+     - high
+     - The project's own row ``model_trimmed_error`` holds the model's trimmed error to
+       the specification's 3 C at every corner; the planted fault draws the PTAT copy at
+       the cascode's length.
+     - model bench: 1.386 / 1.977 / 2.146 C at tt / slow_cold / fast_hot; with the fault
+       16.7 to 19.8 C at the three corners (the sign-off run's faults check)
+   * - M3
+     - The mismatch row runs the model bench 30 times. With the macro's ``.noise`` in
+       every run and the loops and psrr runs at 125 C waiting out 6 and 4 minutes, CI
+       would pass 30 minutes.
+     - medium
+     - A mismatch sample skips ``.noise`` (only the corners judge the noise row), and the
+       psrr and loops runs stop after 2 and 3 minutes; their runs that solve take well
+       under a minute.
+     - README run-time table
+   * - M4
+     - ``reset`` in an ngspice control block restores the deck's temperature, so a bench
+       that sets the temperature before it runs every point at its corner's temperature.
+     - high
+     - The model's decks set the temperature after ``reset``, and the model bench
+       refuses a log whose analyses are not at the temperatures meant.
+     - ``tests/test_model.py``; design notes, "Model of the reading"

@@ -31,6 +31,14 @@ def check_log(text, start_state=False):
             raise MeasurementError(f"the log says '{detour}'")
 
 
+def check_segments(text, start_state=False):
+    """check_log on a log whose 'power-up:' segment, if any, starts from a dead supply."""
+    # The reading's power-up from a dead supply may step; its start from the working state may not
+    working, _, powered = text.partition("power-up:")
+    check_log(working, start_state=start_state)
+    check_log(powered, start_state=True)
+
+
 def working_state(text):
     """Refuse an operating point that is not the core's working state."""
     for row in read_points(text, "state", ["vref_core", "ptat_core"]):
@@ -125,10 +133,7 @@ def main():
 
     try:
         text = log.read_text()
-        # The reading's power-up from a dead supply may step; its start from the working state may not
-        working, _, powered = text.partition("power-up:")
-        check_log(working, start_state=args.bench.startswith("startup"))
-        check_log(powered, start_state=True)
+        check_segments(text, start_state=args.bench.startswith("startup"))
         if args.bench == "check":
             figures = working_state(text)
         elif args.bench == "reading":

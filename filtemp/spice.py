@@ -52,7 +52,7 @@ def write_spiceinit(folder):
     """Write the .spiceinit that loads the kit's compiled models."""
     osdi = kit_root() / "libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "r3_cmc", "mosvar")]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -1,0 +1,45 @@
+filtemp model: operating points of the core loop
+* The model bench (filtemp/model_bench.py) runs this deck in its own folder, beside the
+* corner's header.spice and cells.spice from signoff and hints.spice, the macro's hints
+* for the nets of this loop (benches/nodeset.sp, filtered). The self-biased loop stands
+* alone: the scaler and buffers load vref_core, ptat_core and nbias with gates only, so
+* at DC they change nothing here.
+.include header.spice
+.include cells.spice
+.include hints.spice
+.option itl1=1000 gminsteps=0
+
+.subckt core_loop vdd vss
+xcore vref_core ptat_core tail da db vss filtemp_core
+xamp vdd vss tail da db pg pc nbias sense filtemp_amp
+xmirror vdd pg pc vref_core ptat_core filtemp_mirror
+xstartup vdd vss pg sense filtemp_startup
+.ends core_loop
+
+vdd vdd 0 {vdd}
+xdut vdd 0 core_loop
+
+.control
+* wrdata keeps nine digits where echo keeps six; core.txt gets a header and a row a point
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+* Five temperatures, none of them 27 C, so that the reading at the trim point is
+* interpolated as everywhere else
+foreach t -40 0 45 85 125
+  alterparam hint_t = $t
+  reset
+  option temp = $t
+  op
+  let temp_c = $t
+  let vref_core = v(xdut.vref_core)
+  let ptat_core = v(xdut.ptat_core)
+  let a = v(xdut.xcore.a)
+  let b = v(xdut.xcore.b)
+  let c = v(xdut.xcore.c)
+  let nbias = v(xdut.nbias)
+  wrdata core.txt temp_c vref_core ptat_core a b c nbias
+  echo "core: temp=$t vref_core=$&vref_core ptat_core=$&ptat_core"
+end
+.endc
+.end
