@@ -3,7 +3,8 @@
 signoff runs this once for each corner and mismatch sample, in its own folder
 ($SIGNOFF_DIR) with the corner's models ($SIGNOFF_HEADER) and the listed cells
 ($SIGNOFF_NETLIST: the extracted core and the blocks that stay schematic). It runs three
-short decks from benches/model/ there, one after another, and prints
+short decks from benches/model/ there, one after another (the core loop's operating points,
+the output path's, and the macro's .noise), and prints
 
     noise_c_rms   reading noise in a 1 kHz bandwidth, an estimate from .noise (at the
                   corners only: a mismatch sample skips the .noise run)
@@ -160,17 +161,12 @@ def noise_run(folder, gain_c):
     log = run_deck(folder, "noise", (DECKS / "noise.sp").read_text())
     working(read_points(log, "state", ["vref_core", "ptat_core"]))
     quiet, = read_points(log, "quiet", ["vref", "vptat"])
-    spectra = {}
-    for name in ("vptat", "vref", "difference"):
-        table = read_table(folder / f"noise_{name}.txt")
-        spectra[name] = table
-    frequencies = spectra["vptat"]["frequency"]
-    for table in spectra.values():
-        if not np.allclose(table["frequency"], frequencies):
-            raise MeasurementError("the noise runs differ in frequency")
-    return reading_noise(frequencies, *(spectra[n]["onoise_spectrum"]
-                                        for n in ("vptat", "vref", "difference")),
-                         quiet["vref"], quiet["vptat"], gain_c), frequencies, spectra
+    spectra = [read_table(folder / f"noise_{name}.txt") for name in ("vptat", "vref", "difference")]
+    frequencies = spectra[0]["frequency"]
+    if not all(np.allclose(table["frequency"], frequencies) for table in spectra):
+        raise MeasurementError("the noise runs differ in frequency")
+    return reading_noise(frequencies, *(table["onoise_spectrum"] for table in spectra),
+                         quiet["vref"], quiet["vptat"], gain_c)
 
 
 def signoff_folder():
@@ -205,7 +201,7 @@ def main():
         model = block_runs(folder, run_temperature, gain_c, offset_c)
         # Only the corners' runs judge the noise row; a mismatch sample skips .noise
         sample = os.environ.get("SIGNOFF_SEED", "").strip() not in ("", "none")
-        noise = None if sample else noise_run(folder, gain_c)[0]
+        noise = None if sample else noise_run(folder, gain_c)
     except (MeasurementError, KeyError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
