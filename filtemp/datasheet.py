@@ -7,6 +7,8 @@ judged or printed. It refuses to write anything if a file it needs is missing.
 
 import argparse
 import csv
+import datetime
+import json
 import subprocess
 import tomllib
 from pathlib import Path
@@ -43,7 +45,9 @@ def run_name():
     report = RUN / "report.json"
     if not report.is_file():
         raise MeasurementError(f"no sign-off run: {report} is missing")
-    return f"signoff run of commit {commit}"
+    release = " --release" if json.loads(report.read_text()).get("release") else ""
+    day = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
+    return f"``signoff run{release}`` of commit {commit} on {day}"
 
 
 def rows_of_config():
@@ -285,7 +289,8 @@ def write(run):
         "``vdd``, ``vss``, ``vref``, ``vptat``. Each output drives the ADC's sampling input: a",
         "4 pF capacitor tracking for the first 500 ns of each 1 µs period and reset in the",
         "other half. Read the capacitor at the end of track; the figures below average 8",
-        "periods. The outputs are valid 50 µs after the supply has ramped up.",
+        "periods. Both outputs are within 1% of their final value 50 µs after the start of",
+        "a 10 µs supply ramp (the start-up row gives the time measured).",
         "",
         "Specification",
         "-------------",
