@@ -41,42 +41,83 @@ input, a 4 pF capacitor tracked for the first half of each 1 us period.
 
 Every figure of the macro below is from the extracted core with every other block as its
 schematic (signoff's own table marks these runs "schematic", because all blocks but the
-core are schematics). The figures come from `.ci/run` on a fresh clone of commit 6eb7608
-on 2026-12-25, which printed the same figures as the working-tree `signoff run` before it.
-The trimmed errors use the constants A = 488.7661 C and B = -258.1531 C that
-`make constants` made from the typical reading of that working-tree run
-(`filtemp/constants.json`). The three corners are tt, slow_cold and fast_hot, in that order.
+core are schematics), or from the model of the reading (`filtemp/model.py`), which takes
+its terms from block runs of the same kind at the same corner. The figures come from
+`signoff run --release` on both configurations of commit 10d8d2d on 2026-12-25 ("the release
+run" below); what it printed is under "Release run". The trimmed errors use the constants
+A = 488.7661 C and B = -258.1531 C that `make constants` made from the typical reading
+(`filtemp/constants.json`). The three corners are tt, slow_cold and fast_hot, in that
+order. The datasheet, `doc/datasheet.rst`, has the same figures as min, typical and max,
+with plots, made by `make datasheet` from the release run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
-| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.15 C | all three | extracted | signoff run, reading |
-| VREF box coefficient | at most 40 ppm/C | 16.6 / 34.3 / 9.6 ppm/C | all three | extracted | signoff run, reading |
-| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | signoff run, reading |
-| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9280 / 0.9282 / 0.9277 V | all three | extracted | signoff run, reading |
-| VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | signoff run, reading |
-| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.047 / 0.017 mV worst | all three | extracted | signoff run, reading |
-| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.029 / 0.008 mV worst | all three | extracted | signoff run, reading |
-| reading offset, 1 sigma, 30 samples | at most 3 C | 2.59 C (30 of 30 solved) | tt | extracted | signoff run, offset; slow_cold and fast_hot in the design notes |
-| supply current, both loads switching | at most 130 uA | 116.4 uA | tt | extracted | signoff run, supply |
-| start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | signoff run, startup |
-| start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | signoff run, startup_offset |
-| VREF supply rejection at 10 kHz | at least 40 dB | 61.65 to 64.61 dB (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, psrr |
-| core loop phase margin | at least 45 deg | 55.5 to 62.5 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
-| scaler loop phase margin | at least 45 deg | 68.2 to 81.6 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
-| VREF buffer phase margin | at least 45 deg | 73.3 to 79.7 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
-| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.1 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | signoff run, loops |
-| least Vds - Vdsat in the loop (own row) | at least 0.1 V | 0.158 to 0.161 V (4 of 6 runs) | all three, -40 and 125 C | extracted | signoff run, headroom |
-| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1741 V | all three, own temperature | extracted | signoff run, core (filtemp_core) |
-| DRC and LVS of the drawn core | none, match | 0 errors, 374 devices and 6 ports match | | layout | signoff run (filtemp_core) |
+| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.15 C | all three | extracted | release run, reading |
+| VREF box coefficient | at most 40 ppm/C | 16.6 / 34.3 / 9.6 ppm/C | all three | extracted | release run, reading |
+| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | release run, reading |
+| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9280 / 0.9282 / 0.9277 V | all three | extracted | release run, reading |
+| VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | release run, reading |
+| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.047 / 0.017 mV worst | all three | extracted | release run, reading |
+| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.029 / 0.008 mV worst | all three | extracted | release run, reading |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.59 C (30 of 30 solved) | tt | extracted | release run, offset; slow_cold and fast_hot in the design notes |
+| supply current, both loads switching | at most 130 uA | 116.4 uA | tt | extracted | release run, supply |
+| start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | release run, startup |
+| start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | release run, startup_offset |
+| VREF supply rejection at 10 kHz | at least 40 dB | 61.65 to 64.61 dB (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, psrr |
+| core loop phase margin | at least 45 deg | 55.5 to 62.5 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| scaler loop phase margin | at least 45 deg | 68.2 to 81.6 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| VREF buffer phase margin | at least 45 deg | 73.3 to 79.7 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.1 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| least Vds - Vdsat in the loop (own row) | at least 0.1 V | 0.158 to 0.161 V (4 of 6 runs) | all three, -40 and 125 C | extracted | release run, headroom |
+| model against the transistors, worst reading difference | at most 0.4 C | 0.009 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | release run, agreement |
+| model's trimmed error on a 1 C grid (own row) | within ±3 C | 1.39 / 1.98 / 2.15 C | all three | model | release run, model |
+| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.021 / 0.020 / 0.022 C rms | all three | model | release run, model |
+| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.15 to 2.48 C, 4 of 30 above 2 C (missed) | tt | model | release run, model |
+| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1741 V | all three, own temperature | extracted | release run, core (filtemp_core) |
+| DRC and LVS of the drawn core | none, match | 0 errors, 374 devices and 6 ports match | | layout | release run (filtemp_core) |
 | latch-up ties and wide-metal space (own check) | none | 0 violations | | layout | make rules |
 
 The psrr, loops and headroom runs at tt 125 C and slow_cold 125 C have no figure that the
 testbenches accept: their operating point does not solve by Newton on the extracted core
 (the design notes, "Operating point at 125 C"). Those rows are listed in `signoff/pending`
-with the figures of the stepped runs. The model, the agreement with the transistors and the
-stretch rows are not built yet. The drawn core measures 197.1 x 178.9 um (35270 um^2):
+with the figures of the stepped runs. The mismatch stretch row is missed (design notes,
+"Trimmed error over mismatch"); a stretch row gates nothing and is printed as it is.
+The planted faults are caught: the start-up without its pull-down on pg by
+`startup_offset`, the PTAT copy drawn at the cascode's length by `model_trimmed_error`
+(16.5 to 19.8 C at the three corners), and a lost emitter strap of Q2 in the layout by LVS. The drawn core
+measures 197.1 x 178.9 um (35270 um^2):
 
 ![Drawn core](doc/core_layout.png)
+
+### Release run
+
+`signoff run --release` on each configuration of commit 10d8d2d, run on 2026-12-25 in the
+working folder (the release run above). Its last lines, and the errors that made the first
+of them fail:
+
+    signoff/filtemp.toml
+    PASS  lock         2 of 2 items passed, 0 s
+    ERROR spec         15 of 21 items passed, 1389 s
+            error vref_psrr: 2 of 9 runs gave no value: at tt temp=125, ngspice had not finished after 2 minutes
+            error core_loop_margin: 2 of 9 runs gave no value: at tt temp=125, ngspice had not finished after 3 minutes
+            error vref_buffer_margin: (the same two loops runs)
+            error scaler_loop_margin: (the same two loops runs)
+            error vptat_buffer_margin: (the same two loops runs)
+            error headroom: 2 of 6 runs gave no value: at tt temp=125, ngspice: Error: Transient op failed, timestep too small
+            note: stretch row reading_noise, met on the schematic: 0.02249 C (at most 0.05) at fast_hot; 3 values from 0.01977 to 0.02249
+            note: stretch row trimmed_error_mismatch, missed on the schematic: 2.4773 C (at most 2) at tt sample 20; 30 values from 1.1484 to 2.4773, 4 outside
+    PASS  faults       2 of 2 items passed, 231 s
+    SIGNOFF FAIL filtemp (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+    signoff/filtemp_core.toml
+    PASS  lvs, pex, drc, spec (2 of 2), faults (1 of 1)
+    SIGNOFF PASS filtemp_core: 6 passed; not applicable: lef, rebuilt, goals
+
+The macro is not released: at release no row may stand open, and the six rows of
+`signoff/pending` (psrr, the four loop margins and headroom at tt 125 C and slow_cold
+125 C) are open with three recorded attempts, which only an `out_of_reach` entry in the
+locked limits could carry to a release. Without `--release`, as `.ci/run` runs it, the
+same open rows are listed in `signoff/pending` and the run ends SIGNOFF OPEN.
 
 ## Set-up
 
@@ -92,9 +133,14 @@ fresh clone with an empty home folder this took 17 minutes on 2026-12-25, set-up
 
     make reading
 
-Run the tests of the measurement and layout-rule code:
+Run the tests of the measurement, model and layout-rule code:
 
     make test
+
+Other targets: `make model` runs the model bench at tt with its 30 mismatch samples,
+`make agreement` the model against a shortened transistor reading at tt, and
+`make datasheet` writes `doc/datasheet.rst` and its plots from the last whole sign-off
+run in `build/signoff/filtemp` (made by `make signoff` or `.ci/run`).
 
 `.ci/run` installs what it needs, runs the tests, draws and extracts the core, checks the
 drawn core against the project's own latch-up and wide-metal rules (`make rules`), and runs
@@ -138,7 +184,8 @@ macro with both loads switching.
 | layout | `core.py` draws the core, `extracted.py` makes its simulation netlist from Magic's extraction, `plot.py` draws `doc/core_layout.png` |
 | benches | testbenches of the sign-off rows, the ADC load and operating-point hints |
 | benches/block | block testbenches run with `python3 -m filtemp.run` |
-| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, hint generation, crossing runs and the layout-rule check |
+| benches/model | the model bench's block runs: the core loop, the output path and the macro's `.noise` |
+| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, hint generation, crossing runs, the layout-rule check, the model of the reading (`model.py`), the model and agreement benches (`model_bench.py`, `agreement.py`) and the datasheet generator (`datasheet.py`) |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults |
-| doc | design review, design notes and the picture of the drawn core |
+| doc | datasheet and its plots (generated), design review, design notes and the picture of the drawn core |
