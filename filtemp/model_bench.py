@@ -25,7 +25,7 @@ import numpy as np
 
 from filtemp.measure import MeasurementError, parse_number, read_points
 from filtemp.model import GRID_C, Core, Model, reading_noise
-from filtemp.post import load_constants
+from filtemp.post import check_log, load_constants
 from filtemp.spice import read_table, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,8 +40,8 @@ OUTPUT_PATH_NETS = re.compile(
     r"^xdut\.(xscaler|xbuffer_vref|xbuffer_vptat)\.\S+$|^xdut\.vref_scaled$"
     r"|^(vref|vptat|sample_vref|sample_vptat)$|^(xload_vref|xload_vptat)\.\S+$")
 HINT = re.compile(r"v\(([^)]+)\)=(\{hint_on \* \(hint_t < -6 \? \S+ : hint_t < 76 \? \S+ : \S+\)\})")
-# A source-stepped point is a solution of the circuit; the transient fallback is not
-DETOURS = ["Transient op started", "Nodeset on non-existent node", "Error", "nan"]
+# Besides the macro benches' detours, a block run may print no error and no nan
+FAILURES = ["Error", "nan"]
 CORE_FIELDS = ["temp_c", "vref_core", "ptat_core", "a", "b", "c", "nbias"]
 PATH_FIELDS = ["temp_c", "step", "vref_core", "vref_scaled", "vref", "ptat_core", "vptat"]
 
@@ -62,9 +62,13 @@ def hints(nets, rename=lambda net: net):
 
 def check_detours(name, log):
     """Refuse a block run that fell back on a transient operating point or printed an error."""
-    for detour in DETOURS:
-        if re.search(rf"\b{re.escape(detour)}\b", log, flags=re.I):
-            raise MeasurementError(f"{name}: the log says '{detour}'")
+    try:
+        check_log(log, start_state=True)  # the macro benches' detours; stepping is allowed
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from None
+    for word in FAILURES:
+        if re.search(rf"\b{word}\b", log, flags=re.I):
+            raise MeasurementError(f"{name}: the log says '{word}'")
 
 
 def run_deck(folder, name, text, check=check_detours):

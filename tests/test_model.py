@@ -161,6 +161,13 @@ def test_hints_keep_only_the_block_runs_nets():
     assert text.count(".if") == 1 and text.count(".endif") == 1
 
 
+def test_block_runs_may_step_but_not_fall_back():
+    model_bench.check_detours("run", "Note: Starting source stepping\nNote: Source stepping completed\n")
+    for log in ("Note: Transient op started\n", "Error: no such vector\n", "v(a) = nan\n"):
+        with pytest.raises(MeasurementError):
+            model_bench.check_detours("run", log)
+
+
 def test_analyses_at_another_temperature_fail():
     log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
     model_bench.analysed_at("run", log, [27.0])
