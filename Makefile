@@ -97,6 +97,8 @@ model: $(EXTRACTED) $(SETUP)
 agreement: $(EXTRACTED) $(SETUP)
 	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
 
-# doc/datasheet.rst and its plots from the last whole sign-off run (make signoff, .ci/run)
+# doc/datasheet.rst and its plots from the last whole sign-off run (make signoff, .ci/run),
+# made from commit RUN_COMMIT; the run's input files must match that commit's
+RUN_COMMIT ?= HEAD
 datasheet: $(SETUP)
-	$(PYTHON) -m filtemp.datasheet
+	$(PYTHON) -m filtemp.datasheet --commit $(RUN_COMMIT)

@@ -526,7 +526,8 @@ Model against the transistors
 
 The agreement bench (``filtemp/agreement.py``) compares the model with the reading
 testbench's deck at -40, 10 and 75 C from the operating point and 125 C from a power-up,
-all at tt with the extracted core (``signoff run``, agreement at tt, 8.8 minutes):
+all at tt with the extracted core (``signoff run --release`` of commit 10d8d2d, agreement at
+tt; 8.6 minutes in the ``.ci/run`` of commit c90d28b, which printed the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -554,8 +555,9 @@ all at tt with the extracted core (``signoff run``, agreement at tt, 8.8 minutes
 
 The worst, 0.009 C, is well within the limit of 0.4 C. Before the output path's
 temperature was set after ``reset`` (above), the same comparison gave 0.041 C at 125 C.
-The model's trimmed error on its 1 C grid is 1.386, 1.977 and 2.146 C at tt, slow_cold and
-fast_hot, against 1.389, 1.989 and 2.147 C from the reading testbench in the same run.
+In the same release run the model's trimmed error on its 1 C grid is 1.386, 1.977 and
+2.146 C at tt, slow_cold and fast_hot, against 1.389, 1.989 and 2.147 C from the reading
+testbench.
 
 Reading noise
 -------------

@@ -36,3 +36,10 @@ def test_no_run_no_datasheet(tmp_path, monkeypatch):
         datasheet.run_name()
     with pytest.raises(MeasurementError):
         datasheet.read_values()
+
+
+def test_run_of_another_commit_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUN", tmp_path)
+    (tmp_path / "report.json").write_text('{"release": false, "inputs": {"README.md": "0"}}')
+    with pytest.raises(MeasurementError):
+        datasheet.run_name("HEAD")

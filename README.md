@@ -48,7 +48,7 @@ run" below); what it printed is under "Release run". The trimmed errors use the 
 A = 488.7661 C and B = -258.1531 C that `make constants` made from the typical reading
 (`filtemp/constants.json`). The three corners are tt, slow_cold and fast_hot, in that
 order. The datasheet, `doc/datasheet.rst`, has the same figures as min, typical and max,
-with plots, made by `make datasheet` from the release run.
+with plots, made by `make datasheet RUN_COMMIT=10d8d2d` from the release run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
@@ -129,7 +129,8 @@ that every failure is listed in `signoff/pending`. Every make target builds its 
 environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole macro at the typical corner and print the reading from -40 to 125 C (on a
-fresh clone with an empty home folder this took 17 minutes on 2026-12-25, set-up included):
+fresh clone of commit 10d8d2d with an empty home folder this took 19 minutes on
+2026-12-25, set-up included, beside the release run):
 
     make reading
 
@@ -139,8 +140,9 @@ Run the tests of the measurement, model and layout-rule code:
 
 Other targets: `make model` runs the model bench at tt with its 30 mismatch samples,
 `make agreement` the model against a shortened transistor reading at tt, and
-`make datasheet` writes `doc/datasheet.rst` and its plots from the last whole sign-off
-run in `build/signoff/filtemp` (made by `make signoff` or `.ci/run`).
+`make datasheet RUN_COMMIT=...` writes `doc/datasheet.rst` and its plots from the last whole
+sign-off run in `build/signoff/filtemp` (made by `make signoff` or `.ci/run`), after checking
+that the run's input files are those of that commit (default HEAD).
 
 `.ci/run` installs what it needs, runs the tests, draws and extracts the core, checks the
 drawn core against the project's own latch-up and wide-metal rules (`make rules`), and runs
@@ -150,31 +152,33 @@ at once.
 
 ## Run time
 
-Core-minutes of each testbench in the `signoff run` of `.ci/run` on a fresh clone of commit
-6eb7608 on 8 cores, read from the start and end of each run's files. The whole `.ci/run`
-took 23.3 minutes: 3 for the tests, the build and the rule check, then 19.8 for the macro's
-rows and 2.1 for its planted fault, with the drawn core's configuration (DRC, LVS,
-extraction, its own row and the layout fault) done in 1.5 minutes beside them. Three runs at
-125 C ran into their time limits (psrr at tt after 4 minutes, loops at tt and slow_cold
-after 6 minutes) because their operating point does not solve. A second `.ci/run` on a fresh clone of
-commit 55a3a8f printed the same figures and took 27.9 minutes, with the reading at 68.9 and
-the start-up at 55.8 core-minutes, so the margin to 30 minutes is small. The reading and start-up testbenches are long transients of the whole
-macro with both loads switching.
+Core-minutes of each testbench in the `signoff run` of `.ci/run` on a fresh sibling clone of
+commit c90d28b on 8 cores on 2026-12-25, read from the first and last file times of each
+run's folder. The whole `.ci/run` took 25.0 minutes (exit 0): 1.2 for the tests, the build
+and the rule check, then 20.4 for the macro's rows and 3.4 for its two planted faults, with
+the drawn core's configuration (DRC, LVS, extraction, its own row and the layout fault)
+done in about 1.3 minutes beside them. It printed the figures of the release run. The
+slow_cold reading, 18.2 minutes alone, sets the length of the rows' part. Three runs at
+125 C stop at their time limits (psrr at tt after 2 minutes, loops at tt and slow_cold
+after 3 minutes) because their operating point does not solve; the runs of those benches
+that solve take under a minute. Earlier runs of `.ci/run`, before the model, took 23.3
+(commit 6eb7608) and 27.9 minutes (commit 55a3a8f).
 
 | Bench | Prints | Runs | Core-min planned | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 55.7 |
-| offset | reading_c | 30 | 15 | 1.6 |
-| startup | settle_us | 6 | 6 | 41.8 |
-| startup_offset | settle_us | 6 | | 13.3 |
-| supply | idd_ua | 1 | 1 | 1.3 |
+| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 50.7 |
+| offset | reading_c | 30 | 15 | 1.5 |
+| startup | settle_us | 6 | 6 | 39.1 |
+| startup_offset | settle_us | 6 | | 12.4 |
+| supply | idd_ua | 1 | 1 | 1.1 |
 | headroom | margin_v | 6 | | 3.2 |
-| psrr | vref_10k_db | 9 | 2 | 6.0 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 12.4 |
-| planted start-up fault | startup_offset rerun at every corner | 6 | 20 | about 13, not read (runs in a copy) |
-| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | 2.7 |
-| model, agreement | not built yet | | 19 | |
-| total | | | 88 | 151 |
+| psrr | vref_10k_db | 9 | 2 | 3.4 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 6.5 |
+| model | noise_c_rms (corners only), trim_error_c | 33 | 15 | 29.6 |
+| agreement | reading_c | 1 | 4 | 8.6 |
+| planted faults | startup_offset and model rows rerun at every corner | 9 | 20 | 3.4 minutes of wall time, not read (runs in a copy) |
+| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | about 1.3 |
+| total | | | 88 | 156.2 without the faults and the drawn core |
 
 ## Repository
 
