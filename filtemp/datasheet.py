@@ -23,7 +23,6 @@ import numpy as np  # noqa: E402
 
 from filtemp.measure import MeasurementError, read_points, trimmed_errors  # noqa: E402
 from filtemp.model import reading_noise  # noqa: E402
-from filtemp.model_bench import read_rows  # noqa: E402
 from filtemp.post import POINT_FIELDS, load_constants  # noqa: E402
 from filtemp.spice import read_table  # noqa: E402
 
