@@ -21,8 +21,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from filtemp.measure import MeasurementError, read_points, trimmed_errors  # noqa: E402
-from filtemp.model import reading_noise  # noqa: E402
+from filtemp.measure import MeasurementError, read_points, read_values, trimmed_errors  # noqa: E402
+from filtemp.model import reading_density  # noqa: E402
 from filtemp.post import POINT_FIELDS, load_constants  # noqa: E402
 from filtemp.spice import read_table  # noqa: E402
 
@@ -71,7 +71,7 @@ def rows_of_config():
     return rows
 
 
-def read_values():
+def read_value_table():
     path = RUN / "spec" / "values.csv"
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
@@ -238,26 +238,27 @@ def plot_startup():
     return save(figure, "datasheet_startup.png")
 
 
-def plot_noise(gain):
+def plot_noise():
+    """The spectra of the model bench's .noise run at tt, and the noise figures it printed."""
     folder = RUN / "spec" / "model" / "tt"
-    spectra = {name: read_table(folder / f"noise_{name}.txt")
-               for name in ("vptat", "vref", "difference")}
+    vptat, vref, difference = (read_table(folder / f"noise_{name}.txt")
+                               for name in ("vptat", "vref", "difference"))
     quiet, = read_points((folder / "noise.log").read_text(), "quiet", ["vref", "vptat"])
-    f = np.array(spectra["vptat"]["frequency"])
-    sp, sq, sd = (np.array(spectra[n]["onoise_spectrum"]) ** 2 for n in spectra)
-    ratio = quiet["vptat"] / quiet["vref"]
-    reading_density = np.sqrt(np.maximum(sp + ratio ** 2 * sq - ratio * (sp + sq - sd), 0))
+    printed = read_values((folder / "command.log").read_text(),
+                          ["noise_c_rms", "noise_uncorrelated_c_rms"])
+    correlated, _ = reading_density(vptat["onoise_spectrum"], vref["onoise_spectrum"],
+                                    difference["onoise_spectrum"], quiet["vptat"] / quiet["vref"])
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
-    axes.loglog(f, np.sqrt(sp) * 1e9, label="VPTAT")
-    axes.loglog(f, np.sqrt(sq) * 1e9, label="VREF")
-    axes.loglog(f, reading_density * 1e9, label="VPTAT - r VREF (the reading's)")
+    axes.loglog(vptat["frequency"], np.array(vptat["onoise_spectrum"]) * 1e9, label="VPTAT")
+    axes.loglog(vref["frequency"], np.array(vref["onoise_spectrum"]) * 1e9, label="VREF")
+    axes.loglog(vptat["frequency"], np.sqrt(correlated) * 1e9,
+                label="VPTAT - r VREF (the reading's)")
     axes.set(xlabel="frequency (Hz)", ylabel="output noise (nV/sqrt(Hz))",
              title="Sampled outputs, tt, 27 C, from .noise")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
-    noise = reading_noise(f, *(np.array(spectra[n]["onoise_spectrum"]) for n in spectra),
-                          quiet["vref"], quiet["vptat"], gain)
-    return save(figure, "datasheet_noise.png"), noise
+    return save(figure, "datasheet_noise.png"), \
+        (printed["noise_c_rms"], printed["noise_uncorrelated_c_rms"])
 
 
 def pending_rows():
@@ -268,12 +269,12 @@ def pending_rows():
 def write(run):
     SOURCE["run"] = run
     gain, offset = load_constants()
-    values = read_values()
+    values = read_value_table()
     error_png = plot_error(gain)
     outputs_png = plot_outputs()
     psrr_png = plot_psrr()
     startup_png = plot_startup()
-    noise_png, (noise, noise_plain) = plot_noise(gain)
+    noise_png, (noise, noise_plain) = plot_noise()
     open_rows = pending_rows()
     text = [
         ".. " + GENERATED,

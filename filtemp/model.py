@@ -195,19 +195,25 @@ def sampled_variance(frequencies, density):
     return band_power(f[inside], density[inside]) + fold * band_power(f[above], density[above])
 
 
-def reading_noise(frequencies, vptat_nv, vref_nv, difference_nv, vref, vptat, gain_c):
-    """Reading noise in C rms with the correlation and without it.
+def reading_density(vptat_nv, vref_nv, difference_nv, ratio):
+    """Power densities (V^2/Hz) of VPTAT - r VREF, with the correlation and without it.
 
     The spectra are amplitude densities (V/sqrt(Hz)) of VPTAT, VREF and VPTAT - VREF.
     """
     sp, sq, sd = (np.asarray(x, float) ** 2 for x in (vptat_nv, vref_nv, difference_nv))
     if not all(np.all(np.isfinite(x)) and np.all(x >= 0) for x in (sp, sq, sd)):
         raise MeasurementError("a noise spectrum is not finite or not positive")
-    ratio = vptat / vref
     cross = (sp + sq - sd) / 2
-    correlated = sp + ratio ** 2 * sq - 2 * ratio * cross
-    if np.any(correlated < -1e-6 * (sp + ratio ** 2 * sq)):
+    plain = sp + ratio ** 2 * sq
+    correlated = plain - 2 * ratio * cross
+    if np.any(correlated < -1e-6 * plain):
         raise MeasurementError("the spectra give a negative reading density")
+    return np.maximum(correlated, 0), plain
+
+
+def reading_noise(frequencies, vptat_nv, vref_nv, difference_nv, vref, vptat, gain_c):
+    """Reading noise in C rms with the correlation and without it."""
+    correlated, plain = reading_density(vptat_nv, vref_nv, difference_nv, vptat / vref)
     per_volt = gain_c / vref  # C per volt of VPTAT - r VREF
-    return (per_volt * math.sqrt(sampled_variance(frequencies, np.maximum(correlated, 0))),
-            per_volt * math.sqrt(sampled_variance(frequencies, sp + ratio ** 2 * sq)))
+    return (per_volt * math.sqrt(sampled_variance(frequencies, correlated)),
+            per_volt * math.sqrt(sampled_variance(frequencies, plain)))

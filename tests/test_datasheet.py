@@ -35,7 +35,7 @@ def test_no_run_no_datasheet(tmp_path, monkeypatch):
     with pytest.raises(MeasurementError):
         datasheet.run_name()
     with pytest.raises(MeasurementError):
-        datasheet.read_values()
+        datasheet.read_value_table()
 
 
 def test_run_of_another_commit_is_refused(tmp_path, monkeypatch):
