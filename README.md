@@ -153,32 +153,34 @@ at once.
 ## Run time
 
 Core-minutes of each testbench in the `signoff run` of `.ci/run` on a fresh sibling clone of
-commit 6bd46ba on 8 cores on 2026-12-25, read from the first and last file times of each
-run's folder. The whole `.ci/run` took 26.4 minutes (exit 0): 1.2 for the tests, the build
-and the rule check, then 21.3 for the macro's rows and 3.9 for its two planted faults, with
+commit e16e0a0 on 8 cores on 2026-12-25, read from the first and last file times of each
+run's folder. The whole `.ci/run` took 28.1 minutes (exit 0): 1.4 for the tests, the build
+and the rule check, then 22.8 for the macro's rows and 4.0 for its two planted faults, with
 the drawn core's configuration (DRC, LVS, extraction, its own row and the layout fault)
 done in about 1.3 minutes beside them. It printed the figures of the release run. The
-slow_cold reading, 18.5 minutes alone, sets the length of the rows' part. Three runs at
+slow_cold reading, 20.8 minutes alone, sets the length of the rows' part. Three runs at
 125 C stop at their time limits (psrr at tt after 2 minutes, loops at tt and slow_cold
 after 3 minutes) because their operating point does not solve; the runs of those benches
-that solve take under a minute. A `.ci/run` of commit c90d28b took 25.0 minutes, and earlier
-ones, before the model, 23.3 (commit 6eb7608) and 27.9 minutes (commit 55a3a8f).
+that solve take under a minute. The same work took 25.0 minutes on commit c90d28b and 26.4
+on commit 6bd46ba, so the margin to 30 minutes is two to five minutes and follows how fast
+the machine runs the long reading transients. Before the model, `.ci/run` took 23.3
+(commit 6eb7608) and 27.9 minutes (commit 55a3a8f).
 
 | Bench | Prints | Runs | Core-min planned | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 53.2 |
-| offset | reading_c | 30 | 15 | 1.3 |
-| startup | settle_us | 6 | 6 | 41.2 |
-| startup_offset | settle_us | 6 | | 14.3 |
+| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 59.0 |
+| offset | reading_c | 30 | 15 | 1.5 |
+| startup | settle_us | 6 | 6 | 42.8 |
+| startup_offset | settle_us | 6 | | 13.7 |
 | supply | idd_ua | 1 | 1 | 1.2 |
-| headroom | margin_v | 6 | | 3.6 |
-| psrr | vref_10k_db | 9 | 2 | 3.4 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 6.2 |
-| model | noise_c_rms (corners only), trim_error_c | 33 | 15 | 30.8 |
-| agreement | reading_c | 1 | 4 | 9.1 |
-| planted faults | startup_offset and model rows rerun at every corner | 9 | 20 | 3.9 minutes of wall time, not read (runs in a copy) |
+| headroom | margin_v | 6 | | 3.5 |
+| psrr | vref_10k_db | 9 | 2 | 3.1 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 5.7 |
+| model | noise_c_rms (corners only), trim_error_c | 33 | 15 | 35.3 |
+| agreement | reading_c | 1 | 4 | 10.8 |
+| planted faults | startup_offset and model rows rerun at every corner | 9 | 20 | 4.0 minutes of wall time, not read (runs in a copy) |
 | drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | about 1.3 |
-| total | | | 88 | 164.3 without the faults and the drawn core |
+| total | | | 88 | 176.5 without the faults and the drawn core |
 
 ## Repository
 
