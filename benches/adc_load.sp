@@ -53,4 +53,10 @@ xmtrack in track_gate sample vss sg13_hv_nmos w=20u l=0.5u ng=4
 xmreset sample reset_gate vss vss sg13_hv_nmos w=10u l=0.5u ng=2
 xcsample sample vss cap_cmim w=51.6u l=51.6u
 
+* Hint the switch gates to the track phase
+* From zero volts, gmin stepping did not settle the non-overlap latch's loop and every
+* operating point with this load fell back on a transient. These two hints on the load
+* alone let it solve at every corner; the macro itself needs none.
+.nodeset v(track_gate)={vdd} v(reset_gate)=0
+
 .ends adc_load

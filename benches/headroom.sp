@@ -1,8 +1,6 @@
 filtemp saturation margins at the operating point
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
-.include $ROOT/benches/nodeset.sp
-.option itl1=1000 gminsteps=0 noinit
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp
@@ -10,11 +8,6 @@ xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 
 .control
-* Pick the hints of this temperature
-set run_temp = $temp
-alterparam hint_t = $run_temp
-reset
-option temp = $run_temp
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 

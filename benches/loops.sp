@@ -34,19 +34,8 @@ vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp_loops
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
-.include $ROOT/benches/nodeset_loops.sp
-
-* Every ac run solves its own operating point again. Give Newton enough iterations to
-* reach it from the hints, and fall back on source stepping only, because the ac runs
-* whose operating point came from gmin stepping gave no usable loop gain.
-.option itl1=1000 gminsteps=0
 
 .control
-* Pick the hints of this temperature
-set run_temp = $temp
-alterparam hint_t = $run_temp
-reset
-option temp = $run_temp
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 

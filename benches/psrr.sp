@@ -1,8 +1,6 @@
 filtemp VREF supply rejection with the sampling load
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
-.include $ROOT/benches/nodeset.sp
-.option itl1=1000 gminsteps=0
 
 * The operating point has the track switch closed, so the 4 pF loads the buffer
 vdd vdd 0 {vdd} ac 1
@@ -12,11 +10,6 @@ xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 
 .control
-* Pick the hints of this temperature
-set run_temp = $temp
-alterparam hint_t = $run_temp
-reset
-option temp = $run_temp
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 ac dec 20 100 1meg

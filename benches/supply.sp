@@ -1,8 +1,6 @@
 filtemp supply current with both sampling loads switching
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
-.include $ROOT/benches/nodeset.sp
-.option itl1=1000 gminsteps=0
 
 * Loads on their own supply, so that only the macro's current is read
 vdd vdd 0 {vdd}
@@ -14,11 +12,6 @@ xload_vptat vptat sample_vptat vdd_load 0 adc_load
 .save i(vdd) v(xdut.vref_core) v(xdut.ptat_core)
 
 .control
-* Pick the hints of this temperature
-set run_temp = $temp
-alterparam hint_t = $run_temp
-reset
-option temp = $run_temp
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 tran 2n 10u

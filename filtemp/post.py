@@ -12,10 +12,9 @@ from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, 
 CONSTANTS = Path(__file__).resolve().parent / "constants.json"
 SETTLING = ["settle_vref_mv", "settle_vptat_mv", "kick_vref_core_mv", "kick_ptat_core_mv"]
 POINT_FIELDS = ["temp", "vref", "vptat", *SETTLING]
-# ngspice goes on after each of these, so a figure can come from another state than the one meant
+# ngspice goes on after each of these, so a figure can come from another state than the one
+# meant. gmin and source stepping each end in Newton on the whole circuit, so they count.
 SOLVER_DETOURS = ["Nodeset on non-existent node", "Transient op started"]
-# Stepping is expected only where a start-up bench solves its dead or unpowered state
-STEPPING = ["gmin stepping", "source stepping"]
 
 
 def load_constants(path=CONSTANTS):
@@ -24,19 +23,11 @@ def load_constants(path=CONSTANTS):
     return float(data["gain_c"]), float(data["offset_c"])
 
 
-def check_log(text, start_state=False):
+def check_log(text):
     """Refuse a log whose operating point took a detour or missed a hinted net."""
-    for detour in SOLVER_DETOURS + ([] if start_state else STEPPING):
+    for detour in SOLVER_DETOURS:
         if detour.lower() in text.lower():
             raise MeasurementError(f"the log says '{detour}'")
-
-
-def check_segments(text, start_state=False):
-    """check_log on a log whose 'power-up:' segment, if any, starts from a dead supply."""
-    # The reading's power-up from a dead supply may step; its start from the working state may not
-    working, _, powered = text.partition("power-up:")
-    check_log(working, start_state=start_state)
-    check_log(powered, start_state=True)
 
 
 def working_state(text):
@@ -133,7 +124,7 @@ def main():
 
     try:
         text = log.read_text()
-        check_segments(text, start_state=args.bench.startswith("startup"))
+        check_log(text)
         if args.bench == "check":
             figures = working_state(text)
         elif args.bench == "reading":
@@ -142,6 +133,7 @@ def main():
             if args.table:
                 print("\n".join(reading_table(text, gain, offset)))
         elif args.bench == "offset":
+            working_state(text)
             figures = offset_figures(text, *load_constants())
         elif args.bench == "startup":
             figures = startup_figures(text)

@@ -1,8 +1,6 @@
 filtemp end-of-track error against the quiet state
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
-.include $ROOT/benches/nodeset.sp
-.option itl1=1000 gminsteps=0 noinit
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp
 xload_vref vref sample_vref vdd 0 adc_load
@@ -10,10 +8,6 @@ xload_vptat vptat sample_vptat vdd 0 adc_load
 .save v(sample_vref) v(vref) v(xdut.vref_scaled) v(xdut.vref_core) v(xdut.ptat_core) v(xdut.xscaler.tap)
 + v(sample_vptat) v(vptat)
 .control
-set run_temp = $temp
-alterparam hint_t = $run_temp
-reset
-option temp = $run_temp
 tran 2n 12u
 let q_vref = v(vref)[0]
 let q_scaled = v(xdut.vref_scaled)[0]

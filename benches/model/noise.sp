@@ -8,8 +8,6 @@ filtemp model: output noise of the macro at the run's temperature
 .include cells.spice
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/adc_load.sp
-.include $ROOT/benches/nodeset.sp
-.option itl1=1000 gminsteps=0
 
 vdd vdd 0 {vdd} ac 1
 vdd_load vdd_load 0 {vdd}
@@ -18,10 +16,6 @@ xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 
 .control
-set run_temp = $temp
-alterparam hint_t = $run_temp
-reset
-option temp = $run_temp
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 echo "quiet: vref=$&v(sample_vref) vptat=$&v(sample_vptat)"
