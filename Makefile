@@ -8,7 +8,7 @@ SETUP := $(VENV)/installed
 GDS := build/layout/filtemp_core.gds
 EXTRACTED := build/layout/filtemp_core.extracted.spice
 
-.PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean nodeset startup-offset layout extracted rules layout-plot model agreement datasheet
+.PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean integration offset-seeds startup-offset layout extracted rules layout-plot model agreement datasheet
 
 all: gmid core layout extracted
 
@@ -72,9 +72,10 @@ signoff: all
 clean:
 	rm -rf build
 
-# Operating-point hints of the macro testbenches
-nodeset: $(SETUP)
-	$(PYTHON) -m filtemp.nodeset
+# The macro's operating point as a top-level simulation finds it, three corners at -40, 27
+# and 125 C, then from hints moved by 1 mV of either sign at 125 C
+integration: $(SETUP)
+	$(PYTHON) -m filtemp.integration > build/integration.log; status=$$?; cat build/integration.log; exit $$status
 
 # Start-up with an amplifier offset of either sign, tt at both temperature ends
 startup-offset: $(EXTRACTED)
@@ -84,10 +85,18 @@ startup-offset: $(EXTRACTED)
 crossings: $(SETUP)
 	$(PYTHON) -m filtemp.crossings | tee build/crossings.log
 
-# Offset at the slow and fast corners, 30 samples each
+# Offset at the slow and fast corners, and at 125 C with the typical and slow corners,
+# 30 samples each
 offset-corners: $(EXTRACTED)
 	signoff sim $(CONFIG) offset --corner slow_cold --samples 30 --out build/offset/slow_cold
 	signoff sim $(CONFIG) offset --corner fast_hot --samples 30 --out build/offset/fast_hot
+	signoff sim $(CONFIG) offset --corner tt,slow_cold --at temp=125 --samples 30 --out build/offset/hot
+
+# Offset on 90 samples at tt, three draws other than the sign-off's
+offset-seeds: $(EXTRACTED)
+	for seed in 11 12 13; do \
+	  signoff sim $(CONFIG) offset --corner tt --seed $$seed --out build/offset/seed_$$seed || exit 1; \
+	done
 
 # The reading's model at typical and its 30 mismatch samples, from block runs
 model: $(EXTRACTED) $(SETUP)
@@ -100,5 +109,5 @@ agreement: $(EXTRACTED) $(SETUP)
 # doc/datasheet.rst and its plots from the last whole sign-off run (make signoff, .ci/run),
 # made from commit RUN_COMMIT; the run's input files must match that commit's
 RUN_COMMIT ?= HEAD
-datasheet: $(SETUP)
+datasheet: $(SETUP) integration
 	$(PYTHON) -m filtemp.datasheet --commit $(RUN_COMMIT)

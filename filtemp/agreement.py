@@ -5,8 +5,8 @@ signoff runs this at tt, in its own folder with the corner's models and the list
 and its own transistor reading: benches/reading.sp, the reading bench's deck, at four
 temperatures in place of eight. The model's terms are smooth in temperature (their fits
 leave microvolts at the block runs' five temperatures), so both ends and two points between
-the block runs' temperatures test it: -40, 10 and 75 C from the operating point, and 125 C
-from a power-up, as the reading bench takes them.
+the block runs' temperatures test it: -40, 10, 75 and 125 C, each from its operating point
+as the reading bench takes them.
 
 It prints each temperature's readings and
 
@@ -23,29 +23,27 @@ import numpy as np
 
 from filtemp.measure import MeasurementError, read_points, reading
 from filtemp.model_bench import ROOT, block_runs, run_deck, signoff_folder
-from filtemp.post import POINT_FIELDS, check_segments, load_constants
+from filtemp.post import POINT_FIELDS, check_log, load_constants, working_state
 
-OPERATING_POINT_C = (-40, 10, 75)
-POWER_UP_C = (125,)
+TEMPERATURES_C = (-40, 10, 75, 125)
 
 
 def transistor_deck():
     """The reading bench's deck at the agreement's temperatures, with models and cells."""
     title, _, body = (ROOT / "benches" / "reading.sp").read_text().partition("\n")
-    for name, temperatures in (("op_temps", OPERATING_POINT_C), ("power_up_temps", POWER_UP_C)):
-        line = re.compile(rf"^set {name} = \(.*\)$", flags=re.M)
-        if len(line.findall(body)) != 1:
-            raise MeasurementError(f"benches/reading.sp: no single 'set {name}' line")
-        body = line.sub(f"set {name} = ( {' '.join(str(t) for t in temperatures)} )", body)
+    line = re.compile(r"^set temps = \(.*\)$", flags=re.M)
+    if len(line.findall(body)) != 1:
+        raise MeasurementError("benches/reading.sp: no single 'set temps' line")
+    body = line.sub(f"set temps = ( {' '.join(str(t) for t in TEMPERATURES_C)} )", body)
     return "\n".join([title, ".include header.spice", ".include cells.spice", body])
 
 
 def transistor_reading(folder, gain_c, offset_c):
     """Run the shortened reading; return {temperature: reading in C}."""
-    log = run_deck(folder, "reading", transistor_deck(), check=lambda name, text: check_segments(text))
+    log = run_deck(folder, "reading", transistor_deck(), check=lambda name, text: (check_log(text), working_state(text)))
     rows = read_points(log, "point", POINT_FIELDS)
     found = sorted(row["temp"] for row in rows)
-    if found != sorted(OPERATING_POINT_C + POWER_UP_C):
+    if found != sorted(TEMPERATURES_C):
         raise MeasurementError(f"reading: points at {found}")
     return {row["temp"]: reading(row["vptat"] / row["vref"], gain_c, offset_c) for row in rows}
 

@@ -261,6 +261,23 @@ def plot_noise():
         (printed["noise_c_rms"], printed["noise_uncorrelated_c_rms"])
 
 
+def integration_rows(path=ROOT / "build" / "integration.log"):
+    """The table that make integration printed: one row a corner, temperature and start."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing; run make integration")
+    rows = [line.strip("|").split("|") for line in path.read_text().splitlines()
+            if line.startswith("| ") and not line.startswith("| Case")]
+    if len(rows) != 15 or any(len(row) != 5 for row in rows):
+        raise MeasurementError(f"{path}: expected 15 rows of 5 cells")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Case", "     - Route",
+             "     - Operating point", "     - Departure from the state without hints",
+             "     - Time"]
+    for row in rows:
+        cells = [cell.strip() or "—" for cell in row]
+        lines += [f"   * - {cells[0]}", *[f"     - {cell}" for cell in cells[1:]]]
+    return lines
+
+
 def pending_rows():
     path = ROOT / "signoff" / "pending"
     return [line.split(None, 1) for line in path.read_text().splitlines() if line.strip()]
@@ -305,7 +322,7 @@ def write(run):
         "",
         "``vdd``, ``vss``, ``vref``, ``vptat``. Each output drives the ADC's sampling input: a",
         "4 pF capacitor tracking for the first 500 ns of each 1 µs period and reset in the",
-        "other half. Read the capacitor at the end of track; the figures below average 8",
+        "other half. Read the capacitor at the end of track; the figures below average 4",
         "periods. Both outputs are within 1% of their final value 50 µs after the start of",
         "a 10 µs supply ramp (the start-up row gives the time measured).",
         "",
@@ -357,6 +374,36 @@ def write(run):
         f"   {noise:.4f} °C rms with the correlation of the two outputs, and {noise_plain:.4f} °C",
         "   rms without it. It is an estimate: ngspice has no periodic noise analysis, and the",
         "   model folds the noise above 1 kHz into the 1 kHz band by the ratio 1 kHz / 500 kHz.",
+        "",
+        "Simulating the macro",
+        "--------------------",
+        "",
+        "Include the kit's corner libraries (cornerMOShv, cornerRES, cornerCAP and cornerHBT)",
+        "and every file of ``blocks/``, and instantiate ``filtemp`` with its four pins. The",
+        "macro needs no hints: give it none, because rounded hints on its inner nets can throw",
+        "Newton into a two-step cycle inside the npn13G2 devices at 125 °C. With ngspice's",
+        "defaults the first Newton attempt from zero volts does not converge, and the dynamic",
+        "gmin stepping that ngspice starts next ends in Newton on the whole circuit in the",
+        "working state at every corner and temperature below. Add ``.option rshunt=1e12``",
+        "(1 TΩ from every node to ground, at most 3.6 pA), because the buffers' Miller nodes",
+        "gave a singular matrix without it. Set ``reltol=1e-4`` where you compare figures",
+        "below a millivolt: with the default of 1e-3, Newton started from hints 1 mV off",
+        "stops up to the departure shown below from the state found without hints.",
+        "",
+        "Check every operating point before you use it. The log must not say \"Transient op",
+        "started\": that is ngspice's last resort, a transient from zero volts, and its end",
+        "need not be a DC solution. ``xinstance.vref_core`` lies between 0.95 and 1.15 V and",
+        "``xinstance.ptat_core`` above 0.3 V in the working state. An ADC front end with a",
+        "latch of its own may need its switch gates hinted to the track phase, as the",
+        "project's sampling load does.",
+        "",
+        "The table comes from ``make integration`` (``filtemp/integration.py``), run by",
+        "``make datasheet`` on the same files: a deck with the schematic blocks, instance",
+        "``xsensor``, a 4 pF capacitor of the kit on each output, and ngspice's defaults",
+        "apart from one thread and the shunt. The last six rows start from hints on every",
+        "net of the macro, taken from that corner's state at 125 °C and moved by 1 mV.",
+        "",
+        *integration_rows(),
         "",
         ".. figure:: core_layout.png",
         "",

@@ -30,40 +30,16 @@ from filtemp.spice import read_table, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-HINTS = ROOT / "benches" / "nodeset.sp"
-# Nets of the macro that the core loop deck has, under the same names
-CORE_LOOP_NETS = re.compile(
-    r"^xdut\.(xcore|xamp|xmirror|xstartup)\.[^.]+$"
-    r"|^xdut\.(vref_core|ptat_core|tail|da|db|pg|pc|nbias|sense)$")
-# and those of the output path deck, which has no xdut level
-OUTPUT_PATH_NETS = re.compile(
-    r"^xdut\.(xscaler|xbuffer_vref|xbuffer_vptat)\.\S+$|^xdut\.vref_scaled$"
-    r"|^(vref|vptat|sample_vref|sample_vptat)$|^(xload_vref|xload_vptat)\.\S+$")
-HINT = re.compile(r"v\(([^)]+)\)=(\{hint_on \* \(hint_t < -6 \? \S+ : hint_t < 76 \? \S+ : \S+\)\})")
 # Besides the macro benches' detours, a block run may print no error and no nan
 FAILURES = ["Error", "nan"]
 CORE_FIELDS = ["temp_c", "vref_core", "ptat_core", "a", "b", "c", "nbias"]
 PATH_FIELDS = ["temp_c", "step", "vref_core", "vref_scaled", "vref", "ptat_core", "vptat"]
 
 
-def hints(nets, rename=lambda net: net):
-    """The macro's hints (benches/nodeset.sp) for the nets of a block run, under its names."""
-    lines = [".param hint_t=27 hint_on=1"]
-    for part in re.split(r"^(\.(?:if|elseif|else|endif)\b.*)$", HINTS.read_text(), flags=re.M):
-        if part.startswith("."):
-            lines.append(part)
-            continue
-        lines += [f".nodeset v({rename(net)})={value}" for net, value in HINT.findall(part)
-                  if nets.match(net)]
-    if sum(line.startswith(".nodeset") for line in lines) < 30:
-        raise MeasurementError(f"{HINTS} gives too few hints for a block run")
-    return "\n".join(lines) + "\n"
-
-
 def check_detours(name, log):
     """Refuse a block run that fell back on a transient operating point or printed an error."""
     try:
-        check_log(log, start_state=True)  # the macro benches' detours; stepping is allowed
+        check_log(log)
     except MeasurementError as error:
         raise MeasurementError(f"{name}: {error}") from None
     for word in FAILURES:
@@ -126,9 +102,6 @@ def vector(name, values):
 
 def block_runs(folder, run_temperature, gain_c, offset_c):
     """Run the core loop and the output path; return the model of this corner or sample."""
-    (folder / "hints.spice").write_text(hints(CORE_LOOP_NETS))
-    (folder / "hints_path.spice").write_text(
-        hints(OUTPUT_PATH_NETS, lambda net: net.removeprefix("xdut.")))
     for appended in ("core.txt", "path.txt"):
         (folder / appended).unlink(missing_ok=True)
     log = run_deck(folder, "core_loop", (DECKS / "core_loop.sp").read_text())

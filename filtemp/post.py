@@ -128,6 +128,7 @@ def main():
         if args.bench == "check":
             figures = working_state(text)
         elif args.bench == "reading":
+            working_state(text)
             gain, offset = load_constants()
             figures = reading_figures(text, gain)
             if args.table:

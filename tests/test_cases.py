@@ -19,9 +19,7 @@ def read_case(name):
 
 def test_captured_reading_gives_plausible_figures():
     text = read_case("reading_tt.log")
-    working, _, powered = text.partition("power-up:")
-    check_log(working)
-    check_log(powered, start_state=True)
+    check_log(text)
     figures = reading_figures(text, load_constants()[0])
     assert 1.08 < figures["vref_27_v"] < 1.32
     assert 0.6 < figures["vptat_125_v"] < 1.0

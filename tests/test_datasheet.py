@@ -43,3 +43,28 @@ def test_run_of_another_commit_is_refused(tmp_path, monkeypatch):
     (tmp_path / "report.json").write_text('{"release": false, "inputs": {"README.md": "0"}}')
     with pytest.raises(MeasurementError):
         datasheet.run_name("HEAD")
+
+
+def integration_log(path, rows):
+    lines = ["integration: tt_27: gmin stepping, then Newton", "",
+             "| Case | Route | Operating point | Departure from the unhinted state | Time |",
+             "|---|---|---|---|---|"]
+    lines += [f"| tt_{k} | gmin stepping, then Newton | working: VREF 1.1791 V, VPTAT 0.6879 V"
+              f" |  | 3.4 s |" for k in range(rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_integration_table_takes_fifteen_rows(tmp_path):
+    integration_log(tmp_path / "integration.log", 15)
+    lines = datasheet.integration_rows(tmp_path / "integration.log")
+    assert sum(line.startswith("   * - tt_") for line in lines) == 15
+    assert "     - —" in lines
+
+
+@pytest.mark.parametrize("rows", [0, 14, 16])
+def test_integration_table_of_another_size_or_missing_fails(tmp_path, rows):
+    with pytest.raises(MeasurementError):
+        datasheet.integration_rows(tmp_path / "integration.log")
+    integration_log(tmp_path / "integration.log", rows)
+    with pytest.raises(MeasurementError):
+        datasheet.integration_rows(tmp_path / "integration.log")

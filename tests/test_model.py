@@ -152,15 +152,6 @@ def test_read_rows_refuses_missing_or_garbled_input(tmp_path, text):
         model_bench.read_rows(path, ["temp_c", "a"])
 
 
-def test_hints_keep_only_the_block_runs_nets():
-    text = model_bench.hints(model_bench.CORE_LOOP_NETS)
-    nets = [line.split("(")[1].split(")")[0] for line in text.splitlines()
-            if line.startswith(".nodeset")]
-    assert "xdut.xcore.a" in nets and "xdut.pg" in nets
-    assert not [n for n in nets if "buffer" in n or "scaler" in n or n.startswith("sample")]
-    assert text.count(".if") == 1 and text.count(".endif") == 1
-
-
 def test_block_runs_may_step_but_not_fall_back():
     model_bench.check_detours("run", "Note: Starting source stepping\nNote: Source stepping completed\n")
     for log in ("Note: Transient op started\n", "Error: no such vector\n", "v(a) = nan\n"):
@@ -177,6 +168,5 @@ def test_analyses_at_another_temperature_fail():
 
 def test_agreement_deck_takes_its_own_temperatures():
     deck = agreement.transistor_deck()
-    assert "set op_temps = ( -40 10 75 )" in deck
-    assert "set power_up_temps = ( 125 )" in deck
+    assert "set temps = ( -40 10 75 125 )" in deck
     assert ".include header.spice" in deck.splitlines()[1]

@@ -101,20 +101,20 @@ def test_offset_starts_take_the_worst_of_four():
 
 
 @pytest.mark.parametrize("detour", ["Warning : Nodeset on non-existent node - xdut.x, ignored",
-                                    "Transient op started", "Starting source stepping"])
+                                    "Transient op started"])
 def test_log_with_a_solver_detour_fails(detour):
     with pytest.raises(MeasurementError):
         check_log(f"Circuit: filtemp\n{detour}\nvref_v = 1.2\n")
     check_log("Circuit: filtemp\nvref_v = 1.2\n")
 
 
-def test_stepping_is_refused_only_from_the_working_state():
-    text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    check_log(text, start_state=True)
+def test_stepping_that_ends_in_newton_passes_but_the_transient_fallback_fails():
+    check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    check_log("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+              "Note: Source stepping completed\n")
     with pytest.raises(MeasurementError):
-        check_log(text)
-    with pytest.raises(MeasurementError):
-        check_log("Transient op started\n", start_state=True)
+        check_log("Warning: source stepping failed\nNote: Transient op started\n"
+                  "Note: Transient op finished successfully\n")
 
 
 @pytest.mark.parametrize("state", ["state: vref_core=0.41 ptat_core=0.0\n",

@@ -1,13 +1,10 @@
 filtemp model: operating points of the core loop
 * The model bench (filtemp/model_bench.py) runs this deck in its own folder, beside the
-* corner's header.spice and cells.spice from signoff and hints.spice, the macro's hints
-* for the nets of this loop (benches/nodeset.sp, filtered). The self-biased loop stands
+* corner's header.spice and cells.spice from signoff. The self-biased loop stands
 * alone: the scaler and buffers load vref_core, ptat_core and nbias with gates only, so
 * at DC they change nothing here.
 .include header.spice
 .include cells.spice
-.include hints.spice
-.option itl1=1000 gminsteps=0
 
 .subckt core_loop vdd vss
 xcore vref_core ptat_core tail da db vss filtemp_core
@@ -27,7 +24,6 @@ set appendwrite
 * Five temperatures, none of them 27 C, so that the reading at the trim point is
 * interpolated as everywhere else
 foreach t -40 0 45 85 125
-  alterparam hint_t = $t
   reset
   option temp = $t
   op

@@ -1,7 +1,6 @@
 filtemp model: scaler and buffers from the core loop's levels
 * The model bench (filtemp/model_bench.py) runs this deck in its own folder, beside the
-* corner's header.spice and cells.spice, hints_path.spice (the macro's hints for these
-* blocks, from benches/nodeset.sp), and writes the core loop's levels at each
+* corner's header.spice and cells.spice, and writes the core loop's levels at each
 * temperature in place of the line '* inputs'. Sources stand in for vref_core,
 * ptat_core and nbias at those levels. ptat_core is driven through its own Thevenin
 * resistance (RL: the copy is a current source) and keeps its 10 pF reservoir, so the
@@ -11,8 +10,6 @@ filtemp model: scaler and buffers from the core loop's levels
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/adc_load.sp
-.include hints_path.spice
-.option itl1=1000
 
 .param vin_core=1.05 vin_ptat=0.69 vin_nbias=0.77
 vdd vdd 0 {vdd}
@@ -43,7 +40,6 @@ while i < length(temps)
   let core = in_core[i]
   let ptat = in_ptat[i]
   let bias = in_bias[i]
-  alterparam hint_t = $&t
   alterparam vin_nbias = $&bias
   foreach step 0 0.01
     let core_in = core + $step
@@ -68,7 +64,6 @@ end
 * End-of-track error at the run's temperature, from the core loop's levels there: the
 * sampled value against the quiet output, averaged over periods 4 to 7 (the reading
 * bench averages 4 to 11)
-alterparam hint_t = $&track_temp
 alterparam vin_core = $&track_core
 alterparam vin_ptat = $&track_ptat
 alterparam vin_nbias = $&track_bias
