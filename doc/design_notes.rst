@@ -163,12 +163,46 @@ Reading testbench run time
 
 The power-up at every temperature took 14 minutes a corner in one thread, and at
 slow_cold VPTAT still rose by 0.16 to 0.20 mV through the averaging window. With the
-corner's own hints the reading starts each temperature from -40 to 75 C at its
+corner's own hints the reading then started each temperature from -40 to 75 C at its
 operating point, which is also the quiet state that the end-of-track errors are
-compared with, runs 12 us and averages periods 4 to 11. At 100 and 125 C the operating
-point did not solve (see "Operating point at 125 C"), so those two temperatures power
-the macro up over 5 us and average periods 27 to 34. A corner took 18 minutes with the
-extracted core (``signoff run``).
+compared with, ran 12 us and averaged periods 4 to 11. At 100 and 125 C the operating
+point did not solve, so those two temperatures powered the macro up over 5 us and
+averaged periods 27 to 34, and a corner took 25 to 27 minutes in CI.
+
+Every temperature now starts from its operating point (see "Operating point at 125 C"),
+runs 7 us and averages periods 3 to 6. The transient uses KLU and a 10 ns step ceiling,
+because without a fourth argument ``tran 2n`` never steps above 2 ns in the flat phases.
+Both decks ran side by side at tt on one machine, each in one thread (``signoff sim``,
+extracted core, commit c78af05 against the working tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old deck
+     - New deck
+   * - Time, wall (CPU)
+     - 968 s (960 s)
+     - 196 s (187 s), ratio 0.20
+   * - trimmed error, VREF box, VREF at 27 C
+     - 1.38882 C, 16.5502 ppm/C, 1.17915 V
+     - the same to the printed digits
+   * - VPTAT at 125 C, departure from PTAT
+     - 0.92800 V, 1.6936%
+     - 0.92798 V, 1.6910%
+   * - settle_vref, settle_vptat
+     - 0.041, 0.0151 mV
+     - 0.0390, 0.0165 mV
+   * - kick_vref_core, kick_ptat_core
+     - 0.028, 0.0066 mV
+     - 0.0229, 0.0071 mV
+
+From -40 to 75 C every figure agrees within 1 uV, so the shorter window and the step
+ceiling moved nothing. The worst settling figures moved because 100 and 125 C now start
+from the operating point too. The old deck compared those samples with the end of the
+reset phase before each one, read to 10 uV, and the power-up's VPTAT had not quite
+settled at 125 C (20 uV). The new figures at 100 and 125 C continue the trend of the
+lower temperatures.
 
 End-of-track error through nbias
 --------------------------------
@@ -419,13 +453,13 @@ at 125 C (ss, 3.0 V) on the whole macro. A testbench that picks the bias from bo
 supply and temperature has not been written, so the scaler's kick at ff, 3.0 V and
 125 C with its real bias is not measured.
 
-Operating point at 125 C, three attempts
-----------------------------------------
+Operating point at 125 C
+------------------------
 
 With the folded amplifier and the extracted core, the operating point at tt 125 C and
-at slow_cold 125 C does not solve by Newton, so the psrr, loops and headroom runs there
-either step or fall back on a transient and are refused (``signoff run``, extracted
-core). Every other corner and temperature solves by plain Newton.
+at slow_cold 125 C did not solve by Newton from the generated hints, so the psrr, loops
+and headroom runs there either stepped or fell back on a transient and were refused
+(``signoff run``, extracted core). Three attempts failed:
 
 .. list-table::
    :header-rows: 1
@@ -447,13 +481,48 @@ core). Every other corner and temperature solves by plain Newton.
      - op testbench at tt 125 C, schematic
      - every setting still stepped
 
-At tt 125 C two schematic decks that differ only in the order in which the
-blocks are included gave different outcomes: one solved by Newton at once, the other
-stepped. The operating point there is numerically marginal, and its cause is not
-found. The rows at 125 C of tt and slow_cold
-stay open in ``signoff/pending`` with the figures of their stepped runs. The reading
-testbench powers the macro up at 100 and 125 C instead of starting from the operating
-point, so the reading rows do not depend on it.
+The cause lies in the starting point, not in the circuit. From the 335 hints, rounded to
+five digits, plain Newton falls into a two-step cycle: the internal collector node of
+all 144 npn13G2 devices jumps between about -1.0 and +1.45 V while every hinted net
+stays within a millivolt of the solution. ngspice holds the hinted nets during its first
+iterations, so the devices' internal collector and substrate nodes, which no hint can
+reach, take the whole correction, and the limited junction steps of the VBIC model
+alternate between two states (the limiting was read in ngspice's VBIC code, the cycle
+itself was not traced through it). Started from the full converged state, the same deck
+solves in about 20 iterations, and no second solution lies near it.
+
+The macro therefore has no hints any more. ngspice's default dynamic gmin stepping
+starts from a matrix shunted by 10 mS on every node, steps the shunt down to the
+circuit's own, and ends with plain Newton on the whole circuit (``dynamic_gmin`` in
+ngspice's ``cktop.c``), so a log that says "Dynamic gmin stepping completed" holds a
+converged Newton solution. From zero volts it reaches the working state of the macro
+at every corner from -40 to 125 C in 2 to 6 s (``make integration``, schematic blocks,
+and the same decks with the extracted core). Every testbench now keeps ngspice's
+default stepping, and its post-processing refuses only the transient fallback and a
+state off the working one (vref_core 0.95 to 1.15 V, ptat_core above 0.3 V). The
+sampling load needed two hints of its own (see "Hints on the sampling load").
+
+With that route, ``signoff sim`` of psrr, loops and headroom at -40, 27 and 125 C gives
+a figure in all nine runs of each at the three corners: 61.7 to 64.6 dB, core loop
+55.5 to 62.5 deg, and headroom 0.158 to 0.212 V. Hints on every net of the macro moved
+by +1 mV and by -1 mV at 125 C solve by Newton at tt and fast_hot and by gmin stepping
+at slow_cold (``make integration``). The offset testbench solves 30 of 30 mismatch samples
+at each of the cases of ``make offset-corners`` (see "Reading offset at the slow and fast
+corners").
+
+Hints on the sampling load
+--------------------------
+
+Without any hint, every operating point of a testbench with the ADC sampling load fell
+back on a transient, at tt 27 C too: dynamic gmin, true gmin and source stepping all
+failed in the load's non-overlap latch, whose two NOR gates close a loop through their
+delay inverters (offset testbench, sample 1 at tt, and the same deck without mismatch).
+The macro alone solved in 4 s. Hinting the load's ``reset_mid`` node alone did not help,
+while hints on its two switch gates, ``track_gate`` at vdd and ``reset_gate`` at 0 V
+(the track phase, which the clock gives at t = 0), let gmin stepping finish at every
+corner and mismatch seed tried. Those two hints sit in ``benches/adc_load.sp`` beside
+the latch, and the macro's 335 generated hints, their generator and the power-up
+testbench behind them are gone.
 
 Reading offset at the slow and fast corners
 -------------------------------------------
