@@ -1,5 +1,6 @@
 filtemp start-up with an error-amplifier offset of either sign
 .include $ROOT/blocks/filtemp.sp
+.options klu noinit
 
 * No sampling loads, so that the run is short; the offset only bears on the core loop.
 * The zero-current case holds the supply at full value and forces the PMOS gate lines to
@@ -13,26 +14,34 @@ cload_vptat vptat 0 4p
 .save v(vref) v(vptat) v(vdd)
 
 .control
+* Print the temperature, which sets the PTAT value that VPTAT is held to
+echo "run: temp=$temp"
+
 * Shift the threshold of the fold sink on node da by 2.5 mV of either sign. The sink's
 * gm is about half the pair's, so that is 1.2 mV at the input, eight sigma of the pair.
+* The ramp is sampled to 26 us and the zero-current start to 20 us, as in the start-up
+* testbench.
 let case = 0
-foreach shift 2.5m -2.5m
+foreach shift 0.0025 -0.0025
   foreach dead 0 1
     if $dead = 0
       alterparam v_start = 0
       alterparam ramp_s = 10u
       alterparam pg_start = 0
+      let last_period = 26
     else
       alterparam v_start = $&supply
       alterparam ramp_s = 1n
       alterparam pg_start = $&supply
+      let last_period = 20
     end
     reset
     alter @n.xdut.xamp.xmsa.nsg13_hv_nmos[delvto] = $shift
-    tran 5n 30u
-    meas tran supply find v(vdd) at=29u
+    let end_time = (last_period + 1) * 1u
+    tran 5n $&end_time 0 10n
+    meas tran supply find v(vdd) at=20u
     let k = 0
-    while k <= 29
+    while k <= last_period
       let instant = k * 1u + 498.5n
       meas tran at_vref find v(vref) at=$&instant
       meas tran at_vptat find v(vptat) at=$&instant

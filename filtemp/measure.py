@@ -129,24 +129,40 @@ def ptat_deviation(temperatures, volts):
                for t, v in zip(temperatures, volts)) * 100
 
 
-def settling_time(samples, first, last, band=0.01, dead=(1.0, 0.3), sample_offset_us=0.4985):
+def settling_time(samples, first, last, temperature, band=0.01, still=0.0005,
+                  vref_window=(1.08, 1.32), vptat_27=0.688, vptat_tolerance=0.05,
+                  sample_offset_us=0.4985):
     """Return when both outputs stay within the band of their value at the window's end.
 
     samples maps the period (us) to (vref, vptat) at its end of track. The time is that of
-    the first sample from which every later one in [first, last] is within the band. A case
-    whose outputs end below the dead levels, or that is still moving at its last two samples,
-    reads 999 us, because the window cannot show when it settles.
+    the first sample from which every later one in [first, last] is within the band. The
+    case reads 999 us unless it ends in the working state and is still: VREF in its window,
+    VPTAT near its PTAT value at the run's temperature, and the last three samples of each
+    output within the still fraction of each other.
     """
     missing = [k for k in range(first, last + 1) if k not in samples]
     if missing:
         raise MeasurementError(f"no samples at {missing[:5]} us")
+    if last - first < 2:
+        raise MeasurementError(f"a window of {last - first + 1} samples cannot show a still end")
+
+    # Refuse an end off the working state
     final = samples[last]
-    if final[0] < dead[0] or final[1] < dead[1]:
+    vptat_expected = vptat_27 * (temperature + KELVIN) / (TRIM_C + KELVIN)
+    if not vref_window[0] <= final[0] <= vref_window[1]:
         return 999.0
+    if abs(final[1] / vptat_expected - 1) > vptat_tolerance:
+        return 999.0
+
+    # Refuse an end still moving
+    for output in range(2):
+        tail = [samples[k][output] for k in range(last - 2, last + 1)]
+        if max(tail) - min(tail) > still * final[output]:
+            return 999.0
+
+    # Find the last sample outside the band
     outside = [k for k in range(first, last + 1)
                if any(abs(value - end) > band * end for value, end in zip(samples[k], final))]
     if not outside:
         return first + sample_offset_us
-    if outside[-1] >= last - 1:
-        return 999.0
     return outside[-1] + 1 + sample_offset_us

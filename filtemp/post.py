@@ -79,7 +79,10 @@ def offset_figures(text, gain, offset):
 
 
 def startup_samples(text):
-    """Return {case: {period: (vref, vptat)}} from the printed end-of-track samples."""
+    """Return the run's temperature and {case: {period: (vref, vptat)}} from the samples."""
+    temperatures = {row["temp"] for row in read_points(text, "run", ["temp"])}
+    if len(temperatures) != 1:
+        raise MeasurementError(f"the log gives the temperatures {sorted(temperatures)}")
     cases = {}
     for row in read_points(text, "sample", ["case", "time_us", "vref", "vptat"]):
         period = int(row["time_us"])
@@ -87,31 +90,43 @@ def startup_samples(text):
         if period in samples:
             raise MeasurementError(f"case {int(row['case'])} has two samples at {period} us")
         samples[period] = (row["vref"], row["vptat"])
-    return cases
+    return temperatures.pop(), cases
 
 
-def startup_figures(text):
+def startup_figures(text, ramp_last=26, dead_last=20):
     """Return the worst settling time of the ramp (case 1) and zero-current (case 0) starts.
 
-    Case 1 ramps the supply over 10 us and dips it to 1.5 V until 26.1 us; case 0 starts at
-    full supply with every PMOS off.
+    Case 1 ramps the supply over 10 us; case 0 starts at full supply with every PMOS off.
+    Each case is judged on its samples from 0 us to its last period.
     """
-    cases = startup_samples(text)
+    temperature, cases = startup_samples(text)
     if sorted(cases) != [0, 1]:
         raise MeasurementError(f"start-up cases {sorted(cases)}, expected 0 and 1")
-    ramp = settling_time(cases[1], 0, 24)
-    dead = settling_time(cases[0], 0, 29)
-    recovery = settling_time(cases[1], 26, 39)
-    return {"settle_us": max(ramp, dead), "ramp_us": ramp, "dead_us": dead,
-            "recovery_us": recovery if recovery == 999.0 else recovery - 26}
+    ramp = settling_time(cases[1], 0, ramp_last, temperature)
+    dead = settling_time(cases[0], 0, dead_last, temperature)
+    return {"settle_us": max(ramp, dead), "ramp_us": ramp, "dead_us": dead}
 
 
-def startup_offset_figures(text):
-    """Return the worst settling time over the four offset cases, each 30 us long."""
-    cases = startup_samples(text)
-    if sorted(cases) != [0, 1, 2, 3]:
-        raise MeasurementError(f"offset cases {sorted(cases)}, expected 0 to 3")
-    return {"settle_us": max(settling_time(samples, 0, 29) for samples in cases.values())}
+def startup_offset_figures(text, ramp_last=26, dead_last=20, vptat_tolerance=0.08):
+    """Return the worst settling time over the four offset cases, ramp and zero-current.
+
+    Each case's line 'offset: case=N shift_v=V dead=D' tells whether it started from the
+    ramp (D = 0) or from the zero-current state (D = 1). The offset alone moves VPTAT by
+    about 3% off its PTAT value, so VPTAT is held to a wider band than in the start-up
+    testbench.
+    """
+    temperature, cases = startup_samples(text)
+    starts = {int(row["case"]): row["dead"] for row in
+              read_points(text, "offset", ["case", "shift_v", "dead"])}
+    if sorted(cases) != [0, 1, 2, 3] or sorted(starts) != sorted(cases):
+        raise MeasurementError(f"offset cases {sorted(cases)}, starts {sorted(starts)}, "
+                               "expected 0 to 3")
+    if sorted(starts.values()) != [0, 0, 1, 1]:
+        raise MeasurementError(f"offset starts {starts}, expected two of each")
+    times = [settling_time(samples, 0, dead_last if starts[case] else ramp_last, temperature,
+                           vptat_tolerance=vptat_tolerance)
+             for case, samples in cases.items()]
+    return {"settle_us": max(times)}
 
 
 def main():

@@ -3,7 +3,8 @@
 import pytest
 
 from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, read_points,
-                             read_values, reading, reading_constants, trimmed_errors, worst)
+                             read_values, reading, reading_constants, settling_time,
+                             trimmed_errors, worst)
 
 KELVIN = 273.15
 TEMPERATURES = [-40.0 + 5.0 * k for k in range(34)] + [27.0]
@@ -113,3 +114,60 @@ def test_ptat_deviation_of_a_pure_and_an_offset_line():
     expected = abs(low / (0.69 * 233.15 / 300.15) - 1) * 100
     assert ptat_deviation(TEMPERATURES, offset) == pytest.approx(expected, rel=1e-9)
     assert expected > 3
+
+
+def ptat_volts(t):
+    return 0.688 * (t + KELVIN) / (27.0 + KELVIN)
+
+
+def start(settle, t=27.0, periods=28, low=0.9):
+    """Return samples at low times the working values until the settle period, then on them."""
+    return {k: (1.2 * (low if k < settle else 1.0), ptat_volts(t) * (low if k < settle else 1.0))
+            for k in range(periods)}
+
+
+@pytest.mark.parametrize("t", [-40.0, 27.0, 125.0])
+def test_settled_start_reads_its_first_sample_in_the_band(t):
+    assert settling_time(start(12, t), 0, 27, t) == pytest.approx(12.4985)
+    assert settling_time(start(0, t), 0, 27, t) == pytest.approx(0.4985)
+
+
+def test_starved_outputs_steady_at_the_rail_read_999():
+    railed = {k: (2.3, 2.3) for k in range(28)}
+    assert settling_time(railed, 0, 27, -40.0) == 999.0
+
+
+def test_slow_creep_through_the_vref_window_reads_999():
+    # 4 mV/us: inside the 1% band for the last three samples but not still
+    creep = {k: (1.1 + 0.004 * k, ptat_volts(27.0)) for k in range(28)}
+    assert 1.08 < creep[27][0] < 1.32
+    assert settling_time(creep, 0, 27, 27.0) == 999.0
+
+
+def test_vptat_off_its_ptat_value_reads_999():
+    # The 27 C value in a -40 C run is 29% high
+    assert settling_time(start(12, 27.0), 0, 27, -40.0) == 999.0
+    assert settling_time(start(12, 27.0), 0, 27, 27.0) == pytest.approx(12.4985)
+
+
+def test_vref_outside_its_window_reads_999():
+    for vref in (1.07, 1.33):
+        samples = {k: (vref, ptat_volts(27.0)) for k in range(28)}
+        assert settling_time(samples, 0, 27, 27.0) == 999.0
+
+
+def test_movement_in_the_last_three_samples_reads_999():
+    samples = start(12)
+    samples[25] = (1.2 * 1.001, samples[25][1])
+    assert settling_time(samples, 0, 27, 27.0) == 999.0
+    samples[25] = (1.2 * 1.0004, samples[25][1])
+    assert settling_time(samples, 0, 27, 27.0) == pytest.approx(12.4985)
+
+
+def test_missing_sample_or_short_window_fails():
+    samples = start(12)
+    del samples[5]
+    with pytest.raises(MeasurementError):
+        settling_time(samples, 0, 27, 27.0)
+    with pytest.raises(MeasurementError):
+        settling_time(start(0), 0, 1, 27.0)

@@ -57,47 +57,109 @@ def test_offset_reads_zero_on_the_trim_line():
         offset_figures("vref_v = 1.2\nvptat_v = \n", gain, offset)
 
 
-def startup_log(settle_by_case, periods_by_case, low=0.9):
-    """Return printed samples: each output low until its case's period, then on value."""
-    lines = []
+def startup_log(settle_by_case, temperature=27, low=0.9, vref=1.2, vptat=None, ramps=(1,)):
+    """Return printed samples: each output low until its case's period, then on value.
+
+    The ramp cases are sampled to 26 us and the others, from zero current, to 20 us.
+    """
+    if vptat is None:
+        vptat = 0.688 * (temperature + KELVIN) / (27 + KELVIN)
+    lines = [f"run: temp={temperature}"]
     for case, settle in settle_by_case.items():
-        for k in range(periods_by_case[case]):
+        for k in range(27 if case in ramps else 21):
             scale = low if k < settle else 1.0
-            lines.append(f"sample: case={case} time_us={k} vref={1.18 * scale:.6f} "
-                         f"vptat={0.69 * scale:.6f}")
+            lines.append(f"sample: case={case} time_us={k} vref={vref * scale:.6f} "
+                         f"vptat={vptat * scale:.6f}")
     return "\n".join(lines) + "\n"
 
 
+def offset_log(settle_by_case, temperature=27, **levels):
+    """Return the four offset cases, ramps at 0 and 2, as the offset start-up bench prints."""
+    text = startup_log(settle_by_case, temperature, ramps=(0, 2), **levels)
+    for case in settle_by_case:
+        text += f"offset: case={case} shift_v={0.0025 if case < 2 else -0.0025} dead={case % 2}\n"
+    return text
+
+
 @pytest.mark.parametrize("ramp, dead", [(8, 12), (12, 8)])
-def test_startup_takes_the_slower_case_in_either_order(ramp, dead):
-    figures = startup_figures(startup_log({1: ramp, 0: dead}, {1: 40, 0: 30}))
+@pytest.mark.parametrize("temperature", [-40, 125])
+def test_startup_takes_the_slower_case_in_either_order(ramp, dead, temperature):
+    figures = startup_figures(startup_log({1: ramp, 0: dead}, temperature))
     assert figures["settle_us"] == pytest.approx(max(ramp, dead) + 0.4985)
     assert figures["ramp_us"] == pytest.approx(ramp + 0.4985)
     assert figures["dead_us"] == pytest.approx(dead + 0.4985)
 
 
 def test_startup_that_never_rises_reads_999():
-    figures = startup_figures(startup_log({1: 8, 0: 99}, {1: 40, 0: 30}, low=0.02))
+    figures = startup_figures(startup_log({1: 8, 0: 99}, low=0.02))
     assert figures["settle_us"] == 999.0
 
 
+def test_starved_start_with_both_outputs_railed_reads_999():
+    text = startup_log({1: 8, 0: 5}, -40, vref=2.3, vptat=2.3)
+    assert startup_figures(text)["settle_us"] == 999.0
+    text = offset_log(dict.fromkeys(range(4), 5), -40, vref=2.3, vptat=2.3)
+    assert startup_offset_figures(text)["settle_us"] == 999.0
+
+
+def test_startup_read_at_another_temperature_reads_999():
+    text = startup_log({1: 8, 0: 5}, 27).replace("run: temp=27", "run: temp=125")
+    assert startup_figures(text)["settle_us"] == 999.0
+
+
 def test_startup_still_moving_at_the_window_end_reads_999():
-    figures = startup_figures(startup_log({1: 24, 0: 5}, {1: 40, 0: 30}))
+    figures = startup_figures(startup_log({1: 25, 0: 5}))
     assert figures["ramp_us"] == 999.0
+    assert figures["dead_us"] == pytest.approx(5.4985)
+
+
+@pytest.mark.parametrize("temperature_line", ["", "run: temp=\n", "run: temp=hot\n",
+                                              "run: temp=27\nrun: temp=125\n"])
+def test_startup_without_its_temperature_fails(temperature_line):
+    text = startup_log({1: 8, 0: 5}).replace("run: temp=27\n", temperature_line)
+    with pytest.raises(MeasurementError):
+        startup_figures(text)
 
 
 def test_startup_without_a_case_or_sample_fails():
     with pytest.raises(MeasurementError):
-        startup_figures(startup_log({1: 8}, {1: 40}))
+        startup_figures(startup_log({1: 8}))
     with pytest.raises(MeasurementError):
-        startup_figures(startup_log({1: 8, 0: 5}, {1: 40, 0: 20}))
+        startup_figures(startup_log({1: 8, 0: 5}).replace("case=0 time_us=20 ", "case=0 "))
+    garbled = startup_log({1: 8, 0: 5}).replace("time_us=20 vref=1.2", "time_us=20 vref=1.2.1")
+    with pytest.raises(MeasurementError):
+        startup_figures(garbled)
 
 
-def test_offset_starts_take_the_worst_of_four():
-    text = startup_log({0: 5, 1: 9, 2: 14, 3: 7}, dict.fromkeys(range(4), 30))
-    assert startup_offset_figures(text)["settle_us"] == pytest.approx(14.4985)
+@pytest.mark.parametrize("settle, worst", [({0: 5, 1: 9, 2: 14, 3: 7}, 14.4985),
+                                           ({0: 14, 1: 5, 2: 9, 3: 7}, 14.4985),
+                                           ({0: 5, 1: 9, 2: 7, 3: 16}, 16.4985)])
+def test_offset_starts_take_the_worst_of_four(settle, worst):
+    assert startup_offset_figures(offset_log(settle, 125))["settle_us"] == pytest.approx(worst)
+
+
+def test_offset_starts_allow_the_offset_share_of_vptat():
+    vptat = 0.94 * 0.688 * (-40 + KELVIN) / (27 + KELVIN)
+    offset = offset_log(dict.fromkeys(range(4), 5), -40, vptat=vptat)
+    assert startup_offset_figures(offset)["settle_us"] == pytest.approx(5.4985)
+    assert startup_figures(startup_log({1: 5, 0: 5}, -40, vptat=vptat))["settle_us"] == 999.0
+    offset = offset_log(dict.fromkeys(range(4), 5), -40, vptat=vptat * 0.97)
+    assert startup_offset_figures(offset)["settle_us"] == 999.0
+
+
+def test_offset_start_that_stays_dead_reads_999():
+    text = offset_log({0: 5, 1: 99, 2: 7, 3: 99}, -40, low=0.0)
+    assert startup_offset_figures(text)["settle_us"] == 999.0
+
+
+def test_offset_without_a_case_or_its_start_fails():
     with pytest.raises(MeasurementError):
-        startup_offset_figures(startup_log({0: 5, 1: 9}, dict.fromkeys(range(2), 30)))
+        startup_offset_figures(offset_log({0: 5, 1: 9}))
+    text = offset_log({0: 5, 1: 9, 2: 14, 3: 7})
+    with pytest.raises(MeasurementError):
+        startup_offset_figures(text.replace("dead=1\n", "dead=0\n"))
+    with pytest.raises(MeasurementError):
+        startup_offset_figures(text[:text.index("offset: case=3")])
 
 
 @pytest.mark.parametrize("detour", ["Warning : Nodeset on non-existent node - xdut.x, ignored",
