@@ -117,6 +117,34 @@ With ``reltol=1e-3`` the start-up transients stopped with ``timestep too small``
 node ``da`` after 16 to 51 us and at the npn devices just after the zero-current
 state's 100 ns ramp. The testbench now runs at the project's ``reltol=1e-4``.
 
+Start-up judged on a railed state
+---------------------------------
+
+The settling measure compared each sample with the last one of its window and refused
+a case only when its outputs ended below 1.0 V (VREF) or 0.3 V (VPTAT). A starved macro
+holds both outputs steady near the rail, so it read as settled: with the start-up's
+pull-down removed, the zero-current cases at 125 C sat at 2.6 to 2.8 V and read 0.5 us,
+and two of the six runs of the planted fault passed (``signoff sim``, start-up offset
+testbench on a patched copy). A case now counts as settled only when its final VREF lies
+in the function window (1.08 to 1.32 V), its final VPTAT lies within 5% of
+0.688 V x (T + 273.15)/300.15, and its last three samples of each output agree within
+0.05%. Otherwise it reads 999 us. The start-up offset testbench allows VPTAT 8% off,
+because the 1.2 mV of input offset it applies moves VPTAT by about 4% at -40 C by itself.
+Each testbench prints its temperature, and the post script fails without it. The fault
+now reads 999 us in all six runs.
+
+Start-up testbench run time
+---------------------------
+
+A start-up run took about 6 minutes of one core and a start-up offset run about 2
+minutes (``signoff sim``, extracted core, at a load of 6 to 8 cores). Both testbenches now
+use KLU and a 10 ns step ceiling. The supply dip at 25 us left the ramp case, because no
+row reads the recovery. The ramp is sampled to 26 us and the zero-current start to
+20 us, about 8 us after the slowest start of each, so that the last samples can show a
+still output (VPTAT settles with a time constant of about 1.7 us). A start-up run now
+takes 2.3 to 2.6 minutes and a start-up offset run about 35 s, and every settling time
+came out the same.
+
 Operating point away from tt
 ----------------------------
 
