@@ -32,7 +32,7 @@ def string_names(lines):
     """Return {Magic's net: schematic net} for the inner nets of each rppd string.
 
     Each string is walked from its top through rppd units in series, so its k-th inner net
-    gets the schematic's name (r1a_k), which the operating-point hints use.
+    gets the schematic's name (r1a_k), so that probes reach it on both netlists.
     """
     units = []
     for line in lines:
