@@ -17,12 +17,12 @@ cload_vptat vptat 0 4p
 * Print the temperature, which sets the PTAT value that VPTAT is held to
 echo "run: temp=$temp"
 
-* Shift the threshold of the fold sink on node da by 2.5 mV of either sign. The sink's
-* gm is about half the pair's, so that is 1.2 mV at the input, eight sigma of the pair.
+* Shift the threshold of the fold sink on node da by 3.3 mV of either sign. The sink's
+* gm is 0.37 of the pair's, so that is 1.2 mV at the input, eight sigma of the pair.
 * The ramp is sampled to 26 us and the zero-current start to 20 us, as in the start-up
 * testbench.
 let case = 0
-foreach shift 0.0025 -0.0025
+foreach shift 0.0033 -0.0033
   foreach dead 0 1
     if $dead = 0
       alterparam v_start = 0

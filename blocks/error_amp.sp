@@ -10,26 +10,33 @@
 xrt vdd st vdd rppd w=1u l=46u b=3
 xmt tail pg st vdd sg13_hv_pmos w=37.5u l=8u
 
-* Fold bias, a quarter mirror unit into the sink reference
-* The sink line carries about 170 um2 of gate. With 20 um sinks (1900 um2) it charged so
-* slowly that the first stage stayed saturated after each start-up pulse at tt -40 C.
-xrf vdd sf vdd rppd w=1u l=46u b=23
-xmf sink pg sf vdd sg13_hv_pmos w=6.25u l=8u
-xmsr sink sink vss vss sg13_hv_nmos w=2.4u l=8u
+* Fold bias, half a mirror unit into the sink reference
+* The sink line must come up about as fast as the tail, so it carries 420 um2 of gate on
+* half a unit. With 640 um2 on half a unit the core stayed off for 8 us after a start from
+* zero current at tt -40 C (3 us now), and 1900 um2 on a quarter unit never left the
+* start-up cycle.
+xrf vdd sf vdd rppd w=1u l=46u b=11
+xmf sink pg sf vdd sg13_hv_pmos w=12.5u l=8u
+xmsr sink sink vss vss sg13_hv_nmos w=5.2u l=16u
 
 * Cascode gate, an eighth of a mirror unit
-* A diode at the sink density plus 44 rppd segments (0.34 V at tt 27 C) puts da and db
-* 0.16 to 0.29 V above the sinks' Vdsat over the corners. Fed from its own copy, because
-* in series with the sink reference it starved the sinks whenever pg ran low.
+* A diode at the sink density plus 35 rppd segments (0.30 V at tt 27 C) puts da and db
+* 0.14 to 0.26 V above the sinks' Vdsat over the corners and leaves the pair 0.13 V at
+* ff 3.6 V 125 C. Each further segment gives the sinks 5 mV at -40 C and takes 8 mV from
+* the pair at 125 C. Fed from its own copy, because in series with the sink reference it
+* starved the sinks whenever pg ran low.
 xrg vdd sg vdd rppd w=1u l=46u b=47
 xmg cascode pg sg vdd sg13_hv_pmos w=3.125u l=8u
-xrb cascode bottom vss rppd w=1u l=46u b=43
-xmgd bottom bottom vss vss sg13_hv_nmos w=1.2u l=8u
+xrb cascode bottom vss rppd w=1u l=46u b=34
+xmgd bottom bottom vss vss sg13_hv_nmos w=1.3u l=16u
 
 * Fold sinks, one mirror unit each
-* 5.3 uA at 0.54 uA/um is gm/ID 6.2 at 27 C (gm/ID table, L=8u)
-xmsa da sink vss vss sg13_hv_nmos w=9.6u l=8u ng=2
-xmsb db sink vss vss sg13_hv_nmos w=9.6u l=8u ng=2
+* 5.3 uA at 0.51 uA/um is gm/ID 4.8 at 27 C (gm/ID table, L=16u)
+* Each sink's threshold mismatch reaches the input scaled by its gm over the pair's 70 uS.
+* At 166 um2 that is 0.2 mV per sink, or 0.9 C of reading spread for both, against
+* 1.7 C at 77 um2 and L = 8 um.
+xmsa da sink vss vss sg13_hv_nmos w=10.4u l=16u ng=2
+xmsb db sink vss vss sg13_hv_nmos w=10.4u l=16u ng=2
 
 * Folding cascodes
 * 1.3 uA at 0.13 uA/um is gm/ID 17.6 at 27 C (gm/ID table, L=2u)
@@ -38,6 +45,8 @@ xmcb na cascode db vss sg13_hv_nmos w=10u l=2u
 
 * Top mirror
 * 1.3 uA at 0.21 uA/um is gm/ID 5.4 at 27 C (gm/ID table, L=8u), so its share of offset stays small
+* A longer mirror loads the mirror node. At 3u/16u the core loop lost 5 deg at fast_hot
+* 27 C for 0.02 C less reading spread.
 xmta mirror mirror vdd vdd sg13_hv_pmos w=6u l=8u
 xmtb na mirror vdd vdd sg13_hv_pmos w=6u l=8u
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from filtemp.spice import kit_header, read_table, write_spiceinit
 
 TEMPERATURES = (-40, 27, 125)
-LENGTHS_UM = (0.5, 1, 2, 4, 8, 20)
+LENGTHS_UM = (0.5, 1, 2, 4, 8, 16, 20)
 WIDTH_UM = 10.0
 VDS = 1.0
 
