@@ -374,7 +374,7 @@ first stage saturated as above, and the macro never left the start-up cycle at
 tt -40 C (power-up transient of the core loop, 300 us). The sinks are now at
 L = 8 um with 170 um2 on the line, and the core settles within 20 us of the ramp. The
 price is offset: the sinks' share rises to about 1.5 times that of the former mirror
-load, so the offset run must be repeated.
+load (see "Fold sinks and the reading offset" for the sinks as drawn now).
 
 Operating point of the folded amplifier
 ---------------------------------------
@@ -436,7 +436,9 @@ passives and hbt at 3.0 V and -40 C, ff MOS with wcs passives and hbt at 3.0 V a
 125 C). The table holds the figures of the run on the schematic after the folded
 amplifier and the faster buffer were merged, with 10 pF on nbias. The block
 testbenches carry no nbias reservoir of the top level. The core loop testbench sweeps -40, 27 and 125 C
-itself, so its two ss 3.0 V rows are one run. Every run completed.
+itself, so its two ss 3.0 V rows are one run. Every run completed. The crossings were
+not run again after the fold sinks went to L = 16 um, so the amplifier's margins below
+are those of the 8 um sinks.
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +482,40 @@ scaler is biased from the core, and the project's headroom row holds the slow co
 at 125 C (ss, 3.0 V) on the whole macro. A testbench that picks the bias from both
 supply and temperature has not been written, so the scaler's kick at ff, 3.0 V and
 125 C with its real bias is not measured.
+
+Fold sinks and the reading offset
+---------------------------------
+
+The offset row read 2.59 C on the sign-off's own draw, but 2.83, 3.12 and 2.72 C on
+seeds 11, 12 and 13, or 2.86 C over those 90 samples (``signoff sim``, offset at tt,
+extracted core). A 1 mV threshold shift on each MOS device in turn, weighted by the
+kit's mismatch, put 1.7 C of the spread in the two fold sinks of the error amplifier
+(77 um2 each at L = 8 um), more than any other block. The sinks now run at L = 16 um
+with 166 um2 each, which lowers their gm/ID from 6.2 to 4.8 and their threshold spread
+from 0.80 to 0.54 mV, so together they give 0.9 C. The same three seeds then read 2.43,
+2.60 and 2.08 C, 2.36 C over the 90 samples. The per-sample readings before and after
+correlate at 0.97, because the change keeps the device count and order and so every
+other device draws the same mismatch.
+
+The sink line now carries 420 um2 of gate, so its reference went from a quarter to half
+a mirror unit (1.3 uA more at tt 27 C, 117.3 uA for the macro). With 640 um2 of 20 um
+sinks on half a unit, the tail's current reached ``da`` before the sinks could take it
+after a start from zero current, and the core stayed off for 8 us instead of 3 us at
+tt -40 C. The higher sink Vgs raised ``da``, so the cascode string went from 44 to 35
+segments, which leaves the sinks 0.145 V at slow_cold -40 C and the input pair 0.13 V at
+ff 3.6 V 125 C (0.19 V before). A longer top mirror was tried and dropped: at 8u/20u the
+core loop's margin fell to 26 deg at fast_hot 27 C, and at 3u/16u to 48.5 deg, for at
+most 0.02 C less spread.
+
+The design target of 2.2 C is missed by 0.16 C. With no mismatch in the amplifier at
+all, 90 samples read 2.27 C, so the rest lies outside it: the threshold shifts put
+0.69 C in the VPTAT buffer, 0.66 C in the core's input pair and 0.40 C in the VREF
+buffer, and about 2.0 C comes from the npn array, the resistors and current-factor
+mismatch. The buffers' input pairs are small (32 um2) so that their gate charge settles
+through the core's resistors within the track phase, so cutting their share means a
+new balance with the end-of-track rows. The chopped amplifier of the architecture's
+later modes removes most of the remaining offset. The specification's limit of 3 C holds
+with 0.64 C of margin on the 90 samples.
 
 Operating point at 125 C
 ------------------------
