@@ -591,28 +591,34 @@ testbench behind them are gone.
 Reading offset at the slow and fast corners
 -------------------------------------------
 
-``make offset-corners`` runs the offset testbench with 30 mismatch samples at
-slow_cold and at fast_hot, each at its own corner's temperature, on the extracted core.
-The spread of the untrimmed reading is the figure that the offset row holds at tt
-(2.59 C there).
+``make offset-corners`` runs the offset testbench with 30 mismatch samples at slow_cold
+and at fast_hot, each at its own corner's temperature, and at 125 C with the tt and
+slow_cold corners, on the extracted core with the 16 um fold sinks. The spread of the
+untrimmed reading is the figure that the offset row holds at tt 27 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Samples accepted
+     - Samples solved by Newton in the working state
      - Reading spread, 1 sigma
    * - slow_cold, -40 C
      - 30 of 30
-     - 2.59 C
+     - 2.18 C
    * - fast_hot, 125 C
-     - 0 of 30
-     - 2.41 C from the 29 logs that reached an operating point
+     - 30 of 30
+     - 2.21 C
+   * - tt, 125 C
+     - 30 of 30
+     - 2.20 C
+   * - slow_cold, 125 C
+     - 30 of 30
+     - 2.20 C
 
-At fast_hot 125 C every sample's operating point needed source stepping, so the
-testbench refused all 30 (see "Operating point at 125 C"). The 2.41 C is the sample
-standard deviation read from the 29 logs whose stepped operating point completed,
-post-processed with the same constants, and one log fell back on a transient.
+Before the hints were dropped, every sample at fast_hot 125 C needed source stepping and
+was refused (see "Operating point at 125 C"). Every operating point above now ends in
+Newton, after gmin stepping where plain Newton from zero volts did not converge. These
+draws share the sign-off's seeds, not those of "Fold sinks and the reading offset".
 
 Model of the reading
 --------------------
