@@ -644,8 +644,9 @@ run's temperature. Three failures while building it:
   meant.
 - The output path's operating points needed gmin stepping from no hints, and 3 of 30
   mismatch samples fell back on a transient (``signoff sim``, model at tt with 30 samples).
-  With the macro's hints for the scaler, the buffers and the sampling loads, all 30 solve
-  by Newton.
+  With the macro's hints for the scaler, the buffers and the sampling loads, all 30 solved
+  by Newton. Those hints are gone now, and the sampling load's two gate hints alone let
+  all 30 solve (see "Hints on the sampling load").
 - Each stage's gain from the 10 mV step is only good to a few 0.1% at the macro's
   reltol of 1e-4: at slow_cold the VPTAT buffer's gain read 1.0039 at 45 C and 1.0000 at
   the other temperatures, with its offset off by the same amount the other way. Fitting
@@ -654,11 +655,10 @@ run's temperature. Three failures while building it:
   gain, the mean over the five temperatures, and takes its offset against that gain at
   each temperature, so the model is exact at the block runs' levels: 1.977 C.
 
-The core loop's point at 125 C is reached through source stepping at tt. The model bench
-accepts a source-stepped point, because it is a DC solution of the loop, which has no
-latch, and it refuses the transient fallback and any point off the working state
-(vref_core 0.95 to 1.15 V, ptat_core above 0.3 V). The macro testbenches keep refusing
-stepping, because their sampling loads carry latches.
+The model bench accepts an operating point reached through gmin or source stepping,
+because both end in Newton on the whole deck, and it refuses the transient fallback and
+any point off the working state (vref_core 0.95 to 1.15 V, ptat_core above 0.3 V), as
+every macro testbench now does.
 
 Model against the transistors
 -----------------------------
