@@ -392,8 +392,9 @@ def write(run):
         "",
         "Check every operating point before you use it. The log must not say \"Transient op",
         "started\": that is ngspice's last resort, a transient from zero volts, and its end",
-        "need not be a DC solution. ``xinstance.vref_core`` lies between 0.95 and 1.15 V and",
-        "``xinstance.ptat_core`` above 0.3 V in the working state. An ADC front end with a",
+        "need not be a DC solution. In the working state the macro's inner net ``vref_core``",
+        "lies between 0.95 and 1.15 V and ``ptat_core`` above 0.3 V (``xsensor.vref_core`` and",
+        "``xsensor.ptat_core`` in the deck below). An ADC front end with a",
         "latch of its own may need its switch gates hinted to the track phase, as the",
         "project's sampling load does.",
         "",
@@ -413,10 +414,10 @@ def write(run):
         "Open items",
         "----------",
         "",
-        "These rows of the sign-off are not met or not measured everywhere, each with its",
-        "reason:",
-        "",
-        *[f"- ``{key}``: {reason}" for key, reason in open_rows],
+        *(["These rows of the sign-off are not met or not measured everywhere, each with its",
+           "reason:", "", *[f"- ``{key}``: {reason}" for key, reason in open_rows]]
+          if open_rows else ["No row of the sign-off is open. A stretch row gates nothing and",
+                             "is printed above as met or missed."]),
         "",
     ]
     (DOC / "datasheet.rst").write_text("\n".join(text))
