@@ -4,13 +4,15 @@ Design review
 The plan of filtemp was reviewed against the specification and its locked limits
 before any circuit was drawn, again when the scaling divider left the core, and again
 after the first whole circuit, before the core was drawn (R12 to R21 and L1 to L5),
-and once more when the model of the reading was built (M1 to M4).
+once more when the model of the reading was built (M1 to M4), and at the release
+(N1 to N9).
 Each finding below holds a failing case that was shown by hand calculation, a kit
 probe or a run. The last column names the run that covers the finding and its figure;
 "tt" is the typical corner (3.3 V, 27 C). Figures of R1 to R11 are from the schematic
 as it stood then. Figures of R12 onwards name their level, and "the sign-off run" is
 ``signoff run`` of both configurations on the design as committed, with the core
-extracted, on 2026-12-25.
+extracted, on 2026-12-25. "The release run" is ``signoff run --release`` of both
+configurations of commit 4b1dae7 on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -148,10 +150,10 @@ extracted, on 2026-12-25.
    * - R16
      - At slow_cold VPTAT still rose by 0.16 to 0.20 mV through the averaging window.
      - medium
-     - From -40 to 75 C the reading starts at the operating point, the quiet state, and
-       averages periods 4 to 11. At 100 and 125 C it powers up and averages periods
-       27 to 34, after the 18.5 us start-up.
-     - reading bench, extracted core
+     - Every temperature starts at the operating point, the quiet state, and averages
+       periods 3 to 6 (see N2).
+     - reading bench, extracted core: VPTAT departure from PTAT 1.69 / 1.70 / 1.69% in
+       the release run
    * - R17
      - ``make test`` on a fresh clone stopped with "No module named pytest".
      - high
@@ -163,7 +165,7 @@ extracted, on 2026-12-25.
        a corner and the start-up fault reran 7-minute transients.
      - high
      - The reading starts from the operating point where it solves (4.7 minutes at tt
-       on the schematic), the start-up bench runs 70 us instead of 120 us, the planted
+       on the schematic), the start-up bench runs 47 us instead of 120 us (see N2), the planted
        start-up fault aims at the short ``startup_offset`` bench, the extracted core
        loses its shorted dummies and runs its npn13G2 at selft=0, and both
        configurations start at once.
@@ -174,7 +176,7 @@ extracted, on 2026-12-25.
      - The ``startup_offset`` bench (no sampling loads) starts from the ramp and from
        the zero-current state with 2.5 mV of either sign on a fold sink, 1.2 mV at
        the input, at every corner and both temperature ends.
-     - project row ``startup_offset``, extracted core: 12.5 to 18.5 us over the six runs; with the start-up pull-down removed (planted fault) 999 us at four of six
+     - project row ``startup_offset``, extracted core: 12.5 to 18.5 us over the six runs; with the start-up pull-down removed (planted fault) 999 us at six of six (the release run; see N8)
    * - R20
      - Test inputs lived inside the tests.
      - low
@@ -254,3 +256,75 @@ extracted, on 2026-12-25.
      - The model's decks set the temperature after ``reset``, and the model bench
        refuses a log whose analyses are not at the temperatures meant.
      - ``tests/test_model.py``; design notes, "Model of the reading"
+   * - N1
+     - The core loop at tt 125 C on the extracted core, from the 5-digit hints: Newton
+       cycles in the internal collector nodes of all 144 npn13G2 while every hinted net
+       sits within 1 mV; slow_cold 125 C fails alike, and all 30 offset samples at
+       fast_hot 125 C needed stepping.
+     - high
+     - The macro has no hints. ngspice's default dynamic gmin stepping, which ends in
+       Newton on the whole circuit, reaches the working state at every corner; each
+       testbench refuses the transient fallback and a state off the working one.
+     - release run: psrr 9 of 9 runs (61.7 to 66.2 dB), loops 9 of 9 (core loop 55.2
+       to 62.4 deg), headroom 6 of 6 (0.145 to 0.207 V); ``make offset-corners`` 120 of
+       120 samples; ``make integration``: hints moved by +1 and -1 mV at 125 C solve at
+       all three corners
+   * - N2
+     - CI at 38.7 minutes on 8 cores; the reading 25 to 27 minutes a corner, each
+       start-up run 8 to 10 minutes, the faults 7 minutes after the rows.
+     - high
+     - The reading starts from the operating point at every temperature, runs 7 us with
+       KLU and a 10 ns step ceiling; the start-up testbenches use KLU, the ceiling and
+       windows 8 us past the slowest start.
+     - reading against the old deck side by side at tt: 196 s against 968 s (0.20);
+       release run: reading 3.5 minutes a corner, start-up runs at most 3.0 minutes,
+       faults 70 s; README, run-time table
+   * - N3
+     - An SoC's top-level simulation at 125 C: the 335 rounded hints (224 on linear
+       rppd nets) throw Newton into N1, and three hints sat far from the state.
+     - medium
+     - The hints and their generator are gone; only the sampling load's two switch
+       gates are hinted, beside its latch. The datasheet has "Simulating the macro".
+     - ``make integration``: 9 of 9 cases reach the working state by gmin stepping
+       from ngspice's defaults; datasheet table
+   * - N4
+     - The linear reading's bowl, +1.39 C at both ends at tt, is the same on every part.
+     - medium
+     - A second-order reading with a fixed curvature constant.
+     - open: belongs to the next piece of work
+   * - N5
+     - The datasheet lacks the supply sensitivity, the sampling envelope, the buffers'
+       output impedance and the area.
+     - medium
+     - Envelope figures from runs at and beyond its edges.
+     - open: belongs to the next piece of work
+   * - N6
+     - Once the PTAT mirror is drawn, the planted copy-length fault on its schematic
+       changes nothing that a row simulates.
+     - high
+     - Aim the fault at a schematic block or at the mirror's layout script.
+     - open: belongs to the next piece of work, which draws the mirror; the fault still
+       catches 16.5 to 19.8 C in the release run
+   * - N7
+     - Drawn blocks rename the devices that the headroom and start-up offset
+       testbenches reach by name.
+     - high
+     - Extracted netlists that keep the schematic's device names.
+     - open: belongs to the next piece of work; the amplifier and mirror are still
+       schematics
+   * - N8
+     - A starved state (both outputs railed near 2.3 V and steady) read as settled.
+     - high
+     - A case settles only with VREF in 1.08 to 1.32 V, VPTAT within 5% of its PTAT
+       value (8% with the applied offset) and its last three samples still.
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (steady 2.3 V, slow creep);
+       release run: start-up 12.5 to 18.5 us, planted fault 999 us in six of six
+   * - N9
+     - A second draw of 30 samples at tt read 3.30 C against 2.59 C on the sign-off's
+       seeds; the fold sinks gave about 1.7 C.
+     - high
+     - Fold sinks at 16 um and 166 um2 each on a half-unit reference, cascode string
+       retuned.
+     - ``make offset-seeds`` (seeds 11 to 13, 90 samples): 2.86 C before, 2.36 C after,
+       against the design target of 2.2 C (missed, design notes); release run 2.28 C;
+       start-up rows at -40 C 14.5 / 16.5 / 12.5 us

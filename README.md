@@ -43,81 +43,79 @@ Every figure of the macro below is from the extracted core with every other bloc
 schematic (signoff's own table marks these runs "schematic", because all blocks but the
 core are schematics), or from the model of the reading (`filtemp/model.py`), which takes
 its terms from block runs of the same kind at the same corner. The figures come from
-`signoff run --release` on both configurations of commit 10d8d2d on 2026-12-25 ("the release
+`signoff run --release` on both configurations of commit 4b1dae7 on 2026-12-26 ("the release
 run" below); what it printed is under "Release run". The trimmed errors use the constants
 A = 488.7661 C and B = -258.1531 C that `make constants` made from the typical reading
 (`filtemp/constants.json`). The three corners are tt, slow_cold and fast_hot, in that
 order. The datasheet, `doc/datasheet.rst`, has the same figures as min, typical and max,
-with plots, made by `make datasheet RUN_COMMIT=10d8d2d` from the release run.
+with plots, made by `make datasheet RUN_COMMIT=4b1dae7` from the release run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
-| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.15 C | all three | extracted | release run, reading |
-| VREF box coefficient | at most 40 ppm/C | 16.6 / 34.3 / 9.6 ppm/C | all three | extracted | release run, reading |
+| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.14 C | all three | extracted | release run, reading |
+| VREF box coefficient | at most 40 ppm/C | 16.7 / 34.4 / 9.8 ppm/C | all three | extracted | release run, reading |
 | VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | release run, reading |
-| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9280 / 0.9282 / 0.9277 V | all three | extracted | release run, reading |
+| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9281 / 0.9283 / 0.9279 V | all three | extracted | release run, reading |
 | VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | release run, reading |
-| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.047 / 0.017 mV worst | all three | extracted | release run, reading |
-| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.029 / 0.008 mV worst | all three | extracted | release run, reading |
-| reading offset, 1 sigma, 30 samples | at most 3 C | 2.59 C (30 of 30 solved) | tt | extracted | release run, offset; slow_cold and fast_hot in the design notes |
-| supply current, both loads switching | at most 130 uA | 116.4 uA | tt | extracted | release run, supply |
+| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.044 / 0.018 mV worst | all three | extracted | release run, reading |
+| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.026 / 0.009 mV worst | all three | extracted | release run, reading |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.28 C (30 of 30 solved) | tt | extracted | release run, offset |
+| reading offset, 1 sigma, 90 samples of seeds 11 to 13 | design target 2.2 C | 2.36 C (2.86 C before the fold sinks were lengthened) | tt | extracted | `make offset-seeds`, design notes |
+| reading offset at the other corners, 30 samples each | | 2.18 / 2.21 C, and 2.20 C at tt and slow_cold 125 C (all 120 solved) | slow_cold, fast_hot, 125 C | extracted | `make offset-corners`, design notes |
+| supply current, both loads switching | at most 130 uA | 117.3 uA | tt | extracted | release run, supply |
 | start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | release run, startup |
 | start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | release run, startup_offset |
-| VREF supply rejection at 10 kHz | at least 40 dB | 61.65 to 64.61 dB (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, psrr |
-| core loop phase margin | at least 45 deg | 55.5 to 62.5 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| scaler loop phase margin | at least 45 deg | 68.2 to 81.6 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| VREF buffer phase margin | at least 45 deg | 73.3 to 79.7 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.1 deg (7 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| least Vds - Vdsat in the loop (own row) | at least 0.1 V | 0.158 to 0.161 V (4 of 6 runs) | all three, -40 and 125 C | extracted | release run, headroom |
-| model against the transistors, worst reading difference | at most 0.4 C | 0.009 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | release run, agreement |
+| VREF supply rejection at 10 kHz | at least 40 dB | 61.67 to 66.23 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, psrr |
+| core loop phase margin | at least 45 deg | 55.2 to 62.4 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| scaler loop phase margin | at least 45 deg | 68.2 to 83.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| VREF buffer phase margin | at least 45 deg | 73.3 to 79.9 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.2 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
+| least Vds - Vdsat in the loop (own row) | at least 0.1 V | 0.145 to 0.207 V (6 of 6 runs) | all three, -40 and 125 C | extracted | release run, headroom |
+| model against the transistors, worst reading difference | at most 0.4 C | 0.008 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | release run, agreement |
 | model's trimmed error on a 1 C grid (own row) | within ±3 C | 1.39 / 1.98 / 2.15 C | all three | model | release run, model |
-| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.021 / 0.020 / 0.022 C rms | all three | model | release run, model |
-| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.15 to 2.48 C, 4 of 30 above 2 C (missed) | tt | model | release run, model |
+| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.017 / 0.015 / 0.020 C rms | all three | model | release run, model |
+| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.19 to 2.18 C, 1 of 30 above 2 C (missed) | tt | model | release run, model |
 | buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1741 V | all three, own temperature | extracted | release run, core (filtemp_core) |
 | DRC and LVS of the drawn core | none, match | 0 errors, 374 devices and 6 ports match | | layout | release run (filtemp_core) |
 | latch-up ties and wide-metal space (own check) | none | 0 violations | | layout | make rules |
 
-The psrr, loops and headroom runs at tt 125 C and slow_cold 125 C have no figure that the
-testbenches accept: their operating point does not solve by Newton on the extracted core
-(the design notes, "Operating point at 125 C"). Those rows are listed in `signoff/pending`
-with the figures of the stepped runs. The mismatch stretch row is missed (design notes,
-"Trimmed error over mismatch"); a stretch row gates nothing and is printed as it is.
+Every operating point behind these figures ended in a converged Newton solution in the
+working state. Where plain Newton from zero volts did not converge, ngspice's dynamic gmin
+stepping reached it and ended in Newton on the whole circuit; a transient fallback is
+refused by every testbench. The macro carries no hints (design notes, "Operating point at
+125 C"), and `make integration` shows that it solves the same way in a top-level deck with
+ngspice's defaults at all three corners from -40 to 125 C. The offset reaches 2.36 C on
+90 samples of seeds of its own, against the design target of 2.2 C and the specification's
+3 C (design notes, "Fold sinks and the reading offset"). The mismatch stretch row is
+missed by one sample; a stretch row gates nothing and is printed as it is.
 The planted faults are caught: the start-up without its pull-down on pg by
-`startup_offset`, the PTAT copy drawn at the cascode's length by `model_trimmed_error`
-(16.5 to 19.8 C at the three corners), and a lost emitter strap of Q2 in the layout by LVS. The drawn core
-measures 197.1 x 178.9 um (35270 um^2):
+`startup_offset` (999 us in all six runs), the PTAT copy drawn at the cascode's length by
+`model_trimmed_error` (16.5 to 19.8 C at the three corners), and a lost emitter strap of Q2
+in the layout by LVS. The drawn core measures 197.1 x 178.9 um (35270 um^2):
 
 ![Drawn core](doc/core_layout.png)
 
 ### Release run
 
-`signoff run --release` on each configuration of commit 10d8d2d, run on 2026-12-25 in the
-working folder (the release run above). Its last lines, and the errors that made the first
-of them fail:
+`signoff run --release` on each configuration of commit 4b1dae7, run on 2026-12-26 in the
+working folder (the release run above), took 9.2 minutes for the macro and 1.0 minute for
+the drawn core, side by side on 8 cores. Their last lines:
 
     signoff/filtemp.toml
     PASS  lock         2 of 2 items passed, 0 s
-    ERROR spec         15 of 21 items passed, 1389 s
-            error vref_psrr: 2 of 9 runs gave no value: at tt temp=125, ngspice had not finished after 2 minutes
-            error core_loop_margin: 2 of 9 runs gave no value: at tt temp=125, ngspice had not finished after 3 minutes
-            error vref_buffer_margin: (the same two loops runs)
-            error scaler_loop_margin: (the same two loops runs)
-            error vptat_buffer_margin: (the same two loops runs)
-            error headroom: 2 of 6 runs gave no value: at tt temp=125, ngspice: Error: Transient op failed, timestep too small
-            note: stretch row reading_noise, met on the schematic: 0.02249 C (at most 0.05) at fast_hot; 3 values from 0.01977 to 0.02249
-            note: stretch row trimmed_error_mismatch, missed on the schematic: 2.4773 C (at most 2) at tt sample 20; 30 values from 1.1484 to 2.4773, 4 outside
-    PASS  faults       2 of 2 items passed, 231 s
-    SIGNOFF FAIL filtemp (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    PASS  spec         21 of 21 items passed, 480 s
+            note: stretch row reading_noise, met on the schematic: 0.0198 C (at most 0.05) at fast_hot; 3 values from 0.0153 to 0.0198
+            note: stretch row trimmed_error_mismatch, missed on the schematic: 2.1772 C (at most 2) at tt sample 20; 30 values from 1.1861 to 2.1772, 1 outside
+    PASS  faults       2 of 2 items passed, 70 s
+    SIGNOFF PASS filtemp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
     signoff/filtemp_core.toml
-    PASS  lvs, pex, drc, spec (2 of 2), faults (1 of 1)
+    PASS  lock, lvs, pex, drc, spec (2 of 2), faults (1 of 1)
     SIGNOFF PASS filtemp_core: 6 passed; not applicable: lef, rebuilt, goals
 
-The macro is not released: at release no row may stand open, and the six rows of
-`signoff/pending` (psrr, the four loop margins and headroom at tt 125 C and slow_cold
-125 C) are open with three recorded attempts, which only an `out_of_reach` entry in the
-locked limits could carry to a release. Without `--release`, as `.ci/run` runs it, the
-same open rows are listed in `signoff/pending` and the run ends SIGNOFF OPEN.
+The macro is released on the extracted core: `signoff/pending` holds no row, and both
+configurations end SIGNOFF PASS with `--release`. The error amplifier, PTAT mirror,
+scaler, buffers and start-up are still simulated as schematics.
 
 ## Set-up
 
