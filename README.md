@@ -137,10 +137,13 @@ Run the tests of the measurement, model and layout-rule code:
     make test
 
 Other targets: `make model` runs the model bench at tt with its 30 mismatch samples,
-`make agreement` the model against a shortened transistor reading at tt, and
-`make datasheet RUN_COMMIT=...` writes `doc/datasheet.rst` and its plots from the last whole
-sign-off run in `build/signoff/filtemp` (made by `make signoff` or `.ci/run`), after checking
-that the run's input files are those of that commit (default HEAD).
+`make agreement` the model against a shortened transistor reading at tt, `make offset-seeds`
+the offset on 90 samples of seeds 11 to 13, `make offset-corners` the offset at slow_cold,
+fast_hot and 125 C, and `make integration` the macro's operating point as a top-level deck
+with ngspice's defaults would find it. `make datasheet RUN_COMMIT=...` runs `make integration`
+and writes `doc/datasheet.rst` and its plots from the last whole sign-off run in
+`build/signoff/filtemp` (made by `make signoff` or `.ci/run`), after checking that the run's
+input files are those of that commit (default HEAD).
 
 `.ci/run` installs what it needs, runs the tests, draws and extracts the core, checks the
 drawn core against the project's own latch-up and wide-metal rules (`make rules`), and runs
