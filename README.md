@@ -127,8 +127,8 @@ that every failure is listed in `signoff/pending`. Every make target builds its 
 environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole macro at the typical corner and print the reading from -40 to 125 C (on a
-fresh clone of commit 10d8d2d with an empty home folder this took 19 minutes on
-2026-12-25, set-up included, beside the release run):
+fresh clone of commit 2347d46 with an empty home folder this took 3.3 minutes on
+2026-12-26, set-up included, on an otherwise idle machine):
 
     make reading
 
@@ -154,34 +154,35 @@ at once.
 ## Run time
 
 Core-minutes of each testbench in the `signoff run` of `.ci/run` on a fresh sibling clone of
-commit e16e0a0 on 8 cores on 2026-12-25, read from the first and last file times of each
-run's folder. The whole `.ci/run` took 28.1 minutes (exit 0): 1.4 for the tests, the build
-and the rule check, then 22.8 for the macro's rows and 4.0 for its two planted faults, with
-the drawn core's configuration (DRC, LVS, extraction, its own row and the layout fault)
-done in about 1.3 minutes beside them. It printed the figures of the release run. The
-slow_cold reading, 20.8 minutes alone, sets the length of the rows' part. Three runs at
-125 C stop at their time limits (psrr at tt after 2 minutes, loops at tt and slow_cold
-after 3 minutes) because their operating point does not solve; the runs of those benches
-that solve take under a minute. The same work took 25.0 minutes on commit c90d28b and 26.4
-on commit 6bd46ba, so the margin to 30 minutes is two to five minutes and follows how fast
-the machine runs the long reading transients. Before the model, `.ci/run` took 23.3
-(commit 6eb7608) and 27.9 minutes (commit 55a3a8f).
+commit 2347d46 on 8 cores on 2026-12-26, read from the first and last file times of each
+run's folder. The whole `.ci/run` took 10.4 minutes (exit 0, SIGNOFF PASS for both
+configurations): 1.3 for the tests, the build and the rule check, then 8.0 for the macro's
+rows and 1.1 for its two planted faults, with the drawn core's configuration (DRC, LVS,
+extraction, its own row and the layout fault) done in about 1 minute beside them. It
+printed the figures of the release run. Its three longest runs were the readings at
+fast_hot, slow_cold and tt (3.65, 3.57 and 3.45 minutes); the longest start-up run took
+2.9 minutes. The `.ci/run` of commit c78af05 took 38.7 minutes on a clean clone.
 
-| Bench | Prints | Runs | Core-min planned | Core-min measured |
+The reading testbench runs at a fifth of its former cost: the deck of commit c78af05 and
+the present one ran side by side at tt on one machine, each in one thread, and took 968 s
+and 196 s (ratio 0.20, design notes, "Reading testbench run time"), with the same figures
+from -40 to 75 C.
+
+| Bench | Prints | Runs | Core-min budget | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 12 | 59.0 |
-| offset | reading_c | 30 | 15 | 1.5 |
-| startup | settle_us | 6 | 6 | 42.8 |
-| startup_offset | settle_us | 6 | | 13.7 |
-| supply | idd_ua | 1 | 1 | 1.2 |
-| headroom | margin_v | 6 | | 3.5 |
-| psrr | vref_10k_db | 9 | 2 | 3.1 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 5.7 |
-| model | noise_c_rms (corners only), trim_error_c | 33 | 15 | 35.3 |
-| agreement | reading_c | 1 | 4 | 10.8 |
-| planted faults | startup_offset and model rows rerun at every corner | 9 | 20 | 4.0 minutes of wall time, not read (runs in a copy) |
-| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | about 1.3 |
-| total | | | 88 | 176.5 without the faults and the drawn core |
+| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 10.7 |
+| offset | reading_c | 30 | 15 | 3.6 |
+| startup | settle_us | 6 | 18 | 16.4 |
+| startup_offset | settle_us | 6 | 18 | 3.7 |
+| supply | idd_ua | 1 | 1 | 1.3 |
+| headroom | margin_v | 6 | | 0.5 |
+| psrr | vref_10k_db | 9 | 2 | 1.7 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 6.2 |
+| model | noise_c_rms (corners only), trim_error_c | 33 | 15 | 15.8 |
+| agreement | reading_c | 1 | 4 | 2.0 |
+| planted faults | startup_offset and model rows rerun at every corner | 9 | 3 minutes of wall time | 1.1 minutes of wall time, not read (runs in a copy) |
+| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | about 1 |
+| total | | | | 61.9 without the faults and the drawn core |
 
 ## Repository
 
@@ -189,10 +190,10 @@ the machine runs the long reading transients. Before the model, `.ci/run` took 2
 |---|---|
 | blocks | one subcircuit a file, the top level in `filtemp.sp`; `core_array.py` types out the npn array and rppd strings of `core.sp` |
 | layout | `core.py` draws the core, `extracted.py` makes its simulation netlist from Magic's extraction, `plot.py` draws `doc/core_layout.png` |
-| benches | testbenches of the sign-off rows, the ADC load and operating-point hints |
+| benches | testbenches of the sign-off rows and the ADC load |
 | benches/block | block testbenches run with `python3 -m filtemp.run` |
 | benches/model | the model bench's block runs: the core loop, the output path and the macro's `.noise` |
-| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, hint generation, crossing runs, the layout-rule check, the model of the reading (`model.py`), the model and agreement benches (`model_bench.py`, `agreement.py`) and the datasheet generator (`datasheet.py`) |
+| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, the top-level integration runs (`integration.py`), crossing runs, the layout-rule check, the model of the reading (`model.py`), the model and agreement benches (`model_bench.py`, `agreement.py`) and the datasheet generator (`datasheet.py`) |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults |
 | doc | datasheet and its plots (generated), design review, design notes and the picture of the drawn core |
