@@ -664,9 +664,8 @@ Model against the transistors
 -----------------------------
 
 The agreement bench (``filtemp/agreement.py``) compares the model with the reading
-testbench's deck at -40, 10 and 75 C from the operating point and 125 C from a power-up,
-all at tt with the extracted core (``signoff run --release`` of commit 10d8d2d, agreement at
-tt; 8.6 minutes in the ``.ci/run`` of commit c90d28b, which printed the same figures):
+testbench's deck at -40, 10, 75 and 125 C, each from its operating point, all at tt with
+the extracted core (the release run, agreement at tt):
 
 .. list-table::
    :header-rows: 1
@@ -676,27 +675,28 @@ tt; 8.6 minutes in the ``.ci/run`` of commit c90d28b, which printed the same fig
      - Model
      - Difference
    * - -40 C
-     - -38.611 C
-     - -38.609 C
-     - 0.002 C
+     - -38.597 C
+     - -38.595 C
+     - 0.001 C
    * - 10 C
-     - 10.196 C
-     - 10.201 C
-     - 0.005 C
+     - 10.210 C
+     - 10.216 C
+     - 0.006 C
    * - 75 C
-     - 75.083 C
-     - 75.091 C
-     - 0.008 C
+     - 75.101 C
+     - 75.107 C
+     - 0.007 C
    * - 125 C
-     - 126.383 C
-     - 126.392 C
-     - 0.009 C
+     - 126.402 C
+     - 126.410 C
+     - 0.008 C
 
-The worst, 0.009 C, is well within the limit of 0.4 C. Before the output path's
+The worst, 0.008 C, is well within the limit of 0.4 C. Before the output path's
 temperature was set after ``reset`` (above), the same comparison gave 0.041 C at 125 C.
-In the same release run the model's trimmed error on its 1 C grid is 1.386, 1.977 and
-2.146 C at tt, slow_cold and fast_hot, against 1.389, 1.989 and 2.147 C from the reading
-testbench.
+In the same release run the model's trimmed error on its 1 C grid is 1.389, 1.981 and
+2.147 C at tt, slow_cold and fast_hot, against 1.388, 1.986 and 2.145 C from the reading
+testbench. "The release run" in these notes is ``signoff run --release`` of commit 4b1dae7
+on 2026-12-26.
 
 Reading noise
 -------------
