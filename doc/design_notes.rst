@@ -712,6 +712,10 @@ that of the whole macro. Which devices make the 1/f noise was not broken down. T
 is an estimate: ngspice has no periodic noise analysis, and the sampled load is in
 ``.noise`` only as its track switch closed onto 4 pF.
 
+These figures predate the 16 um fold sinks. In the release run the reading noise is
+0.017, 0.015 and 0.020 C rms at tt, slow_cold and fast_hot; the longer sinks carry less
+1/f noise (not broken down further).
+
 Trimmed error over mismatch
 ---------------------------
 
@@ -722,4 +726,5 @@ to 2 C. The samples gave 1.15 to 2.48 C (sigma 0.31 C), and 4 of 30 exceed 2 C
 samples the worst error follows Vbe1 most (correlation -0.53 with Vbe1 at 45 C, which
 spreads by 1.0 mV and tilts VREF), then the copy gain (0.31, spread 0.18%) and the
 amplifier offset (-0.31, spread 0.48 mV); no single term explains it. The row is a
-stretch row and stays printed as missed.
+stretch row and stays printed as missed. With the 16 um fold sinks the release run gives
+1.19 to 2.18 C, and 1 of 30 samples exceeds 2 C.
