@@ -14,6 +14,7 @@ import sys
 import time
 from pathlib import Path
 
+from filtemp.post import in_working_state
 from filtemp.run import ROOT, run_cases
 from filtemp.spice import CORNERS, kit_header, write_spiceinit
 
@@ -101,7 +102,7 @@ def solve(corner, temperature, shift=None, state=None):
     solved = {}
     if result.returncode == 0 and match and (folder / "state.raw").is_file():
         vref_core, ptat_core, vref, vptat = (float(x) for x in match.groups())
-        working = 0.95 < vref_core < 1.15 and ptat_core > 0.3
+        working = in_working_state(vref_core, ptat_core)
         row["state"] = (f"{'working' if working else 'WRONG'}: VREF {vref:.4f} V, "
                         f"VPTAT {vptat:.4f} V")
         row["outputs"] = (vref, vptat)

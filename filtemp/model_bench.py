@@ -25,7 +25,7 @@ import numpy as np
 
 from filtemp.measure import MeasurementError, parse_number, read_points
 from filtemp.model import GRID_C, Core, Model, reading_noise
-from filtemp.post import check_log, load_constants
+from filtemp.post import check_log, in_working_state, load_constants
 from filtemp.spice import read_table, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,7 +92,7 @@ def analysed_at(name, log, temperatures):
 def working(rows):
     """Refuse operating points off the core's working state."""
     for row in rows:
-        if not (0.95 < row["vref_core"] < 1.15 and row["ptat_core"] > 0.3):
+        if not in_working_state(row["vref_core"], row["ptat_core"]):
             raise MeasurementError(f"operating point off the working state: {row}")
 
 

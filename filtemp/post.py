@@ -30,10 +30,15 @@ def check_log(text):
             raise MeasurementError(f"the log says '{detour}'")
 
 
+def in_working_state(vref_core, ptat_core):
+    """Say whether the core's two outputs lie in its working state, not the zero-current one."""
+    return 0.95 < vref_core < 1.15 and ptat_core > 0.3
+
+
 def working_state(text):
     """Refuse an operating point that is not the core's working state."""
     for row in read_points(text, "state", ["vref_core", "ptat_core"]):
-        if not (0.95 < row["vref_core"] < 1.15 and row["ptat_core"] > 0.3):
+        if not in_working_state(row["vref_core"], row["ptat_core"]):
             raise MeasurementError(f"operating point off the working state: {row}")
     return {}
 
