@@ -161,7 +161,8 @@ rows and 1.1 for its two planted faults, with the drawn core's configuration (DR
 extraction, its own row and the layout fault) done in about 1 minute beside them. It
 printed the figures of the release run. Its three longest runs were the readings at
 fast_hot, slow_cold and tt (3.65, 3.57 and 3.45 minutes); the longest start-up run took
-2.9 minutes. The `.ci/run` of commit c78af05 took 38.7 minutes on a clean clone.
+2.9 minutes. A clean-clone `.ci/run` of commit 987f91b, the last code commit, took 10.5
+minutes with the same verdicts. The `.ci/run` of commit c78af05 took 38.7 minutes on a clean clone.
 
 The reading testbench runs at a fifth of its former cost: the deck of commit c78af05 and
 the present one ran side by side at tt on one machine, each in one thread, and took 968 s
