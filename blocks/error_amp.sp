@@ -84,14 +84,4 @@ xmb pc pc sx vdd sg13_hv_pmos w=12.5u l=4u
 xrs vdd ss vdd rppd w=1u l=46u b=14
 xms dsense pg ss vdd sg13_hv_pmos w=10u l=8u
 xmsc sense pc dsense vdd sg13_hv_pmos w=10u l=4u
-
-* Wire loads
-cw_tail tail vdd 10f
-cw_pg pg vss 30f
-cw_na na vdd 5f
-cw_mirror mirror vdd 5f
-cw_cascode cascode vss 5f
-cw_sink sink vss 5f
-cw_pc pc vdd 10f
-cw_nbias nbias vss 10f
 .ends filtemp_amp

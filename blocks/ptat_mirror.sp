@@ -19,12 +19,4 @@ xmpc2 vref_core pc dp2 vdd sg13_hv_pmos w=25u l=4u
 * Copy, one unit into RL
 xmc dc pg sc vdd sg13_hv_pmos w=25u l=8u
 xmcc ptat_core pc dc vdd sg13_hv_pmos w=25u l=4u
-
-* Wire loads
-cw_sp1 sp1 vdd 5f
-cw_sp2 sp2 vdd 5f
-cw_sc sc vdd 5f
-cw_dp1 dp1 vdd 5f
-cw_dp2 dp2 vdd 5f
-cw_dc dc vdd 5f
 .ends filtemp_mirror
