@@ -36,7 +36,7 @@ $(GDS): layout/core.py $(SETUP)
 extracted: $(EXTRACTED)
 $(EXTRACTED): $(GDS) blocks/core.sp layout/extracted.py
 	signoff extract signoff/filtemp_core.toml filtemp_core
-	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --out $(EXTRACTED)
+	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --core --schematic blocks/core.sp --out $(EXTRACTED)
 
 # The project's own latch-up tie and wide-line space check on the drawn core
 rules: $(GDS)

@@ -11,26 +11,20 @@ xload_vptat vptat sample_vptat vdd 0 adc_load
 op
 echo "state: vref_core=$&v(xdut.vref_core) ptat_core=$&v(xdut.ptat_core)"
 
-* Vds - Vdsat of every mirror, cascode and sink that carries the loop's current; the pair
-* sits in the drawn core, whose devices are renumbered, and is read at the crossings
-let worst = -1
-let first = 1
-foreach device xmirror.xmp1 xmirror.xmp2 xmirror.xmpc1 xmirror.xmpc2 xmirror.xmc xmirror.xmcc xamp.xmt xamp.xmta xamp.xmtb xamp.xm2 xamp.xmf xamp.xmg xamp.xmn xamp.xmb xscaler.xamplifier.xmtail xscaler.xamplifier.xmin xscaler.xamplifier.xmfb xscaler.xamplifier.xmsource
+* Vds - Vdsat of every mirror, cascode and sink that carries the loop's current, and of
+* the input pair. The drawn blocks' netlists keep each device's schematic name; the post
+* script fails the run unless every listed device printed its margin.
+set pmos = ( xcore.xmpa xcore.xmpb xmirror.xmp1 xmirror.xmp2 xmirror.xmpc1 xmirror.xmpc2 xmirror.xmc xmirror.xmcc xamp.xmt xamp.xmta xamp.xmtb xamp.xm2 xamp.xmf xamp.xmg xamp.xmn xamp.xmb xscaler.xamplifier.xmtail xscaler.xamplifier.xmin xscaler.xamplifier.xmfb xscaler.xamplifier.xmsource )
+set nmos = ( xamp.xmsa xamp.xmsb xamp.xmca xamp.xmcb xamp.xm2s xamp.xmbs xamp.xmnd xscaler.xamplifier.xmload xscaler.xamplifier.xmmirror xscaler.xamplifier.xmdrive )
+let listed = $#pmos + $#nmos
+echo "listed: count=$&listed"
+foreach device $pmos
   let margin = @n.xdut.{$device}.nsg13_hv_pmos[vds] - @n.xdut.{$device}.nsg13_hv_pmos[vdss]
-  echo "margin: $device $&margin"
-  if first = 1 | margin < worst
-    let worst = margin
-    let first = 0
-  end
+  echo "margin: device=$device margin_v=$&margin"
 end
-foreach device xamp.xmsa xamp.xmsb xamp.xmca xamp.xmcb xamp.xm2s xamp.xmbs xamp.xmnd xscaler.xamplifier.xmload xscaler.xamplifier.xmmirror xscaler.xamplifier.xmdrive
+foreach device $nmos
   let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
-  echo "margin: $device $&margin"
-  if first = 1 | margin < worst
-    let worst = margin
-    let first = 0
-  end
+  echo "margin: device=$device margin_v=$&margin"
 end
-echo "margin_v = $&worst"
 .endc
 .end

@@ -48,7 +48,8 @@ foreach shift 0.0033 -0.0033
       echo "sample: case=$&case time_us=$&k vref=$&at_vref vptat=$&at_vptat"
       let k = k + 1
     end
-    echo "offset: case=$&case shift_v=$shift dead=$dead"
+    let applied = @n.xdut.xamp.xmsa.nsg13_hv_nmos[delvto]
+    echo "offset: case=$&case shift_v=$shift dead=$dead applied_v=$&applied"
     let case = case + 1
   end
 end

@@ -1,5 +1,6 @@
 """Reading arithmetic: constants, trimmed error, box coefficient and ngspice values."""
 
+import itertools
 import math
 import re
 
@@ -77,10 +78,15 @@ def value_at(temperatures, values, temperature):
     raise MeasurementError(f"the sweep has no point at {temperature} C")
 
 
-def trimmed_errors(temperatures, ratios, gain):
-    """Return each point's error after a one-point offset trim at 27 C."""
+def trimmed_errors(temperatures, ratios, gain, curvature=0.0, ratio_27=0.0):
+    """Return each point's error after a one-point offset trim at 27 C.
+
+    With a curvature C, the reading is second order: T = A r + B + C (r - r27)^2.
+    """
     ratio_trim = value_at(temperatures, ratios, TRIM_C)
-    return [gain * (r - ratio_trim) + TRIM_C - t for t, r in zip(temperatures, ratios)]
+    bend = curvature * (ratio_trim - ratio_27) ** 2
+    return [gain * (r - ratio_trim) + curvature * (r - ratio_27) ** 2 - bend + TRIM_C - t
+            for t, r in zip(temperatures, ratios)]
 
 
 def reading_constants(temperatures, ratios):
@@ -108,9 +114,54 @@ def reading_constants(temperatures, ratios):
     return gain, TRIM_C - gain * ratio_trim
 
 
-def reading(ratio, gain, offset):
-    """Return the SoC's reading in C for one ratio VPTAT/VREF."""
-    return gain * ratio + offset
+def solve3(matrix, right):
+    """Solve a 3 x 3 linear system by Cramer's rule; None if it is singular."""
+    def determinant(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = determinant(matrix)
+    if abs(whole) < 1e-15:
+        return None
+    return [determinant([row[:k] + [value] + row[k + 1:] for row, value in zip(matrix, right)])
+            / whole for k in range(3)]
+
+
+def second_order_constants(temperatures, ratios):
+    """Return (A, B, C, r27) of T = A r + B + C (r - r27)^2 for the smallest worst trimmed error.
+
+    r27 is the ratio at 27 C, so B makes 27 C exact whatever C is.
+    """
+    ratio_27 = value_at(temperatures, ratios, TRIM_C)
+    slopes = [r - ratio_27 for r in ratios]
+    targets = [t - TRIM_C for t in temperatures]
+    if max(abs(s) for s in slopes) == 0:
+        raise MeasurementError("the ratio does not change with temperature")
+
+    def worst_error(gain, curvature):
+        return max(abs(gain * s + curvature * s * s - t) for s, t in zip(slopes, targets))
+
+    # The minimax of two coefficients has three points whose errors meet with equal
+    # magnitude and alternating or equal signs; try every such triple.
+    best, best_error = None, math.inf
+    for triple in itertools.combinations(range(len(slopes)), 3):
+        for signs in itertools.product((1.0, -1.0), repeat=3):
+            solution = solve3([[slopes[k], slopes[k] ** 2, -sign] for k, sign in zip(triple, signs)],
+                              [targets[k] for k in triple])
+            if solution is None:
+                continue
+            error = worst_error(*solution[:2])
+            if error < best_error:
+                best, best_error = solution[:2], error
+    if best is None:
+        raise MeasurementError("too few distinct points for a second-order reading")
+    gain, curvature = best
+    return gain, TRIM_C - gain * ratio_27, curvature, ratio_27
+
+
+def reading(ratio, gain, offset, curvature=0.0, ratio_27=0.0):
+    """Return the SoC's reading in C for one ratio VPTAT/VREF, linear unless C is given."""
+    return gain * ratio + offset + curvature * (ratio - ratio_27) ** 2
 
 
 def box_coefficient(temperatures, volts):

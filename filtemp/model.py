@@ -12,7 +12,8 @@ The scaler and the two unity buffers add their gain, offset and end-of-track err
     VREF  = Gr (Gs vref_core + Os) + Or + Er
     VPTAT = Gp ptat_core + Op + Ep
 
-and the SoC reads T = A r + B with r = VPTAT/VREF, trimmed once at 27 C.
+and the SoC reads T = A r + B with r = VPTAT/VREF, or T = A r + B + C (r - r27)^2 in the
+second-order reading, trimmed once at 27 C.
 
 The core loop's operating points at a few temperatures give Vbe1 = V(a), dVbe = V(a) - V(c),
 Vos = V(b) - V(a), K and G; the output path's operating points give each stage's gain
@@ -136,7 +137,7 @@ class Core:
 class Model:
     """The reading of one corner or sample, continuous in temperature."""
 
-    def __init__(self, core, path_rows, track, gain_c, offset_c):
+    def __init__(self, core, path_rows, track, gain_c, offset_c, second_order=None):
         self.core = core
         self.temperatures = core.temperatures
         pairs = []
@@ -156,6 +157,7 @@ class Model:
                       for name in stages[0]}
         self.track = track
         self.gain_c, self.offset_c = gain_c, offset_c
+        self.second_order = second_order
 
     def outputs(self, t):
         """(VREF, VPTAT) at temperatures t, as sampled at the end of track."""
@@ -166,16 +168,22 @@ class Model:
         vptat = s["vptat_gain"] * ptat_core + s["vptat_offset"] + self.track["vptat"]
         return vref, vptat
 
-    def read(self, t):
-        """The SoC's untrimmed reading in C at temperatures t."""
+    def read(self, t, second_order=False):
+        """The SoC's untrimmed reading in C at temperatures t, linear or second order."""
         vref, vptat = self.outputs(np.asarray(t, float))
-        return self.gain_c * vptat / vref + self.offset_c
+        ratio = vptat / vref
+        if not second_order:
+            return self.gain_c * ratio + self.offset_c
+        if self.second_order is None:
+            raise MeasurementError("the model has no second-order constants")
+        gain, offset, curvature, ratio_27 = self.second_order
+        return gain * ratio + offset + curvature * (ratio - ratio_27) ** 2
 
-    def trimmed_errors(self, t=GRID_C):
-        """Reading error after the one-point trim at 27 C."""
+    def trimmed_errors(self, t=GRID_C, second_order=False, trim_c=TRIM_C):
+        """Reading error after the one-point trim, at 27 C unless trim_c says otherwise."""
         t = np.asarray(t, float)
-        trim = self.read(np.array([TRIM_C]))[0] - TRIM_C
-        return self.read(t) - t - trim
+        trim = self.read(np.array([trim_c]), second_order)[0] - trim_c
+        return self.read(t, second_order) - t - trim
 
 
 def band_power(frequencies, density):

@@ -9,6 +9,7 @@ the output path's, and the macro's .noise), and prints
     noise_c_rms   reading noise in a 1 kHz bandwidth, an estimate from .noise (at the
                   corners only: a mismatch sample skips the .noise run)
     trim_error_c  worst reading error after the 27 C trim, on a 1 C grid, -40 to 125 C
+    trim_error2_c the same for the second-order reading
 
 It exits non-zero when a simulation fails or leaves the working state. Nothing is kept
 between runs.
@@ -25,7 +26,7 @@ import numpy as np
 
 from filtemp.measure import MeasurementError, parse_number, read_points
 from filtemp.model import GRID_C, Core, Model, reading_noise
-from filtemp.post import check_log, in_working_state, load_constants
+from filtemp.post import check_log, in_working_state, load_constants, load_second_order
 from filtemp.spice import read_table, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +34,8 @@ DECKS = ROOT / "benches" / "model"
 # Besides the macro benches' detours, a block run may print no error and no nan
 FAILURES = ["Error", "nan"]
 CORE_FIELDS = ["temp_c", "vref_core", "ptat_core", "a", "b", "c", "nbias"]
+# Trim temperatures besides 27 C, to show what a trim taken off its point costs
+TRIM_TEMPERATURES = (25.0, 27.0, 35.0)
 PATH_FIELDS = ["temp_c", "step", "vref_core", "vref_scaled", "vref", "ptat_core", "vptat"]
 
 
@@ -100,7 +103,7 @@ def vector(name, values):
     return f"compose {name} values " + " ".join(f"{v:.9g}" for v in values)
 
 
-def block_runs(folder, run_temperature, gain_c, offset_c):
+def block_runs(folder, run_temperature, gain_c, offset_c, second_order=None):
     """Run the core loop and the output path; return the model of this corner or sample."""
     for appended in ("core.txt", "path.txt"):
         (folder / appended).unlink(missing_ok=True)
@@ -130,7 +133,7 @@ def block_runs(folder, run_temperature, gain_c, offset_c):
     analysed_at("output_path", log, temperatures + [run_temperature])
     path_rows = read_rows(folder / "path.txt", PATH_FIELDS)
     track_row, = read_points(log, "track", ["temp", "vref", "vptat"])
-    return Model(core, path_rows, track_row, gain_c, offset_c)
+    return Model(core, path_rows, track_row, gain_c, offset_c, second_order)
 
 
 def noise_run(folder, gain_c):
@@ -166,8 +169,16 @@ def print_model(model):
     grid = GRID_C[::5]
     vref, vptat = model.outputs(grid)
     errors = model.trimmed_errors(grid)
-    for t, r, p, e in zip(grid, vref, vptat, errors):
-        print(f"model: temp={t:g} vref={r:.6f} vptat={p:.6f} trimmed_error_c={e:.4f}")
+    errors2 = model.trimmed_errors(grid, second_order=True)
+    for t, r, p, e, e2 in zip(grid, vref, vptat, errors, errors2):
+        print(f"model: temp={t:g} vref={r:.6f} vptat={p:.6f} trimmed_error_c={e:.4f} "
+              f"trimmed_error2_c={e2:.4f}")
+
+    # Show how a trim taken away from 27 C moves the worst error of either reading
+    for trim_c in TRIM_TEMPERATURES:
+        worst = [float(np.max(np.abs(model.trimmed_errors(second_order=second, trim_c=trim_c))))
+                 for second in (False, True)]
+        print(f"trim: at_c={trim_c:g} linear_c={worst[0]:.4f} second_order_c={worst[1]:.4f}")
 
 
 def main():
@@ -175,7 +186,7 @@ def main():
     try:
         folder = signoff_folder()
         run_temperature = float(os.environ["SIGNOFF_TEMP"])
-        model = block_runs(folder, run_temperature, gain_c, offset_c)
+        model = block_runs(folder, run_temperature, gain_c, offset_c, load_second_order())
         # Only the corners' runs judge the noise row; a mismatch sample skips .noise
         sample = os.environ.get("SIGNOFF_SEED", "").strip() not in ("", "none")
         noise = None if sample else noise_run(folder, gain_c)
@@ -191,6 +202,7 @@ def main():
         print(f"noise_uncorrelated_c_rms = {noise[1]:.5f}")
         print(f"noise_c_rms = {noise[0]:.5f}")
     print(f"trim_error_c = {float(np.max(np.abs(model.trimmed_errors()))):.4f}")
+    print(f"trim_error2_c = {float(np.max(np.abs(model.trimmed_errors(second_order=True)))):.4f}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, read_points,
-                             read_values, reading, settling_time, trimmed_errors, value_at, worst)
+from filtemp.measure import (MeasurementError, box_coefficient, parse_number, ptat_deviation,
+                             read_points, read_values, reading, settling_time, trimmed_errors,
+                             value_at, worst)
 
 CONSTANTS = Path(__file__).resolve().parent / "constants.json"
 SETTLING = ["settle_vref_mv", "settle_vptat_mv", "kick_vref_core_mv", "kick_ptat_core_mv"]
@@ -18,9 +19,16 @@ SOLVER_DETOURS = ["Nodeset on non-existent node", "Transient op started"]
 
 
 def load_constants(path=CONSTANTS):
-    """Return the datasheet constants (A, B) of the reading."""
+    """Return the datasheet constants (A, B) of the linear reading."""
     data = json.loads(Path(path).read_text())
     return float(data["gain_c"]), float(data["offset_c"])
+
+
+def load_second_order(path=CONSTANTS):
+    """Return the datasheet constants (A, B, C, r27) of the second-order reading."""
+    data = json.loads(Path(path).read_text())
+    return tuple(float(data[key]) for key in
+                 ("second_order_gain_c", "second_order_offset_c", "curvature_c", "ratio_27"))
 
 
 def check_log(text):
@@ -51,14 +59,21 @@ def reading_points(text, gain):
     return rows, temperatures, ratios, trimmed_errors(temperatures, ratios, gain)
 
 
-def reading_figures(text, gain):
-    """Return the reading bench's figures from its temperature points."""
-    rows, temperatures, _, errors = reading_points(text, gain)
+def reading_figures(text, gain, second_order):
+    """Return the reading bench's figures from its temperature points.
+
+    second_order holds (A, B, C, r27) of the second-order reading.
+    """
+    rows, temperatures, ratios, errors = reading_points(text, gain)
+    gain2, _, curvature, ratio_27 = second_order
+    errors2 = trimmed_errors(temperatures, ratios, gain2, curvature, ratio_27)
     vref = [row["vref"] for row in rows]
     vptat = [row["vptat"] for row in rows]
     return {
         "trim_error_c": abs(worst(errors)),
         "trim_error_signed_c": worst(errors),
+        "trim_error2_c": abs(worst(errors2)),
+        "trim_error2_signed_c": worst(errors2),
         "vref_tc_ppm": box_coefficient(temperatures, vref),
         "vref_27_v": value_at(temperatures, vref, 27.0),
         "vptat_125_v": value_at(temperatures, vptat, 125.0),
@@ -67,13 +82,16 @@ def reading_figures(text, gain):
     }
 
 
-def reading_table(text, gain, offset):
-    """Return the reading at each temperature as printable lines."""
-    rows, _, ratios, errors = reading_points(text, gain)
-    lines = ["  temp_c    vref_v   vptat_v     ratio   read_c  trimmed_error_c"]
-    for row, ratio, error in zip(rows, ratios, errors):
+def reading_table(text, gain, offset, second_order):
+    """Return both readings at each temperature as printable lines."""
+    rows, temperatures, ratios, errors = reading_points(text, gain)
+    errors2 = trimmed_errors(temperatures, ratios, second_order[0], *second_order[2:])
+    lines = ["  temp_c    vref_v   vptat_v     ratio   read_c  trimmed_error_c"
+             "  read2_c  trimmed_error2_c"]
+    for row, ratio, error, error2 in zip(rows, ratios, errors, errors2):
         lines.append(f"{row['temp']:8.1f} {row['vref']:9.5f} {row['vptat']:9.5f} {ratio:9.6f}"
-                     f" {reading(ratio, gain, offset):8.2f} {error:16.3f}")
+                     f" {reading(ratio, gain, offset):8.2f} {error:16.3f}"
+                     f" {reading(ratio, *second_order):8.2f} {error2:17.3f}")
     return lines
 
 
@@ -81,6 +99,26 @@ def offset_figures(text, gain, offset):
     """Return the untrimmed reading error at 27 C from the operating point."""
     values = read_values(text, ["vref_v", "vptat_v"])
     return {"reading_c": reading(values["vptat_v"] / values["vref_v"], gain, offset) - 27.0}
+
+
+def headroom_figures(text):
+    """Return the least Vds - Vdsat over the listed devices, refusing a device left unread.
+
+    The deck prints 'listed: count=N', then 'margin: device=NAME margin_v=V' for each device.
+    """
+    listed, = read_points(text, "listed", ["count"])
+    margins = {}
+    for line in text.splitlines():
+        if not line.startswith("margin:"):
+            continue
+        fields = dict(pair.partition("=")[::2] for pair in line[len("margin:"):].split())
+        if sorted(fields) != ["device", "margin_v"] or fields["device"] in margins:
+            raise MeasurementError(f"garbled margin line: {line!r}")
+        margins[fields["device"]] = parse_number(fields["margin_v"])
+    if len(margins) != int(listed["count"]):
+        raise MeasurementError(f"{len(margins)} margins for {int(listed['count'])} listed devices")
+    device = min(margins, key=margins.get)
+    return {"margin_v": margins[device]}
 
 
 def startup_samples(text):
@@ -115,14 +153,19 @@ def startup_figures(text, ramp_last=26, dead_last=20):
 def startup_offset_figures(text, ramp_last=26, dead_last=20, vptat_tolerance=0.08):
     """Return the worst settling time over the four offset cases, ramp and zero-current.
 
-    Each case's line 'offset: case=N shift_v=V dead=D' tells whether it started from the
-    ramp (D = 0) or from the zero-current state (D = 1). The offset alone moves VPTAT by
-    about 3% off its PTAT value, so VPTAT is held to a wider band than in the start-up
-    testbench.
+    Each case's line 'offset: case=N shift_v=V dead=D applied_v=X' tells whether it started
+    from the ramp (D = 0) or from the zero-current state (D = 1), and the threshold shift
+    that the fold sink reported back, which must be the one meant. The offset alone moves
+    VPTAT by about 3% off its PTAT value, so VPTAT is held to a wider band than in the
+    start-up testbench.
     """
     temperature, cases = startup_samples(text)
-    starts = {int(row["case"]): row["dead"] for row in
-              read_points(text, "offset", ["case", "shift_v", "dead"])}
+    offsets = read_points(text, "offset", ["case", "shift_v", "dead", "applied_v"])
+    for row in offsets:
+        if abs(row["applied_v"] - row["shift_v"]) > 1e-9:
+            raise MeasurementError(f"case {int(row['case'])} applied {row['applied_v']} V "
+                                   f"for a shift of {row['shift_v']} V")
+    starts = {int(row["case"]): row["dead"] for row in offsets}
     if sorted(cases) != [0, 1, 2, 3] or sorted(starts) != sorted(cases):
         raise MeasurementError(f"offset cases {sorted(cases)}, starts {sorted(starts)}, "
                                "expected 0 to 3")
@@ -136,7 +179,8 @@ def startup_offset_figures(text, ramp_last=26, dead_last=20, vptat_tolerance=0.0
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["reading", "offset", "startup", "startup_offset", "check"])
+    parser.add_argument("bench", choices=["reading", "offset", "startup", "startup_offset",
+                                          "headroom", "check"])
     parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--table", action="store_true", help="also print the reading table")
     args = parser.parse_args()
@@ -147,12 +191,16 @@ def main():
         check_log(text)
         if args.bench == "check":
             figures = working_state(text)
+        elif args.bench == "headroom":
+            working_state(text)
+            figures = headroom_figures(text)
         elif args.bench == "reading":
             working_state(text)
             gain, offset = load_constants()
-            figures = reading_figures(text, gain)
+            second_order = load_second_order()
+            figures = reading_figures(text, gain, second_order)
             if args.table:
-                print("\n".join(reading_table(text, gain, offset)))
+                print("\n".join(reading_table(text, gain, offset, second_order)))
         elif args.bench == "offset":
             working_state(text)
             figures = offset_figures(text, *load_constants())

@@ -3,8 +3,8 @@
 import pytest
 
 from filtemp.measure import (MeasurementError, box_coefficient, ptat_deviation, read_points,
-                             read_values, reading, reading_constants, settling_time,
-                             trimmed_errors, worst)
+                             read_values, reading, reading_constants, second_order_constants,
+                             settling_time, trimmed_errors, worst)
 
 KELVIN = 273.15
 TEMPERATURES = [-40.0 + 5.0 * k for k in range(34)] + [27.0]
@@ -45,6 +45,58 @@ def test_trimmed_error_is_zero_at_the_trim_point():
     ratios = [ptat_ratio(t) + 1e-6 * t for t in TEMPERATURES]
     errors = trimmed_errors(TEMPERATURES, ratios, 500.0)
     assert errors[TEMPERATURES.index(27.0)] == 0.0
+
+
+def bowed_ratio(t, bow=2e-7, twist=0.0):
+    return ptat_ratio(t) + bow * (t - 27.0) ** 2 + twist * (t - 27.0) ** 3
+
+
+def test_second_order_reading_inverts_a_known_parabola():
+    # T - 27 = A s + C s^2 with s = r - r27, inverted exactly on the points
+    gain, curvature, ratio_27 = 520.0, -300.0, 0.58
+    ratios = []
+    for t in TEMPERATURES:
+        # Take the root of C s^2 + A s - (T - 27) = 0 that passes through s = 0
+        s = (-gain + (gain ** 2 + 4 * curvature * (t - 27.0)) ** 0.5) / (2 * curvature)
+        ratios.append(ratio_27 + s)
+    found = second_order_constants(TEMPERATURES, ratios)
+    assert found[0] == pytest.approx(gain, rel=1e-6)
+    assert found[2] == pytest.approx(curvature, rel=1e-5)
+    assert found[3] == ratio_27
+    assert found[1] == pytest.approx(27.0 - gain * ratio_27, rel=1e-6)
+    for t, r in zip(TEMPERATURES, ratios):
+        assert reading(r, *found) == pytest.approx(t, abs=1e-4)
+
+
+def test_second_order_constants_are_the_minimax_of_a_twisted_bow():
+    ratios = [bowed_ratio(t, twist=1e-9) for t in TEMPERATURES]
+    gain, _, curvature, ratio_27 = second_order_constants(TEMPERATURES, ratios)
+    found = max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, gain, curvature, ratio_27))
+    best = min(max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, gain * (1 + j * 1e-4),
+                                                   curvature * (1 + k * 1e-3), ratio_27))
+               for j in range(-20, 21) for k in range(-20, 21))
+    assert found <= best + 1e-9
+    assert found > 0.01
+    linear = max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios,
+                                                 reading_constants(TEMPERATURES, ratios)[0]))
+    assert found < 0.2 * linear
+
+
+@pytest.mark.parametrize("bow", [2e-7, -2e-7])
+def test_doubled_or_swapped_curvature_is_far_off(bow):
+    ratios = [bowed_ratio(t, bow) for t in TEMPERATURES]
+    gain, _, curvature, ratio_27 = second_order_constants(TEMPERATURES, ratios)
+    fitted = max(abs(e) for e in trimmed_errors(TEMPERATURES, ratios, gain, curvature, ratio_27))
+    for wrong in (2 * curvature, -curvature):
+        errors = trimmed_errors(TEMPERATURES, ratios, gain, wrong, ratio_27)
+        assert max(abs(e) for e in errors) > 0.5 + 10 * fitted
+
+
+def test_second_order_needs_the_trim_point_and_a_slope():
+    with pytest.raises(MeasurementError):
+        second_order_constants([-40.0, 0.0, 125.0], [0.5, 0.55, 0.7])
+    with pytest.raises(MeasurementError):
+        second_order_constants([-40.0, 27.0, 125.0], [0.58, 0.58, 0.58])
 
 
 def test_box_coefficient_of_a_known_parabola():

@@ -76,6 +76,39 @@ def test_buffer_offset_is_trimmed_away_only_at_27_c():
     assert np.max(np.abs(errors)) < 1e-6
 
 
+def test_second_order_reading_with_no_curvature_reads_like_the_linear_one():
+    gain, offset = ideal_constants()
+    core = Core(core_rows(copy_gain=12.5 * 1.01))
+    m = Model(core, path_rows(core_rows(copy_gain=12.5 * 1.01)), {"vref": 0.0, "vptat": 0.0},
+              gain, offset, (gain, offset, 0.0, 0.5))
+    assert np.allclose(m.trimmed_errors(second_order=True), m.trimmed_errors(), atol=1e-9)
+    with pytest.raises(MeasurementError):
+        model().read(np.array([27.0]), second_order=True)
+
+
+def test_curvature_bends_the_reading_by_its_square():
+    gain, offset = ideal_constants()
+    core = Core(core_rows())
+    vref_core, ptat_core = core.outputs(np.array([27.0]))
+    ratio_27 = float(ptat_core[0] / (1.125 * vref_core[0]))
+    m = Model(core, path_rows(core_rows()), {"vref": 0.0, "vptat": 0.0},
+              gain, offset, (gain, offset, 100.0, ratio_27))
+    vref, vptat = m.outputs(np.array([125.0]))
+    expected = 100.0 * (vptat[0] / vref[0] - ratio_27) ** 2
+    bent = m.trimmed_errors(np.array([125.0]), second_order=True)[0]
+    assert bent == pytest.approx(expected, rel=1e-6)
+    assert expected > 0.5
+
+
+def test_trim_away_from_27_c_is_exact_at_its_own_point():
+    temperatures = np.array([27.0, 35.0, 125.0])
+    errors = model(copy_gain=12.5 * 1.01).trimmed_errors(temperatures, trim_c=35.0)
+    assert errors[1] == pytest.approx(0.0, abs=1e-9)
+    # 1% of gain reads 1% of (T - 35) after the trim, with its sign
+    assert errors[0] == pytest.approx(-0.08, rel=0.03)
+    assert errors[2] == pytest.approx(0.90, rel=0.03)
+
+
 def test_stage_terms_of_known_lines():
     low = {"vref_core": 1.0, "vref_scaled": 1.125 + 0.001, "vref": 1.126 * 0.999 - 0.0002,
            "ptat_core": 0.5, "vptat": 0.5 + 3e-5}

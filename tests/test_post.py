@@ -2,11 +2,13 @@
 
 import pytest
 
-from filtemp.measure import MeasurementError
-from filtemp.post import (check_log, offset_figures, reading_figures, startup_figures,
-                          startup_offset_figures, working_state)
+from filtemp.measure import MeasurementError, second_order_constants
+from filtemp.post import (check_log, headroom_figures, offset_figures, reading_figures,
+                          startup_figures, startup_offset_figures, working_state)
 
 KELVIN = 273.15
+# A second-order reading whose C is zero reads like the linear one
+LINEAR = ((27 + KELVIN) / 0.58, -KELVIN, 0.0, 0.0)
 
 
 def reading_log(bow=0.0):
@@ -22,7 +24,7 @@ def reading_log(bow=0.0):
 
 
 def test_reading_figures_of_a_clean_ptat_ratio():
-    figures = reading_figures(reading_log(), (27 + KELVIN) / 0.58)
+    figures = reading_figures(reading_log(), LINEAR[0], LINEAR)
     assert figures["trim_error_c"] < 1e-6
     assert figures["vref_27_v"] == pytest.approx(1.18 * (1 - 1e-6 * 15.5 ** 2), rel=1e-8)
     # Highest point at 50 C, lowest at -40 C, nominal at 27 C
@@ -33,19 +35,35 @@ def test_reading_figures_of_a_clean_ptat_ratio():
 
 def test_reading_figures_see_a_bow_of_either_sign():
     gain = (27 + KELVIN) / 0.58
-    up = reading_figures(reading_log(2e-7), gain)
-    down = reading_figures(reading_log(-2e-7), gain)
+    up = reading_figures(reading_log(2e-7), gain, LINEAR)
+    down = reading_figures(reading_log(-2e-7), gain, LINEAR)
     assert up["trim_error_c"] == pytest.approx(down["trim_error_c"], rel=1e-6)
     assert up["trim_error_signed_c"] == pytest.approx(-down["trim_error_signed_c"], rel=1e-6)
     assert up["trim_error_c"] > 0.5
+    assert up["trim_error2_c"] == pytest.approx(up["trim_error_c"], rel=1e-12)
+
+
+@pytest.mark.parametrize("bow", [2e-7, -2e-7])
+def test_second_order_reading_takes_out_a_bow_of_either_sign(bow):
+    text = reading_log(bow)
+    rows = [dict(pair.split("=") for pair in line.split()[1:]) for line in text.splitlines()]
+    temperatures = [float(row["temp"]) for row in rows]
+    ratios = [float(row["vptat"]) / float(row["vref"]) for row in rows]
+    constants = second_order_constants(temperatures, ratios)
+    figures = reading_figures(text, LINEAR[0], constants)
+    assert figures["trim_error_c"] > 0.5
+    assert figures["trim_error2_c"] < 0.05 * figures["trim_error_c"]
+    # The same C with its sign swapped doubles the bow
+    swapped = (constants[0], constants[1], -constants[2], constants[3])
+    assert reading_figures(text, LINEAR[0], swapped)["trim_error2_c"] > figures["trim_error_c"]
 
 
 def test_reading_without_its_points_fails():
     with pytest.raises(MeasurementError):
-        reading_figures("point: temp=27 vref=1.18 vptat=0.6\n", 500.0)
+        reading_figures("point: temp=27 vref=1.18 vptat=0.6\n", 500.0, LINEAR)
     truncated = "\n".join(reading_log().splitlines()[:-1]) + "\npoint: temp=125 vref=1.18\n"
     with pytest.raises(MeasurementError):
-        reading_figures(truncated, 500.0)
+        reading_figures(truncated, 500.0, LINEAR)
 
 
 def test_offset_reads_zero_on_the_trim_line():
@@ -77,7 +95,8 @@ def offset_log(settle_by_case, temperature=27, **levels):
     """Return the four offset cases, ramps at 0 and 2, as the offset start-up bench prints."""
     text = startup_log(settle_by_case, temperature, ramps=(0, 2), **levels)
     for case in settle_by_case:
-        text += f"offset: case={case} shift_v={0.0025 if case < 2 else -0.0025} dead={case % 2}\n"
+        shift = 0.0033 if case < 2 else -0.0033
+        text += f"offset: case={case} shift_v={shift} dead={case % 2} applied_v={shift}\n"
     return text
 
 
@@ -152,12 +171,21 @@ def test_offset_start_that_stays_dead_reads_999():
     assert startup_offset_figures(text)["settle_us"] == 999.0
 
 
+def test_offset_that_missed_its_device_fails():
+    text = offset_log({0: 5, 1: 9, 2: 14, 3: 7})
+    with pytest.raises(MeasurementError):
+        startup_offset_figures(text.replace("applied_v=-0.0033", "applied_v=0", 1))
+    # ngspice leaves the value empty when the device is missing
+    with pytest.raises(MeasurementError):
+        startup_offset_figures(text.replace("applied_v=0.0033", "applied_v=", 1))
+
+
 def test_offset_without_a_case_or_its_start_fails():
     with pytest.raises(MeasurementError):
         startup_offset_figures(offset_log({0: 5, 1: 9}))
     text = offset_log({0: 5, 1: 9, 2: 14, 3: 7})
     with pytest.raises(MeasurementError):
-        startup_offset_figures(text.replace("dead=1\n", "dead=0\n"))
+        startup_offset_figures(text.replace("dead=1 ", "dead=0 "))
     with pytest.raises(MeasurementError):
         startup_offset_figures(text[:text.index("offset: case=3")])
 
@@ -189,3 +217,32 @@ def test_operating_point_off_the_working_state_fails(state):
 
 def test_working_state_passes():
     assert working_state("state: vref_core=1.0483 ptat_core=0.6876\n") == {}
+
+
+def headroom_log(margins, listed=None):
+    lines = ["state: vref_core=1.05 ptat_core=0.69", f"listed: count={listed or len(margins)}"]
+    lines += [f"margin: device={name} margin_v={value}" for name, value in margins]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("margins", [
+    [("xamp.xmsa", "0.21"), ("xmirror.xmc", "0.145")],
+    [("xmirror.xmc", "0.145"), ("xamp.xmsa", "0.21")],
+])
+def test_headroom_is_the_least_margin_in_either_order(margins):
+    assert headroom_figures(headroom_log(margins))["margin_v"] == pytest.approx(0.145)
+
+
+def test_headroom_sees_a_negative_margin():
+    margins = [("xamp.xmsa", "0.21"), ("xamp.xmsb", "-0.02")]
+    assert headroom_figures(headroom_log(margins))["margin_v"] == pytest.approx(-0.02)
+
+
+def test_headroom_fails_on_a_device_left_unread():
+    # ngspice leaves the value empty when the device is missing
+    with pytest.raises(MeasurementError):
+        headroom_figures(headroom_log([("xamp.xmsa", "0.21"), ("xamp.xmsb", "")]))
+    with pytest.raises(MeasurementError):
+        headroom_figures(headroom_log([("xamp.xmsa", "0.21")], listed=2))
+    with pytest.raises(MeasurementError):
+        headroom_figures("margin: device=xamp.xmsa margin_v=0.2\n")
