@@ -5,8 +5,8 @@ READING_LOG := build/signoff/filtemp.sim.reading/spec/reading/tt/run.log
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
-GDS := build/layout/filtemp_core.gds
-EXTRACTED := build/layout/filtemp_core.extracted.spice
+GDS := build/layout/filtemp_core.gds build/layout/filtemp_mirror.gds build/layout/filtemp_amp.gds
+EXTRACTED := $(GDS:.gds=.extracted.spice)
 
 .PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean integration offset-seeds startup-offset layout extracted rules layout-plot model agreement datasheet
 
@@ -27,24 +27,38 @@ core: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 16 --out build/core/core.sp
 	cmp build/core/core.sp blocks/core.sp
 
-# Drawn core for sign-off
+# Drawn blocks for sign-off
 layout: $(GDS)
-$(GDS): layout/core.py $(SETUP)
-	$(PYTHON) layout/core.py --out $(GDS)
+build/layout/filtemp_core.gds: layout/core.py $(SETUP)
+	$(PYTHON) layout/core.py --out $@
+build/layout/filtemp_mirror.gds: layout/mirror.py $(SETUP)
+	$(PYTHON) layout/mirror.py --out $@
+build/layout/filtemp_amp.gds: layout/error_amp.py $(SETUP)
+	$(PYTHON) layout/error_amp.py --out $@
 
-# Simulation netlist of the drawn core: Magic's extraction less the shorted dummies, selft=0
+# Simulation netlists of the drawn blocks: Magic's extraction with the schematic's device
+# names, less the shorted dummies; the core's npn13G2 at selft=0
 extracted: $(EXTRACTED)
-$(EXTRACTED): $(GDS) blocks/core.sp layout/extracted.py
+build/layout/filtemp_core.extracted.spice: build/layout/filtemp_core.gds blocks/core.sp layout/extracted.py
 	signoff extract signoff/filtemp_core.toml filtemp_core
-	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --core --schematic blocks/core.sp --out $(EXTRACTED)
+	$(PYTHON) layout/extracted.py build/extracted/filtemp_core.spice --core --schematic blocks/core.sp --out $@
+build/layout/filtemp_mirror.extracted.spice: build/layout/filtemp_mirror.gds blocks/ptat_mirror.sp layout/extracted.py
+	signoff extract signoff/filtemp_mirror.toml filtemp_mirror
+	$(PYTHON) layout/extracted.py build/extracted/filtemp_mirror.spice --schematic blocks/ptat_mirror.sp --out $@
+build/layout/filtemp_amp.extracted.spice: build/layout/filtemp_amp.gds blocks/error_amp.sp layout/extracted.py
+	signoff extract signoff/filtemp_amp.toml filtemp_amp
+	$(PYTHON) layout/extracted.py build/extracted/filtemp_amp.spice --schematic blocks/error_amp.sp --out $@
 
-# The project's own latch-up tie and wide-line space check on the drawn core
+# The project's own latch-up tie and wide-metal space check on each drawn block
 rules: $(GDS)
-	$(PYTHON) -m filtemp.rules $(GDS) --cell filtemp_core
+	for gds in $(GDS); do $(PYTHON) -m filtemp.rules $$gds --cell $$(basename $$gds .gds) || exit 1; done
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn blocks for the documents
 layout-plot: $(GDS)
-	$(PYTHON) layout/plot.py $(GDS) --cell filtemp_core --out doc/core_layout.png
+	for gds in $(GDS); do \
+	  cell=$$(basename $$gds .gds); \
+	  $(PYTHON) layout/plot.py $$gds --cell $$cell --out doc/$${cell#filtemp_}_layout.png || exit 1; \
+	done
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -16,7 +16,8 @@ AREAS = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 # Shorted dummies: every terminal that a device would conduct through on one net
 DUMMIES = {
     "npn13g2": 3,        # collector, base, emitter
-    "sg13_hv_pmos": 3,   # drain, gate, source
+    "sg13_hv_nmos": 3,   # drain, gate, source
+    "sg13_hv_pmos": 3,
     "rppd": 2,           # both heads
 }
 

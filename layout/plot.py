@@ -22,6 +22,7 @@ LAYERS = [
     ("PolyRes", 128, 0, "#ff7f0e", 0.35),
     ("Metal1", 8, 0, "#1f77b4", 0.40),
     ("Metal2", 10, 0, "#e377c2", 0.35),
+    ("MIM", 36, 0, "#8c564b", 0.45),
 ]
 CREDIT = "drawn by layout/plot.py"
 
