@@ -7,24 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-METAL3 = (30, 0)
-VIA2 = (29, 0)
-METAL4 = (50, 0)
-VIA3 = (49, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from shapes import (ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2, METAL3, NWELL,
+                    THICKGATEOX, VIA3, METAL4, rect, via_column, cont_row, label, rppd_unit)
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
@@ -48,39 +32,6 @@ FINGER_W = 25.0
 FINGER_L = 4.0
 STRIP = 0.38
 GATE_PITCH = FINGER_L + STRIP
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def via_column(cell, layer, x, y0, y1, pitch=0.41, size=0.19):
-    """Place square cuts centred on x, from y0 up to y1."""
-    count = max(1, int((y1 - y0 - size) / pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        y = start + k * pitch
-        rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cont_row(cell, x0, x1, y, pitch=0.36):
-    """Place contacts of 0.16 um centred on y, from x0 to x1."""
-    count = max(1, int((x1 - x0 - 0.16) / pitch) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        x = start + k * pitch
-        rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def label(cell, layer, name, x, y, half=0.5):
-    rect(cell, PIN[layer], x - half, y - half, x + half, y + half)
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def npn_role(col, row):
@@ -145,23 +96,6 @@ def npn_array(lib, kit_cell):
     return cell, drops, bottom
 
 
-def rppd_unit(lib):
-    """Draw one rppd of w = 2 um and l = 10 um, body corner at the origin."""
-    cell = lib.new_cell("rppd_unit")
-    rect(cell, POLYRES, 0, 0, 2, 10)
-    rect(cell, SALBLOCK, -0.2, 0, 2.2, 10)
-    rect(cell, EXTBLOCK, -0.2, 0, 2.2, 10)
-    rect(cell, EXTBLOCK, -0.18, -0.61, 2.18, 10.61)
-    rect(cell, PSD, -0.18, -0.61, 2.18, 10.61)
-    for y in (-0.28, 10.28):
-        rect(cell, GATPOLY, 0, y - 0.15, 2, y + 0.15)
-        rect(cell, CONT, 0.07, y - 0.08, 1.93, y + 0.08)
-        rect(cell, METAL1, 0.02, y - 0.15, 1.98, y + 0.15)
-    rect(cell, GATPOLY, 0, -0.43, 2, 0)
-    rect(cell, GATPOLY, 0, 10, 2, 10.43)
-    return cell
-
-
 def resistor_pattern():
     """Return one row's order of strings, each spread evenly along the row."""
     total = sum(RUN.values())
@@ -197,7 +131,7 @@ def via_stack(cell, x, y, top):
 def resistor_array(lib):
     """Draw the interdigitated rppd rows and return the strings' end points."""
     cell = lib.new_cell("resistors")
-    unit = rppd_unit(lib)
+    unit = rppd_unit(lib, 2, 10)
     pattern = resistor_pattern()
     columns = len(pattern) + 2
     names = list(RUN)

@@ -6,30 +6,9 @@ from pathlib import Path
 
 import gdstk
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-METAL3 = (30, 0)
-VIA2 = (29, 0)
-METAL4 = (50, 0)
-VIA3 = (49, 0)
-METAL5 = (67, 0)
-VIA4 = (66, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from shapes import (ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, SALBLOCK, VIA2, METAL3,
+                    NWELL, MIM, THICKGATEOX, VIA3, METAL4, VIA4, METAL5, EXTBLOCK, TOPVIA1,
+                    TOPMETAL1, POLYRES, VMIM, rect, via_column, cont_row, label)
 
 # Block outline and supply straps
 WIDTH = 127.8
@@ -59,39 +38,6 @@ VDD_TRACK_Y = 103.6
 CAP_X = 90.0
 CAP_Y = 62.0
 CAP_SIDE = 32.0
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def via_column(cell, layer, x, y0, y1, pitch=0.41, size=0.19):
-    """Place square cuts centred on x, from y0 up to y1."""
-    count = max(1, int((y1 - y0 - size) / pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        y = start + k * pitch
-        rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cont_row(cell, x0, x1, y, pitch=0.36):
-    """Place contacts of 0.16 um centred on y, from x0 to x1."""
-    count = max(1, int((x1 - x0 - 0.16) / pitch) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        x = start + k * pitch
-        rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def label(cell, layer, name, x, y, half=0.15):
-    rect(cell, PIN[layer], x - half, y - half, x + half, y + half)
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def cut(cell, layer, x, y, size=0.19):

@@ -6,22 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-METAL3 = (30, 0)
-VIA2 = (29, 0)
-NWELL = (31, 0)
-THICKGATEOX = (44, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from shapes import (ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, VIA2, METAL3, NWELL,
+                    THICKGATEOX, rect, via_column, cont_row, label, rppd_unit)
 
 # One row of units, the copy at the centroid of the pass pair
 ORDER = ["dummy", "p1", "c", "p2", "dummy"]
@@ -62,37 +48,6 @@ PG_BUS = (16.5, 16.9)
 TIE_TOP = (44.2, 44.8)
 SOURCE_JOG = (45.3, 45.7)
 RING_X = (-1.7, 51.7)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def via_column(cell, layer, x, y0, y1, pitch=0.41, size=0.19):
-    count = max(1, int((y1 - y0 - size) / pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        y = start + k * pitch
-        rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cont_row(cell, x0, x1, y, pitch=0.36):
-    count = max(1, int((x1 - x0 - 0.16) / pitch) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        x = start + k * pitch
-        rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def label(cell, layer, name, x, y, half=0.15):
-    rect(cell, PIN[layer], x - half, y - half, x + half, y + half)
-    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def wire(cell, layer, x0, y0, x1, y1, half=0.2):
@@ -145,23 +100,6 @@ def strip_to_metal2(cell, x, vias, end):
     rect(cell, METAL2, x - 0.2, min(low, end), x + 0.2, max(high, end))
 
 
-def rppd_unit(lib):
-    """Draw one rppd of w = 1 um and l = 46 um, body corner at the origin."""
-    cell = lib.new_cell("rppd_unit")
-    rect(cell, POLYRES, 0, 0, RES_W, RES_L)
-    rect(cell, SALBLOCK, -0.2, 0, RES_W + 0.2, RES_L)
-    rect(cell, EXTBLOCK, -0.2, 0, RES_W + 0.2, RES_L)
-    rect(cell, EXTBLOCK, -0.18, -0.61, RES_W + 0.18, RES_L + 0.61)
-    rect(cell, PSD, -0.18, -0.61, RES_W + 0.18, RES_L + 0.61)
-    for y in (-0.28, RES_L + 0.28):
-        rect(cell, GATPOLY, 0, y - 0.15, RES_W, y + 0.15)
-        rect(cell, CONT, 0.07, y - 0.08, RES_W - 0.07, y + 0.08)
-        rect(cell, METAL1, 0.02, y - 0.15, RES_W - 0.02, y + 0.15)
-    rect(cell, GATPOLY, 0, -0.43, RES_W, 0)
-    rect(cell, GATPOLY, 0, RES_L, RES_W, RES_L + 0.43)
-    return cell
-
-
 def head(column, top):
     """Return the centre of a resistor unit's head."""
     x = RES_X + column * RES_PITCH + RES_W / 2
@@ -176,7 +114,7 @@ def link(cell, first, second, top):
 
 def resistor_row(lib, top):
     """Place the resistor row and link each string; return the x of each string's source end."""
-    unit = rppd_unit(lib)
+    unit = rppd_unit(lib, RES_W, RES_L)
     columns = len(MAIN_NETS) * RES_UNITS + 2
     for column in range(columns):
         top.add(gdstk.Reference(unit, (RES_X + column * RES_PITCH, RES_Y)))
