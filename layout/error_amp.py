@@ -8,7 +8,8 @@ import gdstk
 
 from shapes import (ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, SALBLOCK, VIA2, METAL3,
                     NWELL, MIM, THICKGATEOX, VIA3, METAL4, VIA4, METAL5, EXTBLOCK, TOPVIA1,
-                    TOPMETAL1, POLYRES, VMIM, rect, via_column, cont_row, label)
+                    TOPMETAL1, POLYRES, VMIM, rect, via_column, cont_row, label,
+                    rppd_unit)
 
 # Block outline and supply straps
 WIDTH = 127.8
@@ -322,19 +323,6 @@ def driver(block):
     print("amp: xm2, one finger of 40 um by 2 um")
 
 
-def rppd_unit(lib):
-    """Draw one rppd of w = 1 um and l = 46 um as the kit's PCell does, body corner at the origin."""
-    cell = lib.new_cell("rppd_w1_l46")
-    rect(cell, POLYRES, 0, 0, UNIT_W, UNIT_L)
-    for y in (-0.28, UNIT_L + 0.28):
-        rect(cell, GATPOLY, 0, y - 0.15, UNIT_W, y + 0.15)
-        rect(cell, CONT, 0.07, y - 0.08, UNIT_W - 0.07, y + 0.08)
-        rect(cell, METAL1, 0.02, y - 0.15, UNIT_W - 0.02, y + 0.15)
-    rect(cell, GATPOLY, 0, -0.43, UNIT_W, 0)
-    rect(cell, GATPOLY, 0, UNIT_L, UNIT_W, UNIT_L + 0.43)
-    return cell
-
-
 def resistor_section(block, unit, x0, y0, strings):
     """Place a dummy, the strings in series units and a dummy; return the dummies' columns."""
     cell = block.cell
@@ -372,7 +360,7 @@ def resistor_section(block, unit, x0, y0, strings):
 def resistor_rows(block, lib):
     """Draw both rppd rows and tie the dummies and the vdd ends."""
     cell = block.cell
-    unit = rppd_unit(lib)
+    unit = rppd_unit(lib, UNIT_W, UNIT_L, blocks=False)
     r1 = resistor_section(block, unit, ROW_START, R1_Y, R1_STRINGS)
     r2_pmos = resistor_section(block, unit, ROW_START, R2_Y, R2_PMOS)
     nmos_x = ROW_START + (sum(each[1] for each in R2_PMOS) + 2) * UNIT_PITCH + SECTION_GAP

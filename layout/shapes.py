@@ -61,14 +61,19 @@ def label(cell, layer, name, x, y, half=0.15):
     cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
-def rppd_unit(lib, width, length):
-    """Draw one straight rppd with its implant and blocks, body corner at the origin."""
+def rppd_unit(lib, width, length, blocks=True):
+    """Draw one straight rppd, body corner at the origin.
+
+    Without blocks, the pSD implant, SalBlock and EXTBlock are left to the caller, which
+    draws them over a whole row of units.
+    """
     cell = lib.new_cell("rppd_unit")
     rect(cell, POLYRES, 0, 0, width, length)
-    rect(cell, SALBLOCK, -0.2, 0, width + 0.2, length)
-    rect(cell, EXTBLOCK, -0.2, 0, width + 0.2, length)
-    rect(cell, EXTBLOCK, -0.18, -0.61, width + 0.18, length + 0.61)
-    rect(cell, PSD, -0.18, -0.61, width + 0.18, length + 0.61)
+    if blocks:
+        rect(cell, SALBLOCK, -0.2, 0, width + 0.2, length)
+        rect(cell, EXTBLOCK, -0.2, 0, width + 0.2, length)
+        rect(cell, EXTBLOCK, -0.18, -0.61, width + 0.18, length + 0.61)
+        rect(cell, PSD, -0.18, -0.61, width + 0.18, length + 0.61)
     for y in (-0.28, length + 0.28):
         rect(cell, GATPOLY, 0, y - 0.15, width, y + 0.15)
         rect(cell, CONT, 0.07, y - 0.08, width - 0.07, y + 0.08)
