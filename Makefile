@@ -8,7 +8,7 @@ SETUP := $(VENV)/installed
 GDS := build/layout/filtemp_core.gds build/layout/filtemp_mirror.gds build/layout/filtemp_amp.gds
 EXTRACTED := $(GDS:.gds=.extracted.spice)
 
-.PHONY: all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean integration offset-seeds startup-offset layout extracted rules layout-plot model agreement datasheet
+.PHONY: envelope all gmid core test reading constants offset offset-n1 offset-corners crossings signoff clean integration offset-seeds startup-offset layout extracted rules layout-plot model agreement datasheet
 
 all: gmid core layout extracted
 
@@ -125,3 +125,10 @@ agreement: $(EXTRACTED) $(SETUP)
 RUN_COMMIT ?= HEAD
 datasheet: $(SETUP) integration
 	$(PYTHON) -m filtemp.datasheet --commit $(RUN_COMMIT)
+
+# Operating envelope outside CI (doc/envelope.json), about 85 core-minutes at three
+# simulations at once; PART=supply, sampling, impedance or current runs one part
+PART ?= all
+JOBS ?= 3
+envelope: $(EXTRACTED) $(SETUP)
+	$(PYTHON) -m filtemp.envelope $(PART) --jobs $(JOBS)

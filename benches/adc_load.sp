@@ -1,5 +1,9 @@
 * ADC sampling load
 
+* Track time and sampling capacitor side of the operating envelope. A testbench, or
+* signoff's --at, can set them again after this line.
+.param track_time=500n sample_side=51.6u
+
 * The clock is high at t = 0, so an operating point (and every .ac run) sees the
 * track switch closed with the 4 pF connected. Track is the first 500 ns of each
 * 1 us period. The clock starts to fall at k*1us + 500 ns and the track gate
@@ -9,7 +13,9 @@
 .subckt adc_load in sample vdd vss
 
 * clock with source resistance and 5 ns edges
-vclock clock_source vss pulse({vdd} 0 500n 5n 5n 495n 1u)
+* The low phase is worked out in whole nanoseconds because this form gives the same
+* value as the literal 495n, which keeps every existing testbench on its time points.
+vclock clock_source vss pulse({vdd} 0 {track_time} 5n 5n {(995 - track_time / 1n) * 1n} 1u)
 rclock clock_source clock 1k
 
 * buffered clock and its complement
@@ -51,7 +57,7 @@ xmreset_g2n reset_gate reset_gate_n vss vss sg13_hv_nmos w=2u l=0.5u
 * switches and sampling capacitor
 xmtrack in track_gate sample vss sg13_hv_nmos w=20u l=0.5u ng=4
 xmreset sample reset_gate vss vss sg13_hv_nmos w=10u l=0.5u ng=2
-xcsample sample vss cap_cmim w=51.6u l=51.6u
+xcsample sample vss cap_cmim w={sample_side} l={sample_side}
 
 * Hint the switch gates to the track phase
 * From zero volts, gmin stepping did not settle the non-overlap latch's loop and every

@@ -5,6 +5,9 @@ filtemp reading from -40 to 125 C
 * which it breaks
 .options klu noinit
 
+* End-of-track instant within each period, from the load's track time
+.csparam sample_time = {track_time - 1.5n}
+
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vptat filtemp
 xload_vref vref sample_vref vdd 0 adc_load
@@ -29,7 +32,7 @@ foreach t $temps
   let quiet_ptat = v(xdut.ptat_core)[0]
   echo "state: vref_core=$&quiet_core ptat_core=$&quiet_ptat"
 
-  * Sample at the end of track; the track gate starts to fall after k us + 503 ns
+  * Sample at the end of track, 1.5 ns before the clock starts to fall
   let sum_vref = 0
   let sum_vptat = 0
   let settle_vref = 0
@@ -38,7 +41,7 @@ foreach t $temps
   let kick_ptat = 0
   let k = 3
   while k <= 6
-    let instant = k * 1u + 498.5n
+    let instant = k * 1u + sample_time
     meas tran at_vref find v(sample_vref) at=$&instant
     meas tran at_vptat find v(sample_vptat) at=$&instant
     meas tran at_core find v(xdut.vref_core) at=$&instant

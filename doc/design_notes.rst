@@ -728,3 +728,33 @@ spreads by 1.0 mV and tilts VREF), then the copy gain (0.31, spread 0.18%) and t
 amplifier offset (-0.31, spread 0.48 mV); no single term explains it. The row is a
 stretch row and stays printed as missed. With the 16 um fold sinks the release run gives
 1.19 to 2.18 C, and 1 of 30 samples exceeds 2 C.
+
+Second-order reading
+--------------------
+
+The linear reading leaves a bowl of +1.39 C at both ends at tt, the same on every part,
+because the npn13G2 card's emission coefficient grows with temperature and VREF itself
+bows. A fixed curvature term takes it out: T = A2 r + B2 + C (r - r27)^2, with r27 the
+typical ratio at 27 C and the one-point trim still applied to B2. ``make constants``
+chooses A2 and C together for the smallest worst error of the typical reading (the
+minimax of two coefficients has three points whose errors meet with equal magnitude, and
+every such triple is tried), and B2 makes 27 C exact. From the reading testbench on the
+extracted core with the mirror and amplifier still schematics (``signoff sim``, reading
+at each corner, commit 015cfed), the second-order reading leaves 0.045, 1.046 and
+0.738 C at tt, slow_cold and fast_hot, against 1.387, 1.986 and 2.146 C for the linear
+one. C is -51.2 C, so the term is at most 0.5 C at the ends of the range. The slow and
+fast corners keep about 1 C because their curvature differs from the typical one (the HBT
+corner moves the emission coefficient), which a constant fixed at tt cannot follow.
+
+Over the model's 30 mismatch samples at tt (``signoff sim``, model at tt with the drawn
+mirror, before the amplifier was drawn) the second-order reading leaves 0.07 to 0.84 C,
+against 1.15 to 1.99 C for the linear one. The project's rows hold the transistors to
+1.2 C at every corner and every sample to 1.5 C.
+
+A trim taken at 25 or 35 C instead of 27 C, with its temperature known, barely moves
+either reading, because the curvature term is small near the trim point. In the same
+model run the worst error at tt is 1.37 / 1.39 / 1.44 C (linear) and 0.050 / 0.049 /
+0.050 C (second order) for a trim at 25 / 27 / 35 C, and the worst of the 30 samples
+1.98 / 1.99 / 1.99 C and 0.85 / 0.84 / 0.78 C. An error in the temperature that the
+trim is believed to be taken at is a different matter: it adds to every reading in full.
+The model bench prints these lines in every run, so the sign-off run records them.

@@ -4,8 +4,8 @@ Design review
 The plan of filtemp was reviewed against the specification and its locked limits
 before any circuit was drawn, again when the scaling divider left the core, and again
 after the first whole circuit, before the core was drawn (R12 to R21 and L1 to L5),
-once more when the model of the reading was built (M1 to M4), and at the release
-(N1 to N9).
+once more when the model of the reading was built (M1 to M4), at the release
+(N1 to N9), and when power-down, ready and the whole macro drawn were planned (P1 to P6).
 Each finding below holds a failing case that was shown by hand calculation, a kit
 probe or a run. The last column names the run that covers the finding and its figure;
 "tt" is the typical corner (3.3 V, 27 C). Figures of R1 to R11 are from the schematic
@@ -290,28 +290,38 @@ configurations of commit 4b1dae7 on 2026-12-26.
    * - N4
      - The linear reading's bowl, +1.39 C at both ends at tt, is the same on every part.
      - medium
-     - A second-order reading with a fixed curvature constant.
-     - open: belongs to the next piece of work
+     - A second-order reading T = A2 r + B2 + C (r - r27)^2 with A2 and C fixed from the
+       typical reading (``make constants``), the trim still applied to B2.
+     - rows ``trimmed_error_second_order`` (at most 1.2 C) and
+       ``trimmed_error_second_order_mismatch`` (at most 1.5 C): ``signoff sim`` on the
+       three extracted blocks, 0.045 / 1.046 / 0.738 C at tt / slow_cold / fast_hot, and
+       0.07 to 0.84 C over the model's 30 samples (design notes, "Second-order reading")
    * - N5
      - The datasheet lacks the supply sensitivity, the sampling envelope, the buffers'
        output impedance and the area.
      - medium
-     - Envelope figures from runs at and beyond its edges.
-     - open: belongs to the next piece of work
+     - Envelope figures from runs at and beyond its edges (``make envelope``), the area of
+       each drawn block and an estimate for the rest.
+     - the datasheet's "Operating envelope" and "Drawn blocks and area", each figure
+       with its run (design notes, "Operating envelope")
    * - N6
      - Once the PTAT mirror is drawn, the planted copy-length fault on its schematic
        changes nothing that a row simulates.
      - high
-     - Aim the fault at a schematic block or at the mirror's layout script.
-     - open: belongs to the next piece of work, which draws the mirror; the fault still
-       catches 16.5 to 19.8 C in the release run
+     - The model-moving fault now enters the top unit of the scaler's divider at twice
+       its length, in a block that stays a schematic; the copy-length fault is gone.
+     - the faults check of the macro's configuration at all three corners
    * - N7
      - Drawn blocks rename the devices that the headroom and start-up offset
        testbenches reach by name.
      - high
-     - Extracted netlists that keep the schematic's device names.
-     - open: belongs to the next piece of work; the amplifier and mirror are still
-       schematics
+     - ``layout/extracted.py`` names every MOS of a drawn block after its schematic
+       device, its parallel fingers joined into one instance. The headroom testbench
+       fails unless each of its 30 listed devices (now with the input pair) prints a
+       margin, and the start-up offset testbench echoes the delvto it applied.
+     - ``signoff sim`` headroom on the three extracted blocks: 6 of 6 runs, least
+       margin 0.139 V (input pair, fast_hot 125 C); start-up offset at slow_cold,
+       applied delvto of 3.3 mV of either sign echoed in all eight cases
    * - N8
      - A starved state (both outputs railed near 2.3 V and steady) read as settled.
      - high
@@ -328,3 +338,40 @@ configurations of commit 4b1dae7 on 2026-12-26.
      - ``make offset-seeds`` (seeds 11 to 13, 90 samples): 2.86 C before, 2.36 C after,
        against the design target of 2.2 C (missed, design notes); release run 2.28 C;
        start-up rows at -40 C 14.5 / 16.5 / 12.5 us
+   * - P1
+     - In power-down each buffer's output PMOS stays on against the output switch
+       (0.26 to 1.7 mA at tt, probe).
+     - high
+     - A PMOS gated by run holds each buffer's ``stage1`` at vdd; the power-down current
+       is read from a transient 100 us after en falls.
+     - open: belongs to the power-down work, not built yet
+   * - P2
+     - dvdd lost while running leaves the up-shifter's latch holding run at 1.
+     - high
+     - A second pull-down of run from the vdd side, driven from the shifter's low side.
+     - open: belongs to the power-down work, not built yet
+   * - P3
+     - Registers between en and run make every operating point depend on the clock's
+       level at t = 0.
+     - medium
+     - run comes from en through the shifter alone; only ready is registered.
+     - open: belongs to the power-down work, not built yet
+   * - P4
+     - The wake testbench at slow_cold with the ready logic at transistor level costs
+       3.8 to 4.6 minutes, and CI about 24 minutes.
+     - medium
+     - Time one wake run before N and the budget are fixed; the logic's flow at the head
+       of CI; d_cosim where only the sequence matters.
+     - open: belongs to the power-down work, not built yet
+   * - P5
+     - A dip that halves the core current leaves ready high while the reading is wrong.
+     - medium
+     - good compares the sense copy at half its running value, ANDed with a supply
+       monitor at 2.9 V.
+     - open: belongs to the power-down work, not built yet
+   * - P6
+     - The outputs follow a slow supply ramp far above their value (1.77 V at
+       slow_cold).
+     - medium
+     - Outputs held below 0.1 V while en is low; ramp peaks stated in the datasheet.
+     - open: belongs to the power-down work, not built yet
