@@ -758,3 +758,75 @@ model run the worst error at tt is 1.37 / 1.39 / 1.44 C (linear) and 0.050 / 0.0
 1.98 / 1.99 / 1.99 C and 0.85 / 0.84 / 0.78 C. An error in the temperature that the
 trim is believed to be taken at is a different matter: it adds to every reading in full.
 The model bench prints these lines in every run, so the sign-off run records them.
+
+PTAT mirror and error amplifier drawn
+-------------------------------------
+
+Both blocks are drawn by short scripts (``layout/mirror.py``, ``layout/error_amp.py``)
+on the layers and primitives of ``layout/shapes.py``, and each has its own analog
+configuration with DRC, LVS, one row and a layout fault. The mirror places dummy, pass,
+copy, pass, dummy in one row (54.8 x 99.4 um), so the copy sits at the centroid of the
+pass pair, with the cascodes in the same order below and the three rppd source strings
+in the same order above. The amplifier (127.8 x 153.7 um) puts the fold sinks in an
+A B B A row with dummies beside the sink reference, the top mirror in A B B A with
+dummies, the folding cascodes side by side, and the 157 rppd units of its eight strings
+in two rows under the Miller capacitor.
+
+Each bent rppd of the schematics (``b`` bends of segment length ``l``) is drawn as
+``b + 1`` straight units in series. LVS merges them and compares no resistor body, and
+the extracted netlist simulates them as drawn, without the model's bend terms: about 2%
+less body than the schematic. The degeneration and bias strings set no ratio that the
+reading depends on, and the readings on the three extracted blocks agree with those on
+the extracted core alone within 0.0001 C at every corner (``signoff sim``, reading at
+each corner).
+
+``layout/extracted.py`` names every MOS of a drawn block after its schematic device. It
+matches model, gate, channel ends, bulk and length, joins the parallel fingers into one
+instance of the summed width and finger count, and adds up the junction areas, oriented
+as the schematic draws the device. A testbench can then read or alter a device by its
+schematic name on the extracted netlist, and the mismatch draws one threshold for the
+device as it does on the schematic. The input pair in the core is named the same way,
+so the headroom testbench now reads it: at 0.139 V (fast_hot 125 C) it is the least
+margin of the 30 listed devices. Shorted NMOS dummies were kept in the first netlist of
+the amplifier, because only PMOS dummies were looked for, and the naming refused them;
+both kinds are dropped now.
+
+The block rows: the copy current against half the pass current differs by 1.3e-5 to
+6.6e-5 % on the schematic and the extracted mirror (limit 1%, a missing source segment
+moves it by 14%), and the systematic offset between the core's nodes a and b is 6.6 to
+34.6 uV with the extracted amplifier (limit 70 uV, twice the schematic's worst).
+
+Separate fingers of the second-stage driver
+-------------------------------------------
+
+The amplifier's driver xm2 (40u/2u, ng = 4) was first drawn as four separate 10 um
+fingers, which Magic extracts as four devices. The core loop with that netlist found no
+operating point from zero volts at slow_cold: dynamic gmin stepping, true gmin stepping,
+source stepping and the transient fallback all failed, while tt and fast_hot solved
+(``signoff sim``, the amplifier's row). The schematic solves, and so does the schematic
+with every rppd split into straight units. Splitting xm2 alone into two or four devices
+breaks it, and the same extraction with the fingers joined back into one ``ng = 4``
+instance solves. The cause inside the solver was not traced. xm2 is drawn as one finger
+of 40 um, and the extracted netlists of every drawn block now join parallel fingers into
+one instance, so a later drawing that splits a device does not meet the same failure.
+
+Reading offset after drawing
+----------------------------
+
+Drawing the mirror and the amplifier reorders the fixed-seed draws, because the
+extracted netlists list their devices in another order. On seeds 11, 12 and 13 the
+offset reads 2.33, 2.50 and 2.13 C, or 2.31 C over the 90 samples (``make
+offset-seeds`` on commit 8c12499 with the three blocks extracted), against 2.36 C on
+the same seeds before. The difference is within the spread of a fresh draw; the design
+target of 2.2 C is still missed by 0.11 C and the specification's 3 C holds.
+
+Model-moving fault
+------------------
+
+The planted fault that drew the PTAT copy at the cascode's length patched the mirror's
+schematic. With the mirror drawn, every row simulates its extracted netlist, so the
+patch reached nothing. A patch of the layout script would have to keep the drawing
+legal and extract again in the copy. The fault now enters the top unit of the scaler's
+divider with eight segments in place of four, a slip in a block that stays a schematic:
+the scaler's gain goes from 1.125 to 1.25, and the model's trimmed error must leave its
+3 C row at every corner.

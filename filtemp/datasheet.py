@@ -25,7 +25,8 @@ import numpy as np  # noqa: E402
 from filtemp.envelope import envelope_section  # noqa: E402
 from filtemp.measure import MeasurementError, read_points, read_values, trimmed_errors  # noqa: E402
 from filtemp.model import reading_density  # noqa: E402
-from filtemp.post import POINT_FIELDS, load_constants, load_second_order  # noqa: E402
+from filtemp.post import (POINT_FIELDS, load_constants, load_second_order,  # noqa: E402
+                          second_order_errors)
 from filtemp.spice import read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,7 +134,7 @@ def table(values, run):
         numbers = [value for _, value in found]
         typical = [value for where, value in found if where.startswith("tt")]
         level = "model" if row["figure"].startswith("model.") else \
-            "model against extracted core" if row["figure"].startswith("agreement.") else \
+            "model against extracted blocks" if row["figure"].startswith("agreement.") else \
             ", ".join(sorted({LEVELS[n] for n in netlists})) or "—"
         cells = [f"{min(numbers):.4g}", f"{typical[0]:.4g}" if len(typical) == 1 else
                  (f"{min(typical):.4g} to {max(typical):.4g}" if typical else "—"),
@@ -192,7 +193,7 @@ def plot_error(gain, second_order):
             axes.plot(temps, errors, color=COLOURS[corner], label=f"model, {corner}")
             t, vref, vptat = reading_points(corner)
             ratios = [p / r for p, r in zip(vptat, vref)]
-            points = trimmed_errors(t, ratios, second_order[0], *second_order[2:]) if second \
+            points = second_order_errors(t, ratios, second_order) if second \
                 else trimmed_errors(t, ratios, gain)
             axes.plot(t, points, "o", color=COLOURS[corner], label=f"transistors, {corner}")
         axes.axhline(limit, color="k", lw=0.8, ls="--")
@@ -492,23 +493,23 @@ def write(run):
         f".. figure:: {outputs_png}",
         "",
         "   VREF and VPTAT, sampled at the end of track, from the reading testbench",
-        "   (extracted core).",
+        "   (extracted blocks).",
         "",
         f".. figure:: {psrr_png}",
         "",
-        "   VREF supply rejection with the sampling load (extracted core), at each corner and",
+        "   VREF supply rejection with the sampling load (extracted blocks), at each corner and",
         "   temperature where the operating point solved; the dashed line is the limit.",
         "",
         f".. figure:: {startup_png}",
         "",
         "   Start-up from a 10 µs supply ramp at tt: each output's sample at the end of each",
-        "   track phase (extracted core).",
+        "   track phase (extracted blocks).",
         "   Before the core starts, the outputs follow the rising supply.",
         "",
         f".. figure:: {noise_png}",
         "",
         "   Output noise at tt, 27 °C, from .noise with the track switch closed (extracted",
-        "   core). The reading's noise in a 1 kHz bandwidth is then",
+        "   blocks). The reading's noise in a 1 kHz bandwidth is then",
         f"   {noise:.4f} °C rms with the correlation of the two outputs, and {noise_plain:.4f} °C",
         "   rms without it. It is an estimate: ngspice has no periodic noise analysis, and the",
         "   model folds the noise above 1 kHz into the 1 kHz band by the ratio 1 kHz / 500 kHz.",

@@ -671,9 +671,9 @@ def envelope_section(data):
         "The specification is met with the ADC load described under Pins and load. This section "
         "gives the room around that load and the supply that you can design to, and the current "
         "of each block. Every figure comes from the project's own testbenches, run outside "
-        "sign-off at the level given in its row (*extracted core* is the drawn core's extracted "
-        "netlist with the other blocks as schematics), and names its run. The runs are listed "
-        "at the end of the section.")
+        "sign-off at the level given in its row (the level names the drawn blocks that were "
+        "simulated from their extracted netlists, the other blocks being schematics), and names "
+        "its run. The runs are listed at the end of the section.")
 
     part = data.get("supply_sensitivity")
     if part:

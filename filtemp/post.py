@@ -59,14 +59,19 @@ def reading_points(text, gain):
     return rows, temperatures, ratios, trimmed_errors(temperatures, ratios, gain)
 
 
+def second_order_errors(temperatures, ratios, second_order):
+    """Return each point's error of the second-order reading (A, B, C, r27) after the trim."""
+    gain, _, curvature, ratio_27 = second_order
+    return trimmed_errors(temperatures, ratios, gain, curvature, ratio_27)
+
+
 def reading_figures(text, gain, second_order):
     """Return the reading bench's figures from its temperature points.
 
     second_order holds (A, B, C, r27) of the second-order reading.
     """
     rows, temperatures, ratios, errors = reading_points(text, gain)
-    gain2, _, curvature, ratio_27 = second_order
-    errors2 = trimmed_errors(temperatures, ratios, gain2, curvature, ratio_27)
+    errors2 = second_order_errors(temperatures, ratios, second_order)
     vref = [row["vref"] for row in rows]
     vptat = [row["vptat"] for row in rows]
     return {
@@ -85,7 +90,7 @@ def reading_figures(text, gain, second_order):
 def reading_table(text, gain, offset, second_order):
     """Return both readings at each temperature as printable lines."""
     rows, temperatures, ratios, errors = reading_points(text, gain)
-    errors2 = trimmed_errors(temperatures, ratios, second_order[0], *second_order[2:])
+    errors2 = second_order_errors(temperatures, ratios, second_order)
     lines = ["  temp_c    vref_v   vptat_v     ratio   read_c  trimmed_error_c"
              "  read2_c  trimmed_error2_c"]
     for row, ratio, error, error2 in zip(rows, ratios, errors, errors2):
@@ -117,8 +122,7 @@ def headroom_figures(text):
         margins[fields["device"]] = parse_number(fields["margin_v"])
     if len(margins) != int(listed["count"]):
         raise MeasurementError(f"{len(margins)} margins for {int(listed['count'])} listed devices")
-    device = min(margins, key=margins.get)
-    return {"margin_v": margins[device]}
+    return {"margin_v": min(margins.values())}
 
 
 def startup_samples(text):

@@ -3,7 +3,8 @@
 filtemp is a junction-temperature sensor macro for IHP SG13G2. It gives an SoC's
 housekeeping ADC two buffered outputs, a PTAT voltage (VPTAT) and a reference near
 1.2 V (VREF). The ADC takes their ratio r = VPTAT/VREF and the SoC reads the
-temperature as T = A·r + B, with a one-point offset trim at 27 C applied to B. The
+temperature as T = A·r + B, or as T = A2·r + B2 + C·(r − r27)² in the second-order reading,
+with a one-point offset trim at 27 C applied to B or B2. The
 macro runs from one supply of 3.0 to 3.6 V over -40 to 125 C and uses sg13_hv MOS,
 npn13G2, rppd and cap_cmim only.
 
@@ -21,9 +22,11 @@ npn13G2, rppd and cap_cmim only.
       └───────────────────────────────────────────────────┘
 ```
 
-A Kuijk core makes both voltages from one PTAT current, and it is drawn: `layout/core.py`
-places the npn array, the rppd strings and the amplifier input pair, and every testbench of
-the macro simulates the core's extracted netlist with the other blocks as schematics. The error amplifier forces
+A Kuijk core makes both voltages from one PTAT current. Three blocks are drawn:
+`layout/core.py` places the npn array, the rppd strings and the amplifier input pair,
+`layout/mirror.py` the PTAT mirror and `layout/error_amp.py` the rest of the error
+amplifier, and every testbench of the macro simulates their extracted netlists with the
+scaler, the buffers and the start-up as schematics. The error amplifier forces
 the tops of Q1 (one unit) and of R3 (over Q2, eight units) equal, so each branch
 carries I = ΔVbe/R3 and the copy of that current into RL gives VPTAT = (RL/R3)·ΔVbe.
 The core's zero-TC voltage is about 1.05 V on this kit, so a regulated scaler lifts
@@ -143,13 +146,17 @@ fast_hot and 125 C, and `make integration` the macro's operating point as a top-
 with ngspice's defaults would find it. `make datasheet RUN_COMMIT=...` runs `make integration`
 and writes `doc/datasheet.rst` and its plots from the last whole sign-off run in
 `build/signoff/filtemp` (made by `make signoff` or `.ci/run`), after checking that the run's
-input files are those of that commit (default HEAD).
+input files are those of that commit (default HEAD). `make envelope` runs the operating
+envelope of the datasheet (supply sensitivity, sampling edges, output impedance and load,
+each block's current) outside CI and writes `doc/envelope.json`; it takes about 85
+core-minutes, three simulations at once unless `JOBS` says otherwise.
 
-`.ci/run` installs what it needs, runs the tests, draws and extracts the core, checks the
-drawn core against the project's own latch-up and wide-metal rules (`make rules`), and runs
-`signoff run` on `signoff/filtemp.toml` (the macro, kind models) and
-`signoff/filtemp_core.toml` (the drawn core, kind analog: DRC, LVS and the core's own row)
-at once.
+`.ci/run` installs what it needs, runs the tests, draws and extracts the core, the mirror
+and the amplifier, checks each drawn block against the project's own latch-up and
+wide-metal rules (`make rules`), and runs `signoff run` on every configuration at once:
+`signoff/filtemp.toml` (the macro, kind models) and one of kind analog for each drawn block,
+`signoff/filtemp_core.toml`, `signoff/filtemp_mirror.toml` and `signoff/filtemp_amp.toml`
+(DRC, LVS, the block's own row and its layout fault).
 
 ## Run time
 
@@ -190,11 +197,11 @@ from -40 to 75 C.
 | Folder | Contents |
 |---|---|
 | blocks | one subcircuit a file, the top level in `filtemp.sp`; `core_array.py` types out the npn array and rppd strings of `core.sp` |
-| layout | `core.py` draws the core, `extracted.py` makes its simulation netlist from Magic's extraction, `plot.py` draws `doc/core_layout.png` |
-| benches | testbenches of the sign-off rows and the ADC load |
+| layout | `core.py`, `mirror.py` and `error_amp.py` draw the three drawn blocks on the layers and primitives of `shapes.py`, `extracted.py` makes their simulation netlists from Magic's extraction with the schematic's device names, `plot.py` draws their pictures in `doc/` |
+| benches | testbenches of the sign-off rows and the ADC load; `benches/envelope` holds those of the operating envelope |
 | benches/block | block testbenches run with `python3 -m filtemp.run` |
 | benches/model | the model bench's block runs: the core loop, the output path and the macro's `.noise` |
-| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, the top-level integration runs (`integration.py`), crossing runs, the layout-rule check, the model of the reading (`model.py`), the model and agreement benches (`model_bench.py`, `agreement.py`) and the datasheet generator (`datasheet.py`) |
+| filtemp | gm/ID tables, reading arithmetic, testbench post-processing, the top-level integration runs (`integration.py`), crossing runs, the layout-rule check, the model of the reading (`model.py`), the model and agreement benches (`model_bench.py`, `agreement.py`), the operating envelope (`envelope.py`) and the datasheet generator (`datasheet.py`) |
 | signoff | sign-off configurations, locked limits and the pending list |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults |
-| doc | datasheet and its plots (generated), design review, design notes and the picture of the drawn core |
+| doc | datasheet, its plots and `envelope.json` (generated), design review, design notes and the pictures of the drawn blocks |
