@@ -748,8 +748,10 @@ corner moves the emission coefficient), which a constant fixed at tt cannot foll
 
 Over the model's 30 mismatch samples at tt (``signoff sim``, model at tt with the drawn
 mirror, before the amplifier was drawn) the second-order reading leaves 0.07 to 0.84 C,
-against 1.15 to 1.99 C for the linear one. The project's rows hold the transistors to
-1.2 C at every corner and every sample to 1.5 C.
+against 1.15 to 1.99 C for the linear one. With the amplifier drawn as well, the draw of
+the CI run of commit b9d795a gives 0.06 to 1.07 C, against 1.28 to 2.27 C. The project's
+rows hold the transistors to 1.2 C at every corner and every sample to 1.5 C; both hold
+in the CI run, with the same transistor figures as above.
 
 A trim taken at 25 or 35 C instead of 27 C, with its temperature known, barely moves
 either reading, because the curvature term is small near the trim point. In the same
@@ -830,3 +832,31 @@ legal and extract again in the copy. The fault now enters the top unit of the sc
 divider with eight segments in place of four, a slip in a block that stays a schematic:
 the scaler's gain goes from 1.125 to 1.25, and the model's trimmed error must leave its
 3 C row at every corner.
+
+Operating envelope
+------------------
+
+``make envelope JOBS=6`` on commit 1358d42 (2026-12-26, 32 runs, none failed, the three
+drawn blocks extracted and the rest schematics) gives the datasheet's envelope, kept in
+``doc/envelope.json`` with the command, commit and date of every run. The untrimmed
+reading moves by -0.029, -0.026 and -0.034 C per volt of supply from 3.0 to 3.6 V at
+tt, slow_cold and fast_hot, worst at -15 C in each case, so a supply error of 0.1 V
+costs under 0.004 C.
+
+The sampling edges were found at slow_cold, where the buffers are slowest, and then held
+at tt and fast_hot. The end-of-track error of VREF sets both: a 7 pF capacitor still
+holds with 500 ns of track (0.079 mV against 0.1 mV), 8 pF misses (0.16 mV), and 375 ns
+of track still holds with 4 pF (0.062 mV), 350 ns misses (0.11 mV). The two edges do
+not hold together: 7 pF with 375 ns misses (0.17 mV), so the datasheet gives each with
+the other at its nominal value. The trimmed error and the box coefficient hardly move
+across the grid (1.98 to 2.04 C, 33.6 to 39.2 ppm/C at slow_cold), because the reading
+averages a settled end of track.
+
+Each buffer keeps 45 deg of phase margin with at most 12 pF on its output between
+samples at fast_hot (17 pF at tt, 20 pF at slow_cold), and 10 pF beside the sampling
+capacitor during track. The output impedance is about 2 to 3 ohm at 1 kHz and rises
+with frequency as the loop gain falls, to about 1 kohm at 1 MHz. The blocks' currents
+add up to the supply testbench's figure: 117.4 uA at tt, of which 41.8 uA in the core
+loop (amplifier and mirror), 7.5 uA in the scaler and 35.2 and 32.9 uA in the two
+buffers. The start-up draws only leakage once the core runs, because its sense current
+is drawn through the amplifier.

@@ -42,83 +42,99 @@ input, a 4 pF capacitor tracked for the first half of each 1 us period.
 
 ## Results
 
-Every figure of the macro below is from the extracted core with every other block as its
-schematic (signoff's own table marks these runs "schematic", because all blocks but the
-core are schematics), or from the model of the reading (`filtemp/model.py`), which takes
-its terms from block runs of the same kind at the same corner. The figures come from
-`signoff run --release` on both configurations of commit 4b1dae7 on 2026-12-26 ("the release
-run" below); what it printed is under "Release run". The trimmed errors use the constants
-A = 488.7661 C and B = -258.1531 C that `make constants` made from the typical reading
-(`filtemp/constants.json`). The three corners are tt, slow_cold and fast_hot, in that
-order. The datasheet, `doc/datasheet.rst`, has the same figures as min, typical and max,
-with plots, made by `make datasheet RUN_COMMIT=4b1dae7` from the release run.
+Every figure of the macro below is from the three drawn blocks (core, PTAT mirror and
+error amplifier) simulated from their extracted netlists with the scaler, the buffers and
+the start-up as schematics (signoff's own table marks these runs "schematic", because
+those three blocks are), or from the model of the reading (`filtemp/model.py`), which
+takes its terms from block runs of the same kind at the same corner. The figures come from
+the `signoff run` of `.ci/run` on a fresh sibling clone of commit b9d795a on 2026-12-26
+("the CI run" below); what it printed is under "CI run". The trimmed errors use the
+constants that `make constants` made from the typical reading (`filtemp/constants.json`):
+A = 488.7694 C and B = -258.1703 C for the linear reading, and A2 = 492.5699 C,
+B2 = -260.3877 C, C = -51.16 C and r27 = 0.58344556 for the second-order reading. The
+three corners are tt, slow_cold and fast_hot, in that order. The datasheet,
+`doc/datasheet.rst`, has the same figures as min, typical and max, with plots and the
+operating envelope, made by `make datasheet RUN_COMMIT=b9d795a` from the CI run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
-| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.14 C | all three | extracted | release run, reading |
-| VREF box coefficient | at most 40 ppm/C | 16.7 / 34.4 / 9.8 ppm/C | all three | extracted | release run, reading |
-| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | release run, reading |
-| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9281 / 0.9283 / 0.9279 V | all three | extracted | release run, reading |
-| VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | release run, reading |
-| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.044 / 0.018 mV worst | all three | extracted | release run, reading |
-| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.026 / 0.009 mV worst | all three | extracted | release run, reading |
-| reading offset, 1 sigma, 30 samples | at most 3 C | 2.28 C (30 of 30 solved) | tt | extracted | release run, offset |
-| reading offset, 1 sigma, 90 samples of seeds 11 to 13 | design target 2.2 C | 2.36 C (2.86 C before the fold sinks were lengthened) | tt | extracted | `make offset-seeds`, design notes |
-| reading offset at the other corners, 30 samples each | | 2.18 / 2.21 C, and 2.20 C at tt and slow_cold 125 C (all 120 solved) | slow_cold, fast_hot, 125 C | extracted | `make offset-corners`, design notes |
-| supply current, both loads switching | at most 130 uA | 117.3 uA | tt | extracted | release run, supply |
-| start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | release run, startup |
-| start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | release run, startup_offset |
-| VREF supply rejection at 10 kHz | at least 40 dB | 61.67 to 66.23 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, psrr |
-| core loop phase margin | at least 45 deg | 55.2 to 62.4 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| scaler loop phase margin | at least 45 deg | 68.2 to 83.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| VREF buffer phase margin | at least 45 deg | 73.3 to 79.9 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.2 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | release run, loops |
-| least Vds - Vdsat in the loop (own row) | at least 0.1 V | 0.145 to 0.207 V (6 of 6 runs) | all three, -40 and 125 C | extracted | release run, headroom |
-| model against the transistors, worst reading difference | at most 0.4 C | 0.008 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | release run, agreement |
-| model's trimmed error on a 1 C grid (own row) | within ±3 C | 1.39 / 1.98 / 2.15 C | all three | model | release run, model |
-| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.017 / 0.015 / 0.020 C rms | all three | model | release run, model |
-| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.19 to 2.18 C, 1 of 30 above 2 C (missed) | tt | model | release run, model |
-| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1741 V | all three, own temperature | extracted | release run, core (filtemp_core) |
-| DRC and LVS of the drawn core | none, match | 0 errors, 374 devices and 6 ports match | | layout | release run (filtemp_core) |
-| latch-up ties and wide-metal space (own check) | none | 0 violations | | layout | make rules |
+| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.15 C | all three | extracted | CI run, reading |
+| trimmed error of the second-order reading (own row) | within ±1.2 C | 0.045 / 1.046 / 0.738 C | all three | extracted | CI run, reading |
+| VREF box coefficient | at most 40 ppm/C | 16.7 / 34.4 / 9.8 ppm/C | all three | extracted | CI run, reading |
+| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | CI run, reading |
+| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9281 / 0.9283 / 0.9279 V | all three | extracted | CI run, reading |
+| VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | CI run, reading |
+| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.044 / 0.018 mV worst | all three | extracted | CI run, reading |
+| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.028 / 0.009 mV worst | all three | extracted | CI run, reading |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.50 C (30 of 30 solved) | tt | extracted | CI run, offset |
+| reading offset, 1 sigma, 90 samples of seeds 11 to 13 | design target 2.2 C | 2.31 C with the mirror and amplifier drawn (2.36 C before) | tt | extracted | `make offset-seeds`, design notes |
+| supply current, both loads switching | at most 130 uA | 117.4 uA | tt | extracted | CI run, supply |
+| start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | CI run, startup |
+| start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (13.5 to 18.5) | all three, -40 and 125 C | extracted | CI run, startup_offset |
+| VREF supply rejection at 10 kHz | at least 40 dB | 63.48 to 67.91 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, psrr |
+| core loop phase margin | at least 45 deg | 53.3 to 60.7 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| scaler loop phase margin | at least 45 deg | 68.3 to 83.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| VREF buffer phase margin | at least 45 deg | 73.3 to 79.9 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| least Vds - Vdsat of the input pair and the loop (own row) | at least 0.1 V | 0.139 to 0.215 V (6 of 6 runs, 30 devices each) | all three, -40 and 125 C | extracted | CI run, headroom |
+| model against the transistors, worst reading difference | at most 0.4 C | 0.008 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | CI run, agreement |
+| model's trimmed error on a 1 C grid (own row) | within ±3 C | 1.39 / 1.98 / 2.15 C | all three | model | CI run, model |
+| model's second-order trimmed error, every mismatch sample (own row) | within ±1.5 C | 0.06 to 1.07 C (30 samples) | tt | model | CI run, model |
+| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.017 / 0.015 / 0.020 C rms | all three | model | CI run, model |
+| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.28 to 2.27 C, 3 of 30 above 2 C (missed) | tt | model | CI run, model |
+| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1742 V | all three, own temperature | extracted | CI run, core (filtemp_core) |
+| copy against half the pass current, drawn mirror (own row) | at most 1% | 1.4e-5 / 2.3e-5 / 6.5e-5 % | all three | extracted | CI run, mirror (filtemp_mirror) |
+| offset between the core's nodes, drawn amplifier (own row) | at most 70 uV | 13.4 / 6.6 / 34.6 uV | all three | extracted | CI run, amp (filtemp_amp) |
+| DRC and LVS of the drawn core, mirror and amplifier | none, match | 0 errors each; 374, 9 and 29 devices match | | layout | CI run (filtemp_core, filtemp_mirror, filtemp_amp) |
+| latch-up ties and wide-metal space (own check) | none | 0 violations in each drawn block | | layout | make rules in the CI run |
 
 Every operating point behind these figures ended in a converged Newton solution in the
 working state. Where plain Newton from zero volts did not converge, ngspice's dynamic gmin
 stepping reached it and ended in Newton on the whole circuit; a transient fallback is
 refused by every testbench. The macro carries no hints (design notes, "Operating point at
 125 C"), and `make integration` shows that it solves the same way in a top-level deck with
-ngspice's defaults at all three corners from -40 to 125 C. The offset reaches 2.36 C on
-90 samples of seeds of its own, against the design target of 2.2 C and the specification's
-3 C (design notes, "Fold sinks and the reading offset"). The mismatch stretch row is
-missed by one sample; a stretch row gates nothing and is printed as it is.
+ngspice's defaults at all three corners from -40 to 125 C. The offset reads 2.50 C on the
+sign-off's draw and 2.31 C on 90 samples of seeds of its own, against the design target of
+2.2 C and the specification's 3 C (design notes, "Reading offset after drawing"). The
+mismatch stretch row is missed by three samples; a stretch row gates nothing and is
+printed as it is. The second-order reading takes the bowl that every part shares out of
+the linear one (design notes, "Second-order reading"); a trim taken at 25 or 35 C in
+place of 27 C moves its worst error at tt by under 0.002 C (the datasheet's table).
+
 The planted faults are caught: the start-up without its pull-down on pg by
-`startup_offset` (999 us in all six runs), the PTAT copy drawn at the cascode's length by
-`model_trimmed_error` (16.5 to 19.8 C at the three corners), and a lost emitter strap of Q2
-in the layout by LVS. The drawn core measures 197.1 x 178.9 um (35270 um^2):
+`startup_offset`, the top unit of the scaler's divider at twice its length by
+`model_trimmed_error`, and in the layouts a lost emitter strap of Q2, the mirror's copy
+source strapped to a pass unit's, and a fold sink's drain on the wrong side, each by LVS.
+The drawn blocks measure 197.1 x 178.9 um (core), 54.8 x 99.4 um (mirror) and
+127.8 x 153.7 um (amplifier):
 
 ![Drawn core](doc/core_layout.png)
+![Drawn PTAT mirror](doc/mirror_layout.png)
+![Drawn error amplifier](doc/amp_layout.png)
 
-### Release run
+### CI run
 
-`signoff run --release` on each configuration of commit 4b1dae7, run on 2026-12-26 in the
-working folder (the release run above), took 9.2 minutes for the macro and 1.0 minute for
-the drawn core, side by side on 8 cores. Their last lines:
+`.ci/run` on a fresh sibling clone of commit b9d795a, run on 2026-12-26 with an empty
+home folder, exited 0 after 13.1 minutes on 8 cores. The last lines of each configuration:
 
     signoff/filtemp.toml
     PASS  lock         2 of 2 items passed, 0 s
-    PASS  spec         21 of 21 items passed, 480 s
-            note: stretch row reading_noise, met on the schematic: 0.0198 C (at most 0.05) at fast_hot; 3 values from 0.0153 to 0.0198
-            note: stretch row trimmed_error_mismatch, missed on the schematic: 2.1772 C (at most 2) at tt sample 20; 30 values from 1.1861 to 2.1772, 1 outside
-    PASS  faults       2 of 2 items passed, 70 s
+    PASS  spec         23 of 23 items passed, 611 s
+            note: stretch row reading_noise, met on the schematic: 0.01984 C (at most 0.05) at fast_hot; 3 values from 0.01533 to 0.01984
+            note: stretch row trimmed_error_mismatch, missed on the schematic: 2.271 C (at most 2) at tt sample 10; 30 values from 1.2753 to 2.271, 3 outside
+    PASS  faults       2 of 2 items passed, 88 s
     SIGNOFF PASS filtemp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-    signoff/filtemp_core.toml
-    PASS  lock, lvs, pex, drc, spec (2 of 2), faults (1 of 1)
+    signoff/filtemp_core.toml, signoff/filtemp_mirror.toml, signoff/filtemp_amp.toml
+    PASS  lock, lvs, pex, drc, spec, faults (1 of 1)
     SIGNOFF PASS filtemp_core: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS filtemp_mirror: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS filtemp_amp: 6 passed; not applicable: lef, rebuilt, goals
 
-The macro is released on the extracted core: `signoff/pending` holds no row, and both
-configurations end SIGNOFF PASS with `--release`. The error amplifier, PTAT mirror,
-scaler, buffers and start-up are still simulated as schematics.
+`signoff/pending` holds no unmet row. It lists the parts of the macro that are not built
+yet: the enable block, the ready logic and the wake testbench with their rows, the drawing
+of the start-up, scaler, buffers and reservoirs, and the top level with its LEF and
+Verilog views.
 
 ## Set-up
 
@@ -129,13 +145,14 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 that every failure is listed in `signoff/pending`. Every make target builds its own Python
 environment in `build/venv` from `requirements.txt` on first use.
 
-Run the whole macro at the typical corner and print the reading from -40 to 125 C (on a
-fresh clone of commit 2347d46 with an empty home folder this took 3.3 minutes on
-2026-12-26, set-up included, on an otherwise idle machine):
+Run the whole macro at the typical corner and print both readings from -40 to 125 C (on
+a fresh clone of commit b9d795a with an empty home folder this took 4.4 minutes on
+2026-12-26, set-up and the three layouts included, on an otherwise idle machine):
 
     make reading
 
-Run the tests of the measurement, model and layout-rule code:
+Run the tests of the measurement, model, envelope and layout-rule code (233 tests, 9 s on
+the same clone):
 
     make test
 
@@ -160,37 +177,43 @@ wide-metal rules (`make rules`), and runs `signoff run` on every configuration a
 
 ## Run time
 
-Core-minutes of each testbench in the `signoff run` of `.ci/run` on a fresh sibling clone of
-commit 2347d46 on 8 cores on 2026-12-26, read from the first and last file times of each
-run's folder. The whole `.ci/run` took 10.4 minutes (exit 0, SIGNOFF PASS for both
-configurations): 1.3 for the tests, the build and the rule check, then 8.0 for the macro's
-rows and 1.1 for its two planted faults, with the drawn core's configuration (DRC, LVS,
-extraction, its own row and the layout fault) done in about 1 minute beside them. It
-printed the figures of the release run. Its three longest runs were the readings at
-fast_hot, slow_cold and tt (3.65, 3.57 and 3.45 minutes); the longest start-up run took
-2.9 minutes. A clean-clone `.ci/run` of commit 987f91b, the last code commit, took 10.5
-minutes with the same verdicts. The `.ci/run` of commit c78af05 took 38.7 minutes on a clean clone.
+Core-minutes of each testbench in the CI run (the `signoff run` of `.ci/run` on a fresh
+sibling clone of commit b9d795a on 8 cores on 2026-12-26), read from the first and last
+file times of each run's folder. The whole `.ci/run` took 13.1 minutes (exit 0, SIGNOFF
+PASS for all four configurations): about 1.4 for the tests, the build and the rule check,
+then 10.2 for the macro's rows and 1.5 for its two planted faults, with the three drawn
+blocks' configurations (DRC, LVS, extraction, their own rows and layout faults) done in
+under a minute beside them. Its three longest runs were the readings at fast_hot,
+slow_cold and tt (4.11, 3.92 and 3.89 minutes). The longest start-up run took 3.2
+minutes, over the 3 minutes that the architecture's budget allows a start-up run; the
+runs grew by about a tenth with the mirror and amplifier extracted. The `.ci/run` of
+commit 2347d46, with only the core drawn, took 10.4 minutes on a clean clone, and that
+of commit c78af05 38.7 minutes.
 
 The reading testbench runs at a fifth of its former cost: the deck of commit c78af05 and
-the present one ran side by side at tt on one machine, each in one thread, and took 968 s
-and 196 s (ratio 0.20, design notes, "Reading testbench run time"), with the same figures
-from -40 to 75 C.
+the one of commit 2347d46 ran side by side at tt on one machine, each in one thread, and
+took 968 s and 196 s (ratio 0.20, design notes, "Reading testbench run time"), with the
+same figures from -40 to 75 C.
 
 | Bench | Prints | Runs | Core-min budget | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 10.7 |
-| offset | reading_c | 30 | 15 | 3.6 |
-| startup | settle_us | 6 | 18 | 16.4 |
-| startup_offset | settle_us | 6 | 18 | 3.7 |
-| supply | idd_ua | 1 | 1 | 1.3 |
-| headroom | margin_v | 6 | | 0.5 |
-| psrr | vref_10k_db | 9 | 2 | 1.7 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 6.2 |
-| model | noise_c_rms (corners only), trim_error_c | 33 | 15 | 15.8 |
-| agreement | reading_c | 1 | 4 | 2.0 |
-| planted faults | startup_offset and model rows rerun at every corner | 9 | 3 minutes of wall time | 1.1 minutes of wall time, not read (runs in a copy) |
-| drawn core | DRC, LVS, extraction, core_function, layout fault | 3 | 10 | about 1 |
-| total | | | | 61.9 without the faults and the drawn core |
+| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 11.9 |
+| offset | reading_c | 30 | 15 | 5.4 |
+| startup | settle_us | 6 | 18 | 17.5 |
+| startup_offset | settle_us | 6 | 18 | 5.0 |
+| supply | idd_ua | 1 | 1 | 1.7 |
+| headroom | margin_v | 6 | | 0.8 |
+| psrr | vref_10k_db | 9 | 2 | 2.1 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 10.1 |
+| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 21.5 |
+| agreement | reading_c | 1 | 4 | 2.3 |
+| planted faults | startup_offset and model rows rerun at every corner | 9 | 3 minutes of wall time | 1.5 minutes of wall time, not read (runs in a copy) |
+| drawn blocks | DRC, LVS, extraction, each block's row and layout fault | 9 | 2 minutes of wall time a block | under 1 minute of wall time a block |
+| total | | | | 78.4 without the faults and the drawn blocks |
+
+The psrr, loops and model benches run over their budgets of the architecture's first
+plan in core-minutes, because every run carries the extracted blocks; the CI time, the
+binding budget, stays within 20 minutes.
 
 ## Repository
 
