@@ -793,6 +793,10 @@ margin of the 30 listed devices. Shorted NMOS dummies were kept in the first net
 the amplifier, because only PMOS dummies were looked for, and the naming refused them;
 both kinds are dropped now.
 
+``make constants`` on the reading of the three extracted blocks at tt gives the same
+constants to their last committed digit, so ``filtemp/constants.json`` did not change when
+the blocks were drawn.
+
 The block rows: the copy current against half the pass current differs by 1.3e-5 to
 6.6e-5 % on the schematic and the extracted mirror (limit 1%, a missing source segment
 moves it by 14%), and the systematic offset between the core's nodes a and b is 6.6 to

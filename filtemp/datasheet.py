@@ -218,8 +218,8 @@ def drawn_area(cell):
 
 
 def device_area(path):
-    """Gate, rppd body and cap_cmim area of a schematic file in um2."""
-    total = 0.0
+    """Gate and rppd body area, and cap_cmim area, of a schematic file in um2."""
+    total, capacitors = 0.0, 0.0
     for line in (ROOT / path).read_text().splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x"):
@@ -227,18 +227,21 @@ def device_area(path):
         model = [field for field in fields if "=" not in field][-1].lower()
         size = {key: float(value.rstrip("u")) for key, _, value in
                 (field.partition("=") for field in fields) if key in ("w", "l", "b")}
-        if model.startswith("sg13_hv") or model == "cap_cmim":
+        if model.startswith("sg13_hv"):
             total += size["w"] * size["l"]
+        elif model == "cap_cmim":
+            capacitors += size["w"] * size["l"]
         elif model == "rppd":
             total += size["w"] * size["l"] * (size.get("b", 0) + 1)
-    return total
+    return total, capacitors
 
 
 def area_rows():
     """The drawn blocks' areas, and an estimate for those still drawn only as schematics.
 
-    An undrawn block is estimated at its devices' area times the ratio of drawn area to
-    device area of the drawn mirror and amplifier together.
+    An undrawn block is estimated at its cap_cmim area plus its other devices' area times
+    the ratio of drawn area to device area of the drawn mirror and amplifier together,
+    their capacitors left out of both.
     """
     schematics = {"filtemp_core": "blocks/core.sp", "filtemp_mirror": "blocks/ptat_mirror.sp",
                   "filtemp_amp": "blocks/error_amp.sp"}
@@ -247,20 +250,20 @@ def area_rows():
         width, height, area = drawn_area(cell)
         drawn[cell] = area
         rows.append((cell, f"{width:.1f} × {height:.1f} µm", f"{area / 1e6:.4f}", "drawn"))
-    factor = (drawn["filtemp_mirror"] + drawn["filtemp_amp"]) / (
-        device_area(schematics["filtemp_mirror"]) + device_area(schematics["filtemp_amp"]))
+    mirror, amp = (device_area(schematics[cell]) for cell in ("filtemp_mirror", "filtemp_amp"))
+    factor = (drawn["filtemp_mirror"] + drawn["filtemp_amp"] - mirror[1] - amp[1]) / (
+        mirror[0] + amp[0])
     estimate = 0.0
     for name, path in UNDRAWN.items():
-        # Two buffers; the reservoirs are arrays of cap_cmim units at their own area
         count = 2 if name == "filtemp_buffer" else 1
-        scale = 1.0 if name == "reservoirs" else factor
-        area = count * scale * device_area(path)
+        devices, capacitors = device_area(path)
+        area = count * (factor * devices + capacitors)
         estimate += area
         rows.append((name + (" (two)" if count == 2 else ""), "—", f"{area / 1e6:.4f}",
-                     "estimate, cap_cmim area" if scale == 1.0
-                     else f"estimate, {factor:.1f} × device area"))
+                     "estimate"))
     total = sum(drawn.values()) + estimate
-    rows.append(("macro", "—", f"{total / 1e6:.4f}", "drawn blocks plus estimates"))
+    rows.append(("macro", "—", f"{total / 1e6:.4f}",
+                 "drawn blocks plus estimates, without the channels between blocks"))
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Size",
              "     - Area (mm²)", "     - Source"]
     for row in rows:
@@ -552,8 +555,10 @@ def write(run):
         "",
         "The core, the PTAT mirror and the error amplifier are drawn, each by a short script,",
         "and each passes DRC and LVS in its own configuration. The other blocks are still",
-        f"schematics, so their area is an estimate: their devices' area times {factor:.1f}, the",
-        "ratio of drawn area to device area of the mirror and the amplifier together.",
+        "schematics, so their area is an estimate: the area of their cap_cmim, plus that of",
+        f"their other devices times {factor:.1f}, the ratio of drawn area to device area of the",
+        "mirror and the amplifier (their capacitors aside). The macro's figure leaves out the",
+        "channels between the blocks and the enable block and ready logic, not built yet.",
         "",
         *areas,
         "",
