@@ -12,7 +12,9 @@ probe or a run. The last column names the run that covers the finding and its fi
 as it stood then. Figures of R12 onwards name their level, and "the sign-off run" is
 ``signoff run`` of both configurations on the design as committed, with the core
 extracted, on 2026-12-25. "The release run" is ``signoff run --release`` of both
-configurations of commit 4b1dae7 on 2026-12-26.
+configurations of commit 4b1dae7 on 2026-12-26, and "the CI run of b9d795a" the
+``.ci/run`` of that commit on a fresh clone, with the core, mirror and amplifier
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -293,9 +295,9 @@ configurations of commit 4b1dae7 on 2026-12-26.
      - A second-order reading T = A2 r + B2 + C (r - r27)^2 with A2 and C fixed from the
        typical reading (``make constants``), the trim still applied to B2.
      - rows ``trimmed_error_second_order`` (at most 1.2 C) and
-       ``trimmed_error_second_order_mismatch`` (at most 1.5 C): ``signoff sim`` on the
+       ``trimmed_error_second_order_mismatch`` (at most 1.5 C): CI run of b9d795a on the
        three extracted blocks, 0.045 / 1.046 / 0.738 C at tt / slow_cold / fast_hot, and
-       0.07 to 0.84 C over the model's 30 samples (design notes, "Second-order reading")
+       0.06 to 1.07 C over the model's 30 samples (design notes, "Second-order reading")
    * - N5
      - The datasheet lacks the supply sensitivity, the sampling envelope, the buffers'
        output impedance and the area.
@@ -310,7 +312,9 @@ configurations of commit 4b1dae7 on 2026-12-26.
      - high
      - The model-moving fault now enters the top unit of the scaler's divider at twice
        its length, in a block that stays a schematic; the copy-length fault is gone.
-     - the faults check of the macro's configuration at all three corners
+     - the faults check of the macro's configuration at all three corners: caught in the
+       CI run of b9d795a (2 of 2 faults); the patched scaler reads 7.9 C at fast_hot
+       (``signoff sim`` of the model on a patched copy)
    * - N7
      - Drawn blocks rename the devices that the headroom and start-up offset
        testbenches reach by name.
@@ -319,9 +323,9 @@ configurations of commit 4b1dae7 on 2026-12-26.
        device, its parallel fingers joined into one instance. The headroom testbench
        fails unless each of its 30 listed devices (now with the input pair) prints a
        margin, and the start-up offset testbench echoes the delvto it applied.
-     - ``signoff sim`` headroom on the three extracted blocks: 6 of 6 runs, least
-       margin 0.139 V (input pair, fast_hot 125 C); start-up offset at slow_cold,
-       applied delvto of 3.3 mV of either sign echoed in all eight cases
+     - CI run of b9d795a: headroom 6 of 6 runs with all 30 devices, least margin
+       0.139 V (input pair, fast_hot 125 C); start-up offset 6 of 6 runs, 13.5 to
+       18.5 us, each echoing the delvto of 3.3 mV of either sign that it applied
    * - N8
      - A starved state (both outputs railed near 2.3 V and steady) read as settled.
      - high
