@@ -29,11 +29,11 @@ core: $(SETUP)
 
 # Drawn blocks for sign-off
 layout: $(GDS)
-build/layout/filtemp_core.gds: layout/core.py $(SETUP)
+build/layout/filtemp_core.gds: layout/core.py layout/shapes.py $(SETUP)
 	$(PYTHON) layout/core.py --out $@
-build/layout/filtemp_mirror.gds: layout/mirror.py $(SETUP)
+build/layout/filtemp_mirror.gds: layout/mirror.py layout/shapes.py $(SETUP)
 	$(PYTHON) layout/mirror.py --out $@
-build/layout/filtemp_amp.gds: layout/error_amp.py $(SETUP)
+build/layout/filtemp_amp.gds: layout/error_amp.py layout/shapes.py $(SETUP)
 	$(PYTHON) layout/error_amp.py --out $@
 
 # Simulation netlists of the drawn blocks: Magic's extraction with the schematic's device
