@@ -83,9 +83,9 @@ def trimmed_errors(temperatures, ratios, gain, curvature=0.0, ratio_27=0.0):
 
     With a curvature C, the reading is second order: T = A r + B + C (r - r27)^2.
     """
-    ratio_trim = value_at(temperatures, ratios, TRIM_C)
-    bend = curvature * (ratio_trim - ratio_27) ** 2
-    return [gain * (r - ratio_trim) + curvature * (r - ratio_27) ** 2 - bend + TRIM_C - t
+    constants = gain, 0.0, curvature, ratio_27
+    read_trim = reading(value_at(temperatures, ratios, TRIM_C), *constants)
+    return [reading(r, *constants) - read_trim + TRIM_C - t
             for t, r in zip(temperatures, ratios)]
 
 

@@ -36,7 +36,7 @@ import math
 
 import numpy as np
 
-from filtemp.measure import KELVIN, TRIM_C, MeasurementError
+from filtemp.measure import KELVIN, TRIM_C, MeasurementError, reading
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 GRID_C = np.arange(-40.0, 125.0 + 0.5, 1.0)
@@ -171,13 +171,11 @@ class Model:
     def read(self, t, second_order=False):
         """The SoC's untrimmed reading in C at temperatures t, linear or second order."""
         vref, vptat = self.outputs(np.asarray(t, float))
-        ratio = vptat / vref
         if not second_order:
-            return self.gain_c * ratio + self.offset_c
+            return reading(vptat / vref, self.gain_c, self.offset_c)
         if self.second_order is None:
             raise MeasurementError("the model has no second-order constants")
-        gain, offset, curvature, ratio_27 = self.second_order
-        return gain * ratio + offset + curvature * (ratio - ratio_27) ** 2
+        return reading(vptat / vref, *self.second_order)
 
     def trimmed_errors(self, t=GRID_C, second_order=False, trim_c=TRIM_C):
         """Reading error after the one-point trim, at 27 C unless trim_c says otherwise."""

@@ -96,9 +96,8 @@ def named_devices(lines, schematic):
                 raise SystemExit(f"extracted: no schematic device for {line}")
             fingers.setdefault(key, []).append(line)
             continue
-        if parsed and (parsed[0], frozenset(parsed[1][:2])) in devices:
-            name, _ = devices[parsed[0], frozenset(parsed[1][:2])]
-            line = " ".join([name] + line.split()[1:])
+        if parsed and (key := (parsed[0], frozenset(parsed[1][:2]))) in devices:
+            line = " ".join([devices[key][0]] + line.split()[1:])
         kept.append(line)
 
     joined = []
