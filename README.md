@@ -131,8 +131,9 @@ home folder, exited 0 after 13.1 minutes on 8 cores. The last lines of each conf
     SIGNOFF PASS filtemp_mirror: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS filtemp_amp: 6 passed; not applicable: lef, rebuilt, goals
 
-A clean-clone `.ci/run` of commit b7edb26, the last code commit (later ones change only
-documents), exited 0 after 12.9 minutes with the same verdicts and figures.
+Clean-clone `.ci/run`s of commit b7edb26 and of commit fd787af, the last code commit
+(later ones change only documents), exited 0 after 12.9 and 12.8 minutes with the same
+verdicts and figures.
 
 `signoff/pending` holds no unmet row. It lists the parts of the macro that are not built
 yet: the enable block, the ready logic and the wake testbench with their rows, the drawing
