@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 xcore vref_core ptat_core tail da db 0 filtemp_core
 xamp vdd 0 tail da db pg pc nbias sense filtemp_amp
 xmirror vdd pg pc vref_core ptat_core filtemp_mirror
-xstartup vdd 0 pg sense filtemp_startup
+xstartup vdd 0 pg sense vdd 0 startup_good filtemp_startup
 
 .control
 op

@@ -1,37 +1,41 @@
 filtemp loop gains with every loop closed at its operating point
 .include $ROOT/blocks/filtemp.sp
+.include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 
 * The top level is wired out here with a zero-volt source and an idle current source at
 * each break, so that every loop keeps its operating point (double injection).
-.subckt filtemp_loops vdd vss vref vptat
+.subckt filtemp_loops vdd dvdd vss en vref vptat
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp vdd vss tail da db core_drive pc nbias sense filtemp_amp
 vinj_core core_load core_drive dc 0 ac 0
 iinj_core vss core_load dc 0 ac 0
 xmirror vdd core_load pc vref_core ptat_core filtemp_mirror
-xstartup vdd vss core_load sense filtemp_startup
+xstartup vdd vss core_load sense run runb good filtemp_startup
+xenable vdd dvdd vss en good vref_core run runb good_lv core_load pc nbias vref vptat filtemp_enable
 
 xscaler_amplifier vdd vss vref_core scaler_load vref_scaled nbias filtemp_scaler_amplifier
 xscaler_divider vref_scaled scaler_drive vss filtemp_scaler_divider
 vinj_scaler scaler_load scaler_drive dc 0 ac 0
 iinj_scaler vss scaler_load dc 0 ac 0
 
-xbuffer_vref vdd vss vref_scaled vref_buffer_load vref_buffer_drive nbias filtemp_buffer_core
+xbuffer_vref vdd vss vref_scaled vref_buffer_load vref_buffer_drive nbias run filtemp_buffer_core
 vinj_vref_buffer vref_buffer_load vref_buffer_drive dc 0 ac 0
 iinj_vref_buffer vss vref_buffer_load dc 0 ac 0
 vlink_vref vref_buffer_drive vref dc 0
-xbuffer_vptat vdd vss ptat_core vptat_buffer_load vptat_buffer_drive nbias filtemp_buffer_core
+xbuffer_vptat vdd vss ptat_core vptat_buffer_load vptat_buffer_drive nbias run filtemp_buffer_core
 vinj_vptat_buffer vptat_buffer_load vptat_buffer_drive dc 0 ac 0
 iinj_vptat_buffer vss vptat_buffer_load dc 0 ac 0
 vlink_vptat vptat_buffer_drive vptat dc 0
 
 * Wiring as in the top level, with pg on the load side of the break
-xwiring vss vref_core ptat_core tail da db core_load pc nbias sense vref_scaled vref vptat filtemp_wiring
+xwiring vss vref_core ptat_core tail da db core_load pc nbias sense vref_scaled vref vptat run runb
++ good good_lv filtemp_wiring
 .ends filtemp_loops
 
 vdd vdd 0 {vdd}
-xdut vdd 0 vref vptat filtemp_loops
+xdut vdd dvdd 0 en vref vptat filtemp_loops
+xsoc dvdd en clk ready 0 soc_pins
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 

@@ -1,5 +1,7 @@
 filtemp reading from -40 to 125 C
 .include $ROOT/blocks/filtemp.sp
+.include $ROOT/build/ctrl/filtemp_ctrl.sp
+.include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 * KLU halves the factorisation time of these transients; it is left out of .noise runs,
 * which it breaks
@@ -9,7 +11,8 @@ filtemp reading from -40 to 125 C
 .csparam sample_time = {track_time - 1.5n}
 
 vdd vdd 0 {vdd}
-xdut vdd 0 vref vptat filtemp
+xdut vdd dvdd 0 en clk ready vref vptat filtemp
+xsoc dvdd en clk ready 0 soc_pins
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 

@@ -1,5 +1,7 @@
 filtemp start-up with an error-amplifier offset of either sign
 .include $ROOT/blocks/filtemp.sp
+.include $ROOT/build/ctrl/filtemp_ctrl.sp
+.include $ROOT/benches/soc.sp
 .options klu noinit
 
 * No sampling loads, so that the run is short; the offset only bears on the core loop.
@@ -7,7 +9,8 @@ filtemp start-up with an error-amplifier offset of either sign
 * vdd in the initial operating point.
 .param v_start=0 ramp_s=10u pg_start=0
 vdd vdd 0 pwl(0 {v_start} {ramp_s} {vdd})
-xdut vdd 0 vref vptat filtemp
+xdut vdd dvdd 0 en clk ready vref vptat filtemp
+xsoc dvdd en clk ready 0 soc_pins
 cload_vref vref 0 4p
 cload_vptat vptat 0 4p
 .ic v(xdut.pg)={pg_start} v(xdut.pc)={pg_start} v(xdut.xamp.na)={pg_start}

@@ -1,14 +1,14 @@
 * Unity output buffer
 
-.subckt filtemp_buffer vdd vss in out nbias
-xcore vdd vss in out out nbias filtemp_buffer_core
+.subckt filtemp_buffer vdd vss in out nbias run
+xcore vdd vss in out out nbias run filtemp_buffer_core
 .ends filtemp_buffer
 
 * The core keeps the inverting input as a port so that the loop testbench can
 * inject in series between out and inn. The pair output is folded up to the
 * PMOS gate level, because a PMOS pair fed from 0.55 V cannot drive the output
 * gate (near vdd - 0.9 V) straight from an NMOS mirror.
-.subckt filtemp_buffer_core vdd vss in inn out nbias
+.subckt filtemp_buffer_core vdd vss in inn out nbias run
 
 * bias
 * nbias mirror, 3.2u/4u against 8u/4u: 1.0 uA at tt 27 C, 0.74 uA at slow_cold, Vds - Vdsat 1.85 V at slow_cold
@@ -53,6 +53,12 @@ xmsink_out out nbias vss vss sg13_hv_nmos w=64u l=4u ng=8
 xrzero out miller vss rppd w=0.5u l=100u
 * Miller capacitor, 400 um2 of cap_cmim (0.6 pF)
 xccomp miller stage1 cap_cmim w=20u l=20u
+
+* power-down
+* Holds stage1 at vdd while run is low. Without it the buffer pulls stage1 down while its
+* bias fades, and the output device then stays on against the enable block's output switch.
+* Minimum width, because its drain adds to the gate load on stage1 that sets the second pole.
+xmhold stage1 run vdd vdd sg13_hv_pmos w=4u l=0.45u
 
 * wiring
 cw_tail tail vss 5f

@@ -1,25 +1,33 @@
 * filtemp top level
 
-.subckt filtemp vdd vss vref vptat
+.subckt filtemp vdd dvdd vss en clk ready vref vptat
 
 * Core loop
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp vdd vss tail da db pg pc nbias sense filtemp_amp
 xmirror vdd pg pc vref_core ptat_core filtemp_mirror
-xstartup vdd vss pg sense filtemp_startup
+xstartup vdd vss pg sense run runb good filtemp_startup
 
 * Outputs
 xscaler vdd vss vref_core vref_scaled nbias filtemp_scaler
-xbuffer_vref vdd vss vref_scaled vref nbias filtemp_buffer
-xbuffer_vptat vdd vss ptat_core vptat nbias filtemp_buffer
+xbuffer_vref vdd vss vref_scaled vref nbias run filtemp_buffer
+xbuffer_vptat vdd vss ptat_core vptat nbias run filtemp_buffer
+
+* Enable and ready
+* run follows en through the enable block's shifter with no register, so the analog state
+* is a function of the pins alone and only ready depends on the logic's registers.
+xenable vdd dvdd vss en good vref_core run runb good_lv pg pc nbias vref vptat filtemp_enable
+xctrl dvdd vss clk en good_lv ready filtemp_ctrl
 
 * Wiring between the blocks
-xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat filtemp_wiring
+xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat run runb good
++ good_lv filtemp_wiring
 .ends filtemp
 
 * Wire loads and reservoirs of the nets between blocks, apart so that the loop testbench
 * can open the loops around the same wiring
 .subckt filtemp_wiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat
++ run runb good good_lv
 
 * Wire loads between blocks
 * Runs of 100 to 300 um at about 0.1 fF/um, the output pins at 400 um
@@ -35,6 +43,11 @@ cw_sense sense vss 10f
 cw_vref_scaled vref_scaled vss 20f
 cw_vref vref vss 40f
 cw_vptat vptat vss 40f
+* run and runb reach the start-up, both buffers and the enable block's switches
+cw_run run vss 40f
+cw_runb runb vss 40f
+cw_good good vss 10f
+cw_good_lv good_lv vss 10f
 
 * Reservoir on ptat_core
 * The VPTAT buffer's input pair throws charge onto ptat_core at every track edge. With RL alone

@@ -864,3 +864,107 @@ add up to the supply testbench's figure: 117.4 uA at tt, of which 41.8 uA in the
 loop (amplifier and mirror), 7.5 uA in the scaler and 35.2 and 32.9 uA in the two
 buffers. The start-up draws only leakage once the core runs, because its sense current
 is drawn through the amplifier.
+
+Power-down and ready
+--------------------
+
+The macro now has an enable input and a ready output. en reaches run through the enable
+block's up-shifter with no register, so a DC operating point with en high is the running
+macro whatever the ready logic's registers hold. While run is low, the enable block holds
+pg and pc at vdd, nbias at vss and both outputs at vss, the start-up's pull-down, bleed and
+good comparator are off, and each buffer's ``stage1`` is held at vdd. The start-up's good
+comparison (a PMOS pair on tap 6 of its rppd string, which carries 5/11 of the drop, against
+an 8:1 mirror) and the enable block's supply monitor (4.6 Mohm of rhigh against vref_core)
+together give good, which the ready logic passes through two flops and a count of 16 clk
+periods.
+
+Block runs of the start-up alone (``benches/block/startup.sp``, schematic, at tt 27 C and
+at the three processes at -40 and 125 C) put good's falling threshold at 60.1 to 67.9% of
+the running sense current and its rising one at 63.8 to 71.4%, so a dip that halves the
+core current clears it at every corner. Over 30 mismatch samples at each of those points
+the falling threshold stayed at 57.6% or above and the rising one at 76.3% or below. good
+falls 0.15 to 0.38 us after the sense current steps to 40% of its running value. The
+comparator adds 0.65 to 1.79 uA while running, and the release and re-engage thresholds of
+the pull-down are unchanged within 0.15%. The enable block alone (``benches/enable.sp``,
+schematic, tt 27 C and slow_cold and fast_hot at -40 and 125 C) trips its supply monitor at
+2.829 to 2.830 V falling, with 45 to 48 mV of hysteresis, clears good within 0.12 to
+0.24 us, and draws 1.5 to 2.2 uA while running.
+
+The supply monitor's divider first lagged a fast dip: its own capacitance left the tap
+94 mV above its share of vdd 0.1 us after a 0.1 us dip to 2.7 V. A 70 fF cap_cmim across
+the upper part of the string brings that within 1 mV.
+
+Outputs during a supply ramp with en low
+----------------------------------------
+
+With en low, both outputs rose to 0.30 V during a 10 us vdd ramp (tt 27 C, schematic, a
+run of ``benches/ramp.sp`` with the ramp window cut to 20 us), at vdd = 0.58 V, against a
+limit of 0.1 V. Below about 0.65 V of supply no MOS of the macro is on: run and runb are
+not yet defined, and the output switches see under 0.5 V of gate drive. The outputs then
+follow the supply through a capacitive divider, the buffers' output PMOS drains and the
+Miller capacitor from ``stage1``, which rises with vdd. A 20 um output switch in place of
+1 um made no difference (0.304 V), because its current at 0.49 V of gate drive (about
+0.1 uA) is below the displacement current. A resistor needs no gate drive, so each output
+now has a rhigh bleeder to vss, and the output switches are 4 um wide. With 300 um of
+rhigh (0.9 Mohm) fast_hot still read 0.103 V, where the hot output PMOS leaks at 0.36 V of
+supply, and with 200 um (0.6 Mohm) the same run gave 0.083, 0.078 and 0.093 V at tt,
+slow_cold and fast_hot.
+
+A first whole sign-off run of the working tree with those bleeders, before any commit,
+found the case with dvdd absent worse: 0.43, 0.60 and 0.22 V at tt, slow_cold
+and fast_hot. With dvdd up, the shifter's reset input has its full gate drive from the
+first millivolts of vdd and sets the latch to run = 0 at once. With dvdd absent, only the
+current-starved inverter can clear it, and its 0.3 um by 500 um stack raises its output by
+tens of nA, far slower than the ramp. A 0.1 pF cap_cmim from vdd to that output now lifts
+it with the supply, the pull-down that it drives is 4u/0.5u in place of 1u/1u, and the
+bleeders are 150 um (about 0.45 Mohm). The shortened ramp run then reads 0.092, 0.083 and
+0.086 V with dvdd absent and 0.076, 0.071 and 0.082 V with dvdd up, at tt, slow_cold and
+fast_hot. The bleeders cost the buffers about 2.6 uA (VREF) and 1.2 to 2.1 uA (VPTAT)
+while running. A wider ``stage1`` hold device (12 um) was also tried, and
+made the peak worse (0.128 V at tt), because its gate loads run while the shifter's latch
+is still undecided.
+
+Ready logic in ngspice
+----------------------
+
+The ready logic runs either as the flow's routed netlist on the kit's standard-cell SPICE
+(``build/ctrl/filtemp_ctrl.sp``) or through d_cosim with the RTL compiled by Icarus
+(``blocks/ctrl_cosim.sp``). One wake run at slow_cold -40 C was timed with each, side by
+side in one run of two simulations at once on the schematic blocks: 339 s with the gate
+netlist against 263 s with d_cosim for 45 us simulated, a ratio of 1.29. Both gave ready at
+25.00 us, within 1.1 ns of each other, and the same readings. The wake, power-down and ramp
+testbenches and every row of the specification therefore run the logic through d_cosim,
+because only its sequence matters there. The dvdd current row needs the logic's own
+transistors, so ``benches/logic_current.sp`` runs the gate netlist with the enable block,
+which holds every device on dvdd, and ``make integration`` includes the gate netlist as an
+SoC's top-level deck would.
+
+Icarus inside ngspice can run one compiled design a process: a second instance of the
+d_cosim view prints "This VVP simulation has already run and can not be reused", and a
+``reset`` after ``alterparam`` hangs. Each testbench therefore holds one macro and runs one
+case, and the cases are parameters of the rows (``dvdd_lost``, ``dvdd_absent``, ``dip``).
+
+The gate netlist stopped with "timestep too small" at clk edges when dvdd came through
+10 ohm, with or without 10 or 100 pF beside it, and also through 0.01 ohm with a clk that
+started high. With 1 ohm of source resistance, clk starting low and ``tran 10n 22u``, the
+logic current testbench runs at all three corners. Every testbench now feeds dvdd through
+1 ohm, the resistance of a strap of the SoC's core supply to a small macro.
+
+Wake and dips
+-------------
+
+At slow_cold -40 C (schematic, the timing run above) good rises 4.4 us after en and good_lv
+4.6 us after en, the reading is within 0.1 C of its final value from the end of track at
+18.5 us, 12 periods after good_lv, and ready rises at 25.0 us. The first reading after
+ready is 0.0012 C from the mean of the last five. N = 16 leaves 6 periods of margin at the slowest corner, and the
+reading's error falls by about a factor of two per period there. At tt 27 C ready rises
+22.0 us after en.
+
+A dip of vdd to 2.7 V for 5 us, or to 2.0 V for 2 us, at slow_cold -40 C (schematic, with
+the macro ready before the dip) clears ready 2.0 periods after the dip starts in both
+cases: the supply monitor or the start-up clears good within 0.5 us, and ready falls at
+the second clk edge after good_lv. The two ends of track before ready falls are still
+flagged ready and read wrong, by -8.0 and +0.5 C in the first dip and by -44 and -85 C in
+the second. The reading is within 0.1 C again from the end of track at 40.5 us in both, 4.5 and
+7 us after the supply is back, and ready rises again 24 and 22 us after the dip starts. The datasheet tells the SoC to discard a reading
+unless ready is still high one period after it.

@@ -324,6 +324,36 @@ def plot_startup():
     return save(figure, "datasheet_startup.png")
 
 
+def wake_folder():
+    """The wake run at slow_cold -40 C without a dip, the slowest wake of the sign-off."""
+    folders = [folder for folder in sorted((RUN / "spec" / "wake").glob("slow_cold*/"))
+               if "-40" in folder.name and "dip_1" not in folder.name
+               and "dip_2" not in folder.name]
+    if len(folders) != 1:
+        raise MeasurementError(f"{len(folders)} wake runs at slow_cold -40 C without a dip")
+    return folders[0]
+
+
+def plot_wake():
+    """en, run, good, ready and both outputs of the wake run, for the timing diagram."""
+    table = read_table(wake_folder() / "wake_curve.txt")
+    time_us = [1e6 * t for t in table["time"]]
+    figure, axes = plt.subplots(5, 1, figsize=(6.4, 5.6), sharex=True)
+    traces = [("v(en)", "en"), ("v(xdut.run)", "run"), ("v(xdut.good)", "good"),
+              ("v(ready)", "ready")]
+    for axis, (name, label) in zip(axes, traces):
+        axis.plot(time_us, table[name], color="k", lw=0.9)
+        axis.set_ylabel(label, rotation=0, ha="right", va="center")
+        axis.set_yticks([])
+        axis.grid(alpha=0.3)
+    axes[4].plot(time_us, table["v(vref)"], color="tab:blue", lw=0.8, label="VREF")
+    axes[4].plot(time_us, table["v(vptat)"], color="tab:red", lw=0.8, label="VPTAT")
+    axes[4].set(xlabel="time (µs)", ylabel="V")
+    axes[4].legend(fontsize=7, loc="lower right")
+    axes[4].grid(alpha=0.3)
+    return save(figure, "datasheet_wake.png")
+
+
 def plot_noise():
     """The spectra of the model bench's .noise run at tt, and the noise figures it printed."""
     folder = RUN / "spec" / "model" / "tt"
@@ -345,6 +375,19 @@ def plot_noise():
     axes.grid(alpha=0.3, which="both")
     return save(figure, "datasheet_noise.png"), \
         (printed["noise_c_rms"], printed["noise_uncorrelated_c_rms"])
+
+
+# Outputs' peak during supply ramps with en high, from make ramp-running (outside CI)
+RAMP_RUNNING = {"run": "", "rows": []}
+
+
+def ramp_running_rows():
+    """The outputs' peaks of make ramp-running as a table."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Ramp", "     - Corner",
+             "     - VREF peak (V)", "     - VPTAT peak (V)"]
+    for ramp, corner, vref, vptat in RAMP_RUNNING["rows"]:
+        lines += [f"   * - {ramp}", f"     - {corner}", f"     - {vref}", f"     - {vptat}"]
+    return lines
 
 
 def integration_rows(path=ROOT / "build" / "integration.log"):
@@ -394,6 +437,7 @@ def write(run):
     outputs_png = plot_outputs()
     psrr_png = plot_psrr()
     startup_png = plot_startup()
+    wake_png = plot_wake()
     noise_png, (noise, noise_plain) = plot_noise()
     areas, factor = area_rows()
     trims, samples = trim_table()
@@ -461,11 +505,91 @@ def write(run):
         "Pins and load",
         "-------------",
         "",
-        "``vdd``, ``vss``, ``vref``, ``vptat``. Each output drives the ADC's sampling input: a",
-        "4 pF capacitor tracking for the first 500 ns of each 1 µs period and reset in the",
-        "other half. Read the capacitor at the end of track; the figures below average 4",
-        "periods. Both outputs are within 1% of their final value 50 µs after the start of",
-        "a 10 µs supply ramp (the start-up row gives the time measured).",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Pin",
+        "     - Direction",
+        "     - Level",
+        "     - Description",
+        "   * - vdd",
+        "     - supply",
+        "     - 3.0 to 3.6 V",
+        "     - analog supply",
+        "   * - dvdd",
+        "     - supply",
+        "     - 1.08 to 1.32 V",
+        "     - your SoC's core supply, for the ready logic and the level shifters' low side",
+        "   * - vss",
+        "     - ground",
+        "     - 0 V",
+        "     - shared by both supplies",
+        "   * - en",
+        "     - input",
+        "     - dvdd",
+        "     - 1 runs the macro, 0 powers it down; asynchronous, needs no clock",
+        "   * - clk",
+        "     - input",
+        "     - dvdd",
+        "     - your ADC's sampling clock, 1 MHz; it times the ready count only",
+        "   * - ready",
+        "     - output",
+        "     - dvdd",
+        "     - 1 once a reading is within 0.1 °C of its settled value",
+        "   * - vref",
+        "     - output",
+        "     - analog, about 1.18 V",
+        "     - reference; at vss while en is low",
+        "   * - vptat",
+        "     - output",
+        "     - analog, 0.53 to 0.93 V",
+        "     - PTAT voltage; at vss while en is low",
+        "",
+        "Each output drives the ADC's sampling input: a 4 pF capacitor tracking for the",
+        "first 500 ns of each 1 µs period and reset in the other half. Read the capacitor at",
+        "the end of track; the figures below average 4 periods. Both outputs are within 1% of",
+        "their final value 50 µs after the start of a 10 µs supply ramp (the start-up row",
+        "gives the time measured). Each output carries a bleeder of about 0.6 MΩ to vss,",
+        "which holds it low while the supply rises with en low.",
+        "",
+        "Power-down and ready",
+        "--------------------",
+        "",
+        "Drive en low to power the macro down. run, the macro's own enable in the vdd",
+        "domain, follows en through a level shifter without a clock, and ready falls at once.",
+        "Every bias line is then held off, both outputs are held at vss, and only leakage",
+        "flows from vdd (rows powerdown_current, dvdd_loss_current and dvdd_absent_current",
+        "below). The macro is also off whenever dvdd is absent, whether dvdd was never up or",
+        "fell while the macro ran, and ready stays low while vdd is absent.",
+        "",
+        "Drive en high to wake it. The core starts from its zero-current state, and when",
+        "its current passes about two thirds of its running value and vdd is above 2.83 V,",
+        "good rises. The ready logic passes good through two flip-flops on clk and then",
+        "counts 16 clk periods before it raises ready (row wake_time). Read the outputs only",
+        "while ready is high. A supply dip that halves the core current or takes vdd below",
+        "2.83 V clears ready within three clk periods (row dip_ready_fall), and the count",
+        "starts again when the core has recovered. The ends of track between the start of",
+        "such a dip and ready's fall can still be flagged ready, so discard a reading unless",
+        "ready is still high one period after it.",
+        "",
+        "In a DC operating point with en high the analog part is the running macro, because",
+        "run comes from en without a register. ready's value in an operating point is",
+        "arbitrary, because the ready logic's registers settle anywhere there; take it from a",
+        "transient that starts with en low.",
+        "",
+        f".. figure:: {wake_png}",
+        "",
+        "   Wake at slow_cold, −40 °C, from the sign-off run's wake testbench (extracted",
+        "   blocks, the ready logic co-simulated from its RTL): en rises at 2 µs, run follows,",
+        "   good rises once the core current passes its threshold, and ready rises after",
+        "   the synchroniser and 16 clk periods. VREF and VPTAT are the buffer outputs, with",
+        "   the sampling load's steps.",
+        "",
+        "With en high through a supply ramp, the outputs follow the ramp for a while before",
+        "the core has started. From ``make ramp-running`` (schematic blocks, run",
+        f"{RAMP_RUNNING['run']}), the highest output during the ramp was:",
+        "",
+        *ramp_running_rows(),
         "",
         "Specification",
         "-------------",
@@ -520,8 +644,13 @@ def write(run):
         "Simulating the macro",
         "--------------------",
         "",
-        "Include the kit's corner libraries (cornerMOShv, cornerRES, cornerCAP and cornerHBT)",
-        "and every file of ``blocks/``, and instantiate ``filtemp`` with its four pins. The",
+        "Include the kit's corner libraries (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP and",
+        "cornerHBT), every analog file of ``blocks/``, and the ready logic either as the",
+        "flow's routed netlist (``build/ctrl/filtemp_ctrl.sp``, on the kit's standard-cell",
+        "SPICE) or co-simulated from its RTL (``blocks/ctrl_cosim.sp``, one instance a",
+        "process), and instantiate ``filtemp`` with its eight pins. Feed dvdd through at most",
+        "1 Ω: the routed netlist stopped with \"timestep too small\" at clk edges behind",
+        "10 Ω. The",
         "macro needs no hints: give it none, because rounded hints on its inner nets can throw",
         "Newton into a two-step cycle inside the npn13G2 devices at 125 °C. With ngspice's",
         "defaults the first Newton attempt from zero volts does not converge, and the dynamic",
@@ -541,8 +670,9 @@ def write(run):
         "project's sampling load does.",
         "",
         "The table comes from ``make integration`` (``filtemp/integration.py``), run by",
-        "``make datasheet`` on the same files: a deck with the schematic blocks, instance",
-        "``xsensor``, a 4 pF capacitor of the kit on each output, and ngspice's defaults",
+        "``make datasheet`` on the same files: a deck with the schematic blocks and the ready",
+        "logic's routed netlist, instance ``xsensor`` with en tied to dvdd and clk at 0 V, a",
+        "4 pF capacitor of the kit on each output, and ngspice's defaults",
         "apart from one thread and the shunt. The last six rows start from hints on every",
         "net of the macro, taken from that corner's state at 125 °C and moved by 1 mV.",
         "",
@@ -558,7 +688,7 @@ def write(run):
         "schematics, so their area is an estimate: the area of their cap_cmim, plus that of",
         f"their other devices times {factor:.1f}, the ratio of drawn area to device area of the",
         "mirror and the amplifier (their capacitors aside). The macro's figure leaves out the",
-        "channels between the blocks and the enable block and ready logic, not built yet.",
+        "channels between the blocks, and the enable block and ready logic, not drawn yet.",
         "",
         *areas,
         "",

@@ -49,7 +49,7 @@ TRACKS_NS = (500, 400, 375, 350, 250)
 MARGIN_LIMIT_DEG = 45.0
 OUTPUTS = ("vref", "vptat")
 IMPEDANCE_HZ = {"1k": 1e3, "10k": 1e4, "100k": 1e5, "1M": 1e6, "10M": 1e7}
-BLOCKS = ("amp", "mirror", "startup", "scaler", "buffer_vref", "buffer_vptat")
+BLOCKS = ("amp", "mirror", "startup", "scaler", "buffer_vref", "buffer_vptat", "enable")
 
 OWN_BENCHES = {
     "output_impedance": "benches/envelope/output_impedance.sp",
@@ -608,7 +608,8 @@ def table_lines(data):
         for corner, entry in part["corners"].items():
             value = "failed" if "failed" in entry else f"{entry['total_ua']:.2f} uA total"
             detail = "" if "failed" in entry else " ".join(
-                f"{name} {entry[f'{name}_ua']:.2f}" for name in ("core_loop", *BLOCKS))
+                f"{name} {entry[f'{name}_ua']:.2f}" for name in ("core_loop", *BLOCKS)
+                if f"{name}_ua" in entry)
             add("supply current by block", corner, value, detail, entry["run"]["level"])
     failures = [item for part in data.values() if isinstance(part, dict)
                 for item in part.get("failures", [])]
@@ -753,11 +754,13 @@ def envelope_section(data):
         for corner, entry in part["corners"].items():
             names = ["amp", "mirror", "core_loop", *BLOCKS[2:], "total"]
             cells = ["failed"] * len(names) if "failed" in entry else \
-                [f"{entry[f'{name}_ua']:.2f}" for name in names]
+                [f"{entry[f'{name}_ua']:.2f}" if f"{name}_ua" in entry else "not run"
+                 for name in names]
             rows.append([corner, *cells, level_text(entry["run"]["level"]), cite(entry["run"])])
-        lines += list_table([10, 8, 8, 8, 8, 8, 8, 8, 8, 16, 14],
+        lines += list_table([10, 8, 8, 8, 8, 8, 8, 8, 8, 8, 16, 14],
                             ["Corner", "Error amplifier", "PTAT mirror", "Core loop", "Start-up",
-                             "Scaler", "VREF buffer", "VPTAT buffer", "Total", "Level", "Run"],
+                             "Scaler", "VREF buffer", "VPTAT buffer", "Enable", "Total", "Level",
+                             "Run"],
                             rows)
 
     lines += ["Runs", "~~~~", ""]

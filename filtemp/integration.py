@@ -1,7 +1,8 @@
 """Operating point of the macro as an SoC's top-level simulation would find it.
 
-Each deck holds the kit's corner libraries, every file of blocks/ and one instance of the
-macro under another name, with a 4 pF capacitor of the kit on each output for the ADC's
+Each deck holds the kit's corner libraries, every analog block of blocks/, the ready
+logic's gate netlist from the flow, and one instance of the macro under another name, with
+en tied to dvdd, clk at 0 V and a 4 pF capacitor of the kit on each output for the ADC's
 input. It keeps ngspice's defaults, apart from one thread and the project's solver shunt
 (rshunt), and has no hints. At 125 C each corner runs again from hints on every net of
 the macro, taken from the converged state and moved by +1 mV and by -1 mV.
@@ -16,11 +17,12 @@ from pathlib import Path
 
 from filtemp.post import in_working_state
 from filtemp.run import ROOT, run_cases
-from filtemp.spice import CORNERS, kit_header, write_spiceinit
+from filtemp.spice import CORNERS, LOGIC_SUPPLY, kit_header, write_spiceinit
 
 TEMPERATURES = (-40, 27, 125)
 SHIFTS_V = (0.001, -0.001)
 INSTANCE = "xsensor"
+GATES = ROOT / "build" / "ctrl" / "filtemp_ctrl.sp"
 # What ngspice prints on each route to the operating point
 ROUTES = [("Transient op started", "transient fallback (refused)"),
           ("source stepping completed", "source stepping, then Newton"),
@@ -29,15 +31,18 @@ ROUTES = [("Transient op started", "transient fallback (refused)"),
 
 def deck(process, vdd, temperature, hints=""):
     """Return the top-level deck of one corner and temperature."""
-    blocks = "\n".join(f".include {path}" for path in sorted((ROOT / "blocks").glob("*.sp")))
+    blocks = "\n".join(f".include {path}" for path in sorted((ROOT / "blocks").glob("*.sp"))
+                       if path.name != "ctrl_cosim.sp")
     return f"""filtemp in a top-level simulation
 {kit_header(process)}
 {blocks}
+.include {GATES}
 .option rshunt=1e12
 .temp {temperature}
 
 vsupply avdd 0 {vdd}
-{INSTANCE} avdd 0 adc_vref adc_vptat filtemp
+vlogic dvdd 0 {LOGIC_SUPPLY[process]}
+{INSTANCE} avdd dvdd 0 dvdd 0 ready adc_vref adc_vptat filtemp
 xcvref adc_vref 0 cap_cmim w=51.6u l=51.6u
 xcvptat adc_vptat 0 cap_cmim w=51.6u l=51.6u
 {hints}

@@ -27,7 +27,7 @@ import numpy as np
 from filtemp.measure import MeasurementError, parse_number, read_points
 from filtemp.model import GRID_C, Core, Model, reading_noise
 from filtemp.post import check_log, in_working_state, load_constants, load_second_order
-from filtemp.spice import read_table, write_spiceinit
+from filtemp.spice import project_text, read_table, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -52,7 +52,7 @@ def check_detours(name, log):
 
 def run_deck(folder, name, text, check=check_detours):
     """Run one deck in the folder; return its log, refusing a failed or detoured run."""
-    (folder / f"{name}.sp").write_text(text.replace("$ROOT", str(ROOT)))
+    (folder / f"{name}.sp").write_text(project_text(text, ROOT))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     log = result.stdout

@@ -16,6 +16,10 @@ POINT_FIELDS = ["temp", "vref", "vptat", *SETTLING]
 # ngspice goes on after each of these, so a figure can come from another state than the one
 # meant. gmin and source stepping each end in Newton on the whole circuit, so they count.
 SOLVER_DETOURS = ["Nodeset on non-existent node", "Transient op started"]
+# End of track within each 1 us period
+SAMPLE_OFFSET_US = 0.4985
+# A held line sits within this of its rail in power-down
+HELD_V = 0.1
 
 
 def load_constants(path=CONSTANTS):
@@ -181,10 +185,89 @@ def startup_offset_figures(text, ramp_last=26, dead_last=20, vptat_tolerance=0.0
     return {"settle_us": max(times)}
 
 
+def wake_figures(text, gain, offset, still_c=0.02, tail=5, period_us=1.0):
+    """Return the time from en to ready and the first reading after ready against the end.
+
+    The first reading is the end of track after ready last rises, which is after the supply
+    dip or the last rise of en in a run that has one. The settled value is the mean of the last samples, which must
+    lie within still_c of each other, or the run reads 999 C as an end that has not settled.
+    """
+    edges = read_points(text, "edge", ["en", "run", "good", "good_lv", "ready", "en_last",
+                                       "ready_last"])
+    if len(edges) != 1:
+        raise MeasurementError(f"{len(edges)} edge lines, expected one")
+    edge = edges[0]
+    samples = {int(row["time_us"]): reading(row["vptat"] / row["vref"], gain, offset)
+               for row in read_points(text, "sample", ["time_us", "vref", "vptat"])}
+    periods = sorted(samples)
+    if periods != list(range(len(periods))):
+        raise MeasurementError(f"samples missing between 0 and {periods[-1]} us")
+    figures = {}
+    ready_at = edge["ready_last"] * 1e6
+    if edge["en_last"] > edge["en"]:
+        figures["last_wake_us"] = (edge["ready_last"] - edge["en_last"]) * 1e6
+    if "dip:" in text:
+        dips = read_points(text, "dip", ["start", "fall", "again"])
+        if len(dips) != 1:
+            raise MeasurementError(f"{len(dips)} dip lines, expected one")
+        dip = dips[0]
+        if not edge["ready"] < dip["start"] < dip["fall"] < dip["again"]:
+            raise MeasurementError(f"ready was not up before the dip, or fell outside it: {dip}")
+        figures["dip_ready_fall_periods"] = (dip["fall"] - dip["start"]) * 1e6 / period_us
+        figures["dip_ready_again_us"] = (dip["again"] - dip["start"]) * 1e6
+    after = [k for k in periods if k + SAMPLE_OFFSET_US > ready_at]
+    if len(after) < tail + 1:
+        raise MeasurementError(f"{len(after)} samples after ready at {ready_at:.3f} us, "
+                               f"expected at least {tail + 1}")
+    end = [samples[k] for k in periods[-tail:]]
+    if max(end) - min(end) > still_c:
+        first_error = 999.0
+    else:
+        first_error = abs(samples[after[0]] - sum(end) / tail)
+    return {"ready_us": (edge["ready"] - edge["en"]) * 1e6,
+            "run_us": (edge["run"] - edge["en"]) * 1e6,
+            "good_us": (edge["good"] - edge["en"]) * 1e6,
+            "good_to_ready_us": (edge["ready"] - edge["good_lv"]) * 1e6,
+            **figures, "first_reading_c": first_error}
+
+
+def powerdown_figures(text):
+    """Return the vdd current after en falls or dvdd falls while running.
+
+    The run fails unless run has fallen and every held line sits at its rail.
+    """
+    rows = read_points(text, "powerdown", ["case", "idd_na", "idd_3us_ua", "run", "pg", "pc",
+                                           "nbias", "stage1_vref", "stage1_vptat", "vref",
+                                           "vptat"])
+    if len(rows) != 1:
+        raise MeasurementError(f"{len(rows)} power-down lines, expected one")
+    row = rows[0]
+    low = [name for name in ("run", "nbias", "vref", "vptat") if row[name] > HELD_V]
+    supply = max(row["pg"], row["pc"])
+    high = [name for name in ("pg", "pc", "stage1_vref", "stage1_vptat")
+            if row[name] < supply - HELD_V]
+    if low or high:
+        raise MeasurementError(f"power-down leaves {', '.join(low + high)} off its rail")
+    return {"idd_ua": row["idd_na"] * 1e-3, "idd_3us_ua": row["idd_3us_ua"]}
+
+
+def ramp_figures(text):
+    """Return the outputs' peak during the ramp with en low, and the current after it."""
+    rows = read_points(text, "ramp", ["case", "vref_peak", "vptat_peak", "run_peak", "idd_na",
+                                      "vref_end", "vptat_end"])
+    if len(rows) != 1:
+        raise MeasurementError(f"{len(rows)} ramp lines, expected one")
+    row = rows[0]
+    return {"outputs_peak_v": max(row["vref_peak"], row["vptat_peak"]),
+            "vref_peak_v": row["vref_peak"], "vptat_peak_v": row["vptat_peak"],
+            "vref_end_v": row["vref_end"], "vptat_end_v": row["vptat_end"],
+            "run_peak_v": row["run_peak"], "idd_ua": row["idd_na"] * 1e-3}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["reading", "offset", "startup", "startup_offset",
-                                          "headroom", "check"])
+                                          "headroom", "check", "wake", "powerdown", "ramp"])
     parser.add_argument("--log", help="ngspice output (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--table", action="store_true", help="also print the reading table")
     args = parser.parse_args()
@@ -210,6 +293,13 @@ def main():
             figures = offset_figures(text, *load_constants())
         elif args.bench == "startup":
             figures = startup_figures(text)
+        elif args.bench == "wake":
+            figures = wake_figures(text, *load_constants())
+        elif args.bench == "powerdown":
+            working_state(text)
+            figures = powerdown_figures(text)
+        elif args.bench == "ramp":
+            figures = ramp_figures(text)
         else:
             figures = startup_offset_figures(text)
     except (OSError, MeasurementError, KeyError, ValueError) as error:

@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from filtemp.spice import CORNERS, CROSSINGS, kit_header, write_spiceinit
+from filtemp.spice import CORNERS, CROSSINGS, kit_header, project_text, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "filtemp.toml"
@@ -35,9 +35,9 @@ def prepare(deck, corner="tt", temperature=None, vdd=None, blocks=False, folder=
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
 
-    title, _, body = deck.read_text().replace("$ROOT", str(ROOT)).partition("\n")
+    title, _, body = project_text(deck.read_text(), ROOT).partition("\n")
     included = [f".include {path}" for path in sorted((ROOT / "blocks").glob("*.sp"))
-                if path.name != "filtemp.sp"] if blocks else []
+                if path.name not in ("filtemp.sp", "ctrl_cosim.sp")] if blocks else []
     text = "\n".join([title, kit_header(process), f".temp {temperature}", f".param vdd={vdd}",
                       *([spice_options()] if blocks else []), *included, body])
     (folder / "run.sp").write_text(text)

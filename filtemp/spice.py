@@ -1,6 +1,7 @@
 """Kit set-up for the project's own ngspice runs and reading of their output."""
 
 import os
+import re
 from pathlib import Path
 
 MODELS = "libs.tech/ngspice/models"
@@ -11,6 +12,9 @@ CORNER_LIBS = {
     "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", "hbt_bcs"),
     "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", "hbt_wcs"),
 }
+
+# The logic supply of each process corner, low with the slow MOS and high with the fast
+LOGIC_SUPPLY = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "ss_bcs": 1.08, "ff_wcs": 1.32}
 
 # Same corners as the locked limits: process, supply, temperature
 CORNERS = {
@@ -37,15 +41,32 @@ def kit_root():
 
 
 def kit_header(process):
-    """Return the .lib lines of one process corner."""
+    """Return the .lib lines of one process corner and its logic supply."""
     models = kit_root() / MODELS
     mos, res, cap, hbt = CORNER_LIBS[process]
     return "\n".join([
+        f".lib {models}/cornerMOSlv.lib {mos}",
         f".lib {models}/cornerMOShv.lib {mos}",
         f".lib {models}/cornerRES.lib {res}",
         f".lib {models}/cornerCAP.lib {cap}",
         f".lib {models}/cornerHBT.lib {hbt}",
+        f".param dvdd={LOGIC_SUPPLY[process]}",
     ])
+
+
+def project_text(text, root):
+    """Return deck text with $ROOT replaced, inlining each included file that names $ROOT.
+
+    ngspice reads an included file as it is, so a path under $ROOT inside it (the co-simulated
+    logic's compiled RTL) must be replaced before the run.
+    """
+    def inline(match):
+        included = Path(match.group(1).replace("$ROOT", str(root)))
+        body = included.read_text()
+        return project_text(body, root) if "$ROOT" in body else f".include {included}"
+
+    return re.sub(r"^\.include\s+(\$ROOT/\S+)\s*$", inline, text, flags=re.M | re.I).replace(
+        "$ROOT", str(root))
 
 
 def write_spiceinit(folder):

@@ -165,15 +165,15 @@ def current_log(values, total):
 
 
 def test_block_currents_add_up_to_the_total():
-    values = [26.0, 15.5, 0.1, 7.5, 35.0, 33.0]
-    figures = block_currents(current_log(values, 117.1))
+    values = [26.0, 15.5, 1.2, 7.5, 35.0, 33.0, 2.0]
+    figures = block_currents(current_log(values, 120.2))
     assert figures["core_loop_ua"] == pytest.approx(41.5)
-    assert figures["buffer_vptat_ua"] == 33.0 and figures["total_ua"] == 117.1
+    assert figures["buffer_vptat_ua"] == 33.0 and figures["total_ua"] == 120.2
 
 
 @pytest.mark.parametrize("values, total", [
-    ([26.0, 15.5, 0.1, 7.5, 35.0, 33.0], 234.2),
-    ([26.0, 15.5, 0.1, 7.5, 35.0, -33.0], 51.1),
+    ([26.0, 15.5, 1.2, 7.5, 35.0, 33.0, 2.0], 240.4),
+    ([26.0, 15.5, 1.2, 7.5, 35.0, -33.0, 2.0], 54.2),
 ])
 def test_block_currents_refuse_a_sum_off_the_total_or_a_returned_current(values, total):
     with pytest.raises(MeasurementError):
@@ -181,7 +181,7 @@ def test_block_currents_refuse_a_sum_off_the_total_or_a_returned_current(values,
 
 
 def test_block_currents_refuse_a_missing_block():
-    text = current_log([26.0, 15.5, 0.1, 7.5, 35.0, 33.0], 117.1)
+    text = current_log([26.0, 15.5, 1.2, 7.5, 35.0, 33.0, 2.0], 120.2)
     with pytest.raises(MeasurementError):
         block_currents(text.replace("idd_scaler_ua", "idd_other_ua"))
 

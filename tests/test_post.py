@@ -3,8 +3,9 @@
 import pytest
 
 from filtemp.measure import MeasurementError, second_order_constants
-from filtemp.post import (check_log, headroom_figures, offset_figures, reading_figures,
-                          startup_figures, startup_offset_figures, working_state)
+from filtemp.post import (check_log, headroom_figures, offset_figures, powerdown_figures,
+                          ramp_figures, reading_figures, startup_figures, startup_offset_figures,
+                          wake_figures, working_state)
 
 KELVIN = 273.15
 # A second-order reading whose C is zero reads like the linear one
@@ -246,3 +247,71 @@ def test_headroom_fails_on_a_device_left_unread():
         headroom_figures(headroom_log([("xamp.xmsa", "0.21")], listed=2))
     with pytest.raises(MeasurementError):
         headroom_figures("margin: device=xamp.xmsa margin_v=0.2\n")
+
+
+def wake_log(ready_us=20.2, settle=None, dip=None, periods=40):
+    """Return a wake run's edges and samples, VPTAT short of its end by settle(k)."""
+    last = dip[2] if dip else ready_us
+    lines = [f"edge: en=2.0e-06 run=2.002e-06 good=5.4e-06 good_lv=5.5e-06 ready={ready_us}e-06 "
+             f"en_last=2.0e-06 ready_last={last}e-06"]
+    if dip:
+        lines.append(f"dip: start={dip[0]}e-06 fall={dip[1]}e-06 again={dip[2]}e-06")
+    for k in range(periods):
+        vptat = 0.688 * (1 - (settle(k) if settle else 0.0))
+        lines.append(f"sample: time_us={k} vref=1.1792 vptat={vptat:.9f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_wake_reads_ready_time_and_the_first_reading_after_ready():
+    # Shortfall of 1e-4 at the first end of track after ready, 20.5 us
+    figures = wake_figures(wake_log(settle=lambda k: 1e-4 if k == 20 else 0.0), 488.77, -258.17)
+    assert figures["ready_us"] == pytest.approx(18.2)
+    assert figures["first_reading_c"] == pytest.approx(488.77 * 0.688e-4 / 1.1792, rel=1e-6)
+
+
+def test_wake_with_an_end_still_moving_reads_999():
+    figures = wake_figures(wake_log(settle=lambda k: 1e-3 * (k - 30) if k > 30 else 0.0),
+                           488.77, -258.17)
+    assert figures["first_reading_c"] == 999.0
+
+
+def test_wake_dip_counts_periods_from_the_dip_and_reads_after_ready_again():
+    text = wake_log(dip=(25.0, 27.3, 31.1), settle=lambda k: 2e-4 if k in (22, 31) else 0.0)
+    figures = wake_figures(text, 488.77, -258.17)
+    assert figures["dip_ready_fall_periods"] == pytest.approx(2.3)
+    assert figures["first_reading_c"] == pytest.approx(488.77 * 1.376e-4 / 1.1792, rel=1e-3)
+
+
+def test_wake_dip_without_ready_before_it_fails():
+    with pytest.raises(MeasurementError):
+        wake_figures(wake_log(ready_us=26.0, dip=(25.0, 27.3, 31.1)), 488.77, -258.17)
+
+
+def test_wake_with_too_few_samples_after_ready_fails():
+    with pytest.raises(MeasurementError):
+        wake_figures(wake_log(ready_us=36.0), 488.77, -258.17)
+
+
+def powerdown_log(**changes):
+    held = {"case": 0, "idd_na": 9.5, "idd_3us_ua": 0.7, "run": 0.0, "pg": 3.3, "pc": 3.3,
+            "nbias": 0.0, "stage1_vref": 3.3, "stage1_vptat": 3.3, "vref": 0.0, "vptat": 0.0}
+    held.update(changes)
+    return "powerdown: " + " ".join(f"{key}={value}" for key, value in held.items()) + "\n"
+
+
+def test_powerdown_reads_the_current_in_microamps():
+    assert powerdown_figures(powerdown_log())["idd_ua"] == pytest.approx(0.0095)
+
+
+@pytest.mark.parametrize("line", [{"stage1_vref": 2.1}, {"run": 3.3}, {"vptat": 0.4},
+                                  {"pg": 2.5}, {"nbias": 0.6}])
+def test_powerdown_with_a_line_off_its_rail_fails(line):
+    with pytest.raises(MeasurementError):
+        powerdown_figures(powerdown_log(**line))
+
+
+def test_ramp_takes_the_higher_output():
+    text = ("ramp: case=1 vref_peak=0.05 vptat_peak=0.08 run_peak=0.1 idd_na=2.0 "
+            "vref_end=0.0 vptat_end=0.0\n")
+    figures = ramp_figures(text)
+    assert figures["outputs_peak_v"] == 0.08 and figures["idd_ua"] == pytest.approx(0.002)

@@ -20,8 +20,8 @@ cref_in ref_in 0 0.2p
 cptat_in ptat_in 0 0.2p
 
 * buffers and their sampling loads
-xref supply_ref 0 ref_in ref_out nbias filtemp_buffer
-xptat supply_ptat 0 ptat_in ptat_out nbias filtemp_buffer
+xref supply_ref 0 ref_in ref_out nbias supply_ref filtemp_buffer
+xptat supply_ptat 0 ptat_in ptat_out nbias supply_ptat filtemp_buffer
 xref_load ref_out ref_sample supply_load 0 adc_load
 xptat_load ptat_out ptat_sample supply_load 0 adc_load
 

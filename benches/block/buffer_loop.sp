@@ -21,8 +21,8 @@ cptat_in ptat_in 0 0.2p
 * inject in series between each output and its inverting input
 vref_inject ref_return ref_out dc 0 ac 1
 vptat_inject ptat_return ptat_out dc 0 ac 1
-xref supply 0 ref_in ref_return ref_out nbias filtemp_buffer_core
-xptat supply 0 ptat_in ptat_return ptat_out nbias filtemp_buffer_core
+xref supply 0 ref_in ref_return ref_out nbias supply filtemp_buffer_core
+xptat supply 0 ptat_in ptat_return ptat_out nbias supply filtemp_buffer_core
 
 * the load clock is high at the operating point, so the track switch is closed
 xref_load ref_out ref_sample supply_load 0 adc_load

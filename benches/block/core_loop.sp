@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 xcore vref_core ptat_core tail da db 0 filtemp_core
 xamp vdd 0 tail da db pg pc nbias sense filtemp_amp
 xmirror vdd pg pc vref_core ptat_core filtemp_mirror
-xstartup vdd 0 pg sense filtemp_startup
+xstartup vdd 0 pg sense vdd 0 startup_good filtemp_startup
 .nodeset v(pg)={vdd-1.55} v(vref_core)=1.05 v(ptat_core)=0.7 v(xamp.na)={vdd-0.76} v(xamp.mirror)={vdd-1.0} v(xamp.cascode)=1.1 v(xamp.sink)=0.88 v(pc)=1.4 v(tail)=1.3 v(xcore.a)=0.63 v(xcore.b)=0.63 v(xcore.c)=0.57 v(da)=0.45 v(db)=0.45 v(nbias)=0.75
 .option method=gear reltol=1e-4
 

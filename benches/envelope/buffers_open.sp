@@ -7,17 +7,18 @@
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp vdd vss tail da db pg pc nbias sense filtemp_amp
 xmirror vdd pg pc vref_core ptat_core filtemp_mirror
-xstartup vdd vss pg sense filtemp_startup
+xstartup vdd vss pg sense vdd vss startup_good filtemp_startup
 xscaler vdd vss vref_core vref_scaled nbias filtemp_scaler
 
-xbuffer_vref vdd vss vref_scaled vref_buffer_load vref_buffer_drive nbias filtemp_buffer_core
+xbuffer_vref vdd vss vref_scaled vref_buffer_load vref_buffer_drive nbias vdd filtemp_buffer_core
 vinj_vref_buffer vref_buffer_load vref_buffer_drive dc 0 ac 0
 iinj_vref_buffer vss vref_buffer_load dc 0 ac 0
 vlink_vref vref_buffer_drive vref dc 0
-xbuffer_vptat vdd vss ptat_core vptat_buffer_load vptat_buffer_drive nbias filtemp_buffer_core
+xbuffer_vptat vdd vss ptat_core vptat_buffer_load vptat_buffer_drive nbias vdd filtemp_buffer_core
 vinj_vptat_buffer vptat_buffer_load vptat_buffer_drive dc 0 ac 0
 iinj_vptat_buffer vss vptat_buffer_load dc 0 ac 0
 vlink_vptat vptat_buffer_drive vptat dc 0
 
-xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat filtemp_wiring
+xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat vdd vss
++ startup_good vss filtemp_wiring
 .ends filtemp_buffers_open

@@ -1,11 +1,14 @@
 filtemp output impedance of both buffers with the track switch closed
 .include $ROOT/blocks/filtemp.sp
+.include $ROOT/build/ctrl/filtemp_ctrl.sp
+.include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 
 * The operating point has the track switch closed, so the 4 pF loads each buffer
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
-xdut vdd 0 vref vptat filtemp
+xdut vdd dvdd 0 en clk ready vref vptat filtemp
+xsoc dvdd en clk ready 0 soc_pins
 xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 

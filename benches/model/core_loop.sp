@@ -10,7 +10,7 @@ filtemp model: operating points of the core loop
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp vdd vss tail da db pg pc nbias sense filtemp_amp
 xmirror vdd pg pc vref_core ptat_core filtemp_mirror
-xstartup vdd vss pg sense filtemp_startup
+xstartup vdd vss pg sense vdd vss startup_good filtemp_startup
 .ends core_loop
 
 vdd vdd 0 {vdd}

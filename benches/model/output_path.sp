@@ -21,8 +21,8 @@ xcreservoir_ptat ptat_core 0 cap_cmim w=82u l=82u
 vnbias nbias 0 {vin_nbias}
 
 xscaler vdd 0 vref_core vref_scaled nbias filtemp_scaler
-xbuffer_vref vdd 0 vref_scaled vref nbias filtemp_buffer
-xbuffer_vptat vdd 0 ptat_core vptat nbias filtemp_buffer
+xbuffer_vref vdd 0 vref_scaled vref nbias vdd filtemp_buffer
+xbuffer_vptat vdd 0 ptat_core vptat nbias vdd filtemp_buffer
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 .save v(sample_vref) v(sample_vptat) v(vref) v(vptat) v(vref_scaled) v(vref_core) v(ptat_core)

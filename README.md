@@ -5,8 +5,10 @@ housekeeping ADC two buffered outputs, a PTAT voltage (VPTAT) and a reference ne
 1.2 V (VREF). The ADC takes their ratio r = VPTAT/VREF and the SoC reads the
 temperature as T = A·r + B, or as T = A2·r + B2 + C·(r − r27)² in the second-order reading,
 with a one-point offset trim at 27 C applied to B or B2. The
-macro runs from one supply of 3.0 to 3.6 V over -40 to 125 C and uses sg13_hv MOS,
-npn13G2, rppd and cap_cmim only.
+macro runs from one analog supply of 3.0 to 3.6 V over -40 to 125 C and uses sg13_hv MOS,
+npn13G2, rppd and cap_cmim. An enable input powers it down, and a ready output tells the SoC
+when a reading can be used; the ready logic runs on the SoC's 1.2 V supply (dvdd) in the
+kit's standard cells, placed and routed by the kit's OpenROAD flow.
 
 ```
       vdd ──┬─────────────┬──────────────────┬────────────────┬───────────────┐
@@ -33,12 +35,29 @@ The core's zero-TC voltage is about 1.05 V on this kit, so a regulated scaler li
 it by 1.125 before the unity VREF buffer. Each buffer drives the ADC's sampling
 input, a 4 pF capacitor tracked for the first half of each 1 us period.
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | 3.0 to 3.6 V |
-| vss | ground | |
-| vref | output | reference, about 1.18 V |
-| vptat | output | PTAT voltage, about 0.53 V at -40 C to 0.93 V at 125 C |
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| dvdd | supply | 1.08 to 1.32 V | the SoC's core supply, for the ready logic and the level shifters' low side |
+| vss | ground | | shared by both supplies |
+| en | input | dvdd | 1 runs the macro, 0 powers it down; asynchronous, needs no clock |
+| clk | input | dvdd | the ADC's sampling clock, 1 MHz; times the ready count only |
+| ready | output | dvdd | 1 once the reading is within 0.1 C of its settled value |
+| vref | output | analog | reference, about 1.18 V; at vss while en is low |
+| vptat | output | analog | PTAT voltage, about 0.53 V at -40 C to 0.93 V at 125 C; at vss while en is low |
+
+en reaches the analog side through the enable block (`blocks/enable.sp`), an sg13_hv
+level shifter with no register, so the analog state is a function of the pins alone.
+While en is low, or dvdd is absent, the enable block holds pg and pc at vdd, nbias and both
+outputs at vss, the start-up is off and each buffer's output gate is held at vdd, and only
+leakage flows. When en rises, the core starts from its zero-current state through the
+start-up. good rises once the core's current passes about two thirds of its running value
+and vdd is above 2.83 V (the start-up's second comparison and the enable block's supply
+monitor). The ready logic (`rtl/filtemp_ctrl.sv`) passes good through two flip-flops on clk
+and raises ready 16 clk periods later. A dip that halves the core current or takes vdd
+below 2.83 V clears ready within three clk periods, and the count starts again when good
+returns. en falling clears every register at once. ready's value in a DC operating point
+is arbitrary, because the registers settle anywhere there.
 
 ## Results
 
@@ -142,9 +161,11 @@ Verilog views.
 
 ## Set-up
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under
-`$PDK_ROOT`, Magic, Netgen and KLayout, Python 3.11 with its `venv` module, and the
-sign-off command `signoff`, which judges every row against the specification's limits.
+The project needs these tools on the machine: ngspice 45 (with its Icarus co-simulation
+library) and the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout, Icarus Verilog,
+Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11
+with its `venv` module, and the sign-off command `signoff`, which judges every row against
+the specification's limits.
 Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is listed in `signoff/pending`. Every make target builds its own Python
 environment in `build/venv` from `requirements.txt` on first use.
