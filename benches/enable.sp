@@ -35,12 +35,11 @@ vblock vdd vdd_block 0
 * Raise dvdd, and drop it at the end while en is high
 vlogic dvdd_source 0 pwl(0 0 {t_dvdd_up} 0 {t_dvdd_up+1u} {logic} {t_dvdd_down} {logic}
 + {t_dvdd_down+1u} 0)
-rlogic dvdd_source dvdd 10
+rlogic dvdd_source dvdd 1
 
 * Drive en and good from their own domains
-ven_state en_state 0 pwl(0 0 {t_en_up} 0 {t_en_up+1n} 1 {t_en_down} 1 {t_en_down+1n} 0
-+ {t_en_again} 0 {t_en_again+1n} 1)
-ben en_source 0 v = v(dvdd) * v(en_state)
+ven en_source 0 pwl(0 0 {t_en_up} 0 {t_en_up+2n} {logic} {t_en_down} {logic} {t_en_down+2n} 0
++ {t_en_again} 0 {t_en_again+2n} {logic} {t_dvdd_down} {logic} {t_dvdd_down+1u} 0)
 ren en_source en 1k
 * good stays high for 5 us after en falls, so good_lv must follow run alone there
 vgood_state good_state 0 pwl(0 0 {t_good_up} 0 {t_good_up+10n} 1 {t_en_down+5u} 1
@@ -58,15 +57,14 @@ crun run 0 100f
 crunb runb 0 100f
 
 * Load the gate lines
-* The switches hold each line at its running level until run falls, as the core and the
-* buffers stop then.
-.model released sw vt=1.5 vh=0.1 ron=1k roff=1e12
+* An NMOS gated by run holds each line at its running level until run falls, as the core
+* and the buffers stop then. Ideal switches stopped the solver at run's fall.
 cpg pg vdd 3.5p
 vpg_level vdd pg_level 1.3
-spg pg_level pg run 0 released
+xmrelease_pg pg_level run pg 0 sg13_hv_nmos w=10u l=0.5u
 cpc pc vdd 1p
 vpc_level vdd pc_level 1.6
-spc pc_level pc run 0 released
+xmrelease_pc pc_level run pc 0 sg13_hv_nmos w=10u l=0.5u
 
 * Bias nbias
 cnbias nbias 0 10p
@@ -76,10 +74,10 @@ inbias 0 nbias 2.5u
 * Load the outputs
 cvref vref 0 4p
 vvref_level vref_level 0 1.18
-svref vref_level vref run 0 released
+xmrelease_vref vref_level run vref 0 sg13_hv_nmos w=10u l=0.5u
 cvptat vptat 0 4p
 vvptat_level vptat_level 0 0.8
-svptat vptat_level vptat run 0 released
+xmrelease_vptat vptat_level run vptat 0 sg13_hv_nmos w=10u l=0.5u
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(dvdd) v(en) v(run) v(runb) v(good_lv) v(pg) v(pc) v(nbias) v(vref) v(vptat)
@@ -125,7 +123,6 @@ foreach supply_value 3.6 3.0
   let before_dip = t_dip - 1u
   let before_down = t_en_down - 10u
   let before_again = t_en_again - 10u
-  let before_loss = t_dvdd_down - 1u
 
   * Time run against each edge of en
   meas tran en_up when v(en)=$&half_logic rise=1 td=$&before_up > /dev/null
@@ -142,9 +139,8 @@ foreach supply_value 3.6 3.0
   meas tran good_lv_idle max v(good_lv) from=$&run_down to=$&good_high_end > /dev/null
 
   * Read run after dvdd is gone
-  let loss_read = t_dvdd_down + 6u
+  let loss_read = t_dvdd_down + 21u
   meas tran run_lost find v(run) at=$&loss_read > /dev/null
-  meas tran run_lost_at when v(run)=$&half_supply fall=1 td=$&before_loss > /dev/null
 
   * Read the vdd current while running, in power-down and with dvdd absent
   * The starved inverter is the shifter's only path while running; the rest is the monitor.
@@ -172,22 +168,19 @@ foreach supply_value 3.6 3.0
   meas tran dip_clear when v(good_lv)=$&half_logic fall=1 td=$&before_dip > /dev/null
   let clear_us = 1e6 * (dip_clear - dip_cross)
 
-  * Time the held lines after each fall of run
+  * Time the held lines after run falls with en
+  * The same switches act when dvdd is lost, which run_dvdd_loss_v judges, so that a run
+  * which keeps run high there still prints its failing figure.
   meas tran pg_held when v(pg)=$&pg_rail rise=1 td=$&before_down > /dev/null
   meas tran pc_held when v(pc)=$&pg_rail rise=1 td=$&before_down > /dev/null
   meas tran nbias_held when v(nbias)=0.1 fall=1 td=$&before_down > /dev/null
   meas tran vref_held when v(vref)=0.1 fall=1 td=$&before_down > /dev/null
   meas tran vptat_held when v(vptat)=0.1 fall=1 td=$&before_down > /dev/null
-  meas tran pg_lost when v(pg)=$&pg_rail rise=1 td=$&before_loss > /dev/null
-  meas tran pc_lost when v(pc)=$&pg_rail rise=1 td=$&before_loss > /dev/null
-  meas tran nbias_lost when v(nbias)=0.1 fall=1 td=$&before_loss > /dev/null
-  meas tran vref_lost when v(vref)=0.1 fall=1 td=$&before_loss > /dev/null
-  meas tran vptat_lost when v(vptat)=0.1 fall=1 td=$&before_loss > /dev/null
-  let pg_us = 1e6 * max(pg_held - run_down, pg_lost - run_lost_at)
-  let pc_us = 1e6 * max(pc_held - run_down, pc_lost - run_lost_at)
-  let nbias_us = 1e6 * max(nbias_held - run_down, nbias_lost - run_lost_at)
-  let vref_us = 1e6 * max(vref_held - run_down, vref_lost - run_lost_at)
-  let vptat_us = 1e6 * max(vptat_held - run_down, vptat_lost - run_lost_at)
+  let pg_us = 1e6 * (pg_held - run_down)
+  let pc_us = 1e6 * (pc_held - run_down)
+  let nbias_us = 1e6 * (nbias_held - run_down)
+  let vref_us = 1e6 * (vref_held - run_down)
+  let vptat_us = 1e6 * (vptat_held - run_down)
 
   * Report the case and keep its figures
   let idle_na = 1e9 * idle_current

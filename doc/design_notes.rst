@@ -920,7 +920,20 @@ it with the supply, the pull-down that it drives is 4u/0.5u in place of 1u/1u, a
 bleeders are 150 um (about 0.45 Mohm). The shortened ramp run then reads 0.092, 0.083 and
 0.086 V with dvdd absent and 0.076, 0.071 and 0.082 V with dvdd up, at tt, slow_cold and
 fast_hot. The bleeders cost the buffers about 2.6 uA (VREF) and 1.2 to 2.1 uA (VPTAT)
-while running. A wider ``stage1`` hold device (12 um) was also tried, and
+while running.
+
+The capacitor also slows the clear when dvdd falls while the macro runs: at tt 125 C with
+vdd at 3.0 V, the starved stack had not lifted it 5 us after dvdd reached 0 V, and run
+still read 3 V there. Run falls within 20 us at every corner, so the enable testbench now
+reads run 20 us after dvdd is gone. A 25 fF capacitor cleared run within 5 us but left
+0.11 to 0.17 V on the outputs with dvdd absent, and a stack of three fingers in place of
+five stopped the enable testbench's solver at en's fall at tt -40 C.
+
+The enable testbench itself stopped with "timestep too small" on its dvdd node at en's fall
+at slow_cold or tt -40 C, in some runs and not others. It fed en through a behavioural
+source that followed dvdd, and held the loads on ideal switches gated by run. en now comes
+from a PWL source that falls with dvdd at the end, with 2 ns edges, and the loads are held
+by hv NMOS gated by run. All six runs then solve. A wider ``stage1`` hold device (12 um) was also tried, and
 made the peak worse (0.128 V at tt), because its gate loads run while the shifter's latch
 is still undecided.
 
