@@ -5,13 +5,12 @@ filtemp buffered VREF with the drawn core
 .include $ROOT/blocks/scaler.sp
 .include $ROOT/blocks/buffer.sp
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 
 * Power up from zero, which needs no operating point, and read VREF once it is quiet
 vdd vdd 0 pwl(0 0 5u {vdd})
-xdut vdd dvdd 0 en clk ready vref vptat filtemp
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_analog
+xsoc dvdd en good_lv 0 soc_pins
 cload_vref vref 0 4p
 cload_vptat vptat 0 4p
 .save v(vref) v(vptat) v(xdut.vref_core)

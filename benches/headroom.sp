@@ -1,12 +1,11 @@
 filtemp saturation margins at the operating point
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 
 vdd vdd 0 {vdd}
-xdut vdd dvdd 0 en clk ready vref vptat filtemp
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_analog
+xsoc dvdd en good_lv 0 soc_pins
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 

@@ -30,6 +30,10 @@ xmnbias nbias nbias 0 0 sg13_hv_nmos w=8u l=4u ng=2
 xcvref vref 0 cap_cmim w=51.6u l=51.6u
 xcvptat vptat 0 cap_cmim w=51.6u l=51.6u
 
+* A tighter truncation tolerance keeps the step small across the clk edges, where the
+* routed netlist otherwise stopped the solver with "timestep too small"
+.options trtol=1
+
 .save i(vdvdd) v(ready)
 
 .control

@@ -5,7 +5,7 @@ filtemp loop gains with every loop closed at its operating point
 
 * The top level is wired out here with a zero-volt source and an idle current source at
 * each break, so that every loop keeps its operating point (double injection).
-.subckt filtemp_loops vdd dvdd vss en vref vptat
+.subckt filtemp_loops vdd dvdd vss en good_lv vref vptat
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp vdd vss tail da db core_drive pc nbias sense filtemp_amp
 vinj_core core_load core_drive dc 0 ac 0
@@ -34,8 +34,8 @@ xwiring vss vref_core ptat_core tail da db core_load pc nbias sense vref_scaled 
 .ends filtemp_loops
 
 vdd vdd 0 {vdd}
-xdut vdd dvdd 0 en vref vptat filtemp_loops
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_loops
+xsoc dvdd en good_lv 0 soc_pins
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 

@@ -25,14 +25,14 @@ xdut vdd dvdd 0 en clk ready vref vptat filtemp
 xcvref vref 0 cap_cmim w=51.6u l=51.6u
 xcvptat vptat 0 cap_cmim w=51.6u l=51.6u
 
-.save i(vdd) v(vref) v(vptat) v(xdut.run) v(xdut.pg) v(xdut.pc) v(xdut.nbias)
-.save v(xdut.vref_core) v(xdut.ptat_core) v(xdut.xbuffer_vref.xcore.stage1)
-.save v(xdut.xbuffer_vptat.xcore.stage1)
+.save i(vdd) v(vref) v(vptat) v(xdut.xanalog.run) v(xdut.xanalog.pg) v(xdut.xanalog.pc) v(xdut.xanalog.nbias)
+.save v(xdut.xanalog.vref_core) v(xdut.xanalog.ptat_core) v(xdut.xanalog.xbuffer_vref.xcore.stage1)
+.save v(xdut.xanalog.xbuffer_vptat.xcore.stage1)
 
 .control
 tran 5n $&stop 0 50n
-let start_core = v(xdut.vref_core)[0]
-let start_ptat = v(xdut.ptat_core)[0]
+let start_core = v(xdut.xanalog.vref_core)[0]
+let start_ptat = v(xdut.xanalog.ptat_core)[0]
 echo "state: vref_core=$&start_core ptat_core=$&start_ptat"
 
 * Read the current and the lines that power-down holds
@@ -40,12 +40,12 @@ meas tran idd_average avg i(vdd) from=$&read_from to=$&stop
 meas tran idd_early find i(vdd) at=4u
 let idd_na = -idd_average * 1e9
 let idd_3us_ua = -idd_early * 1e6
-meas tran run_end find v(xdut.run) at=$&read_at
-meas tran pg_end find v(xdut.pg) at=$&read_at
-meas tran pc_end find v(xdut.pc) at=$&read_at
-meas tran nbias_end find v(xdut.nbias) at=$&read_at
-meas tran stage1_vref find v(xdut.xbuffer_vref.xcore.stage1) at=$&read_at
-meas tran stage1_vptat find v(xdut.xbuffer_vptat.xcore.stage1) at=$&read_at
+meas tran run_end find v(xdut.xanalog.run) at=$&read_at
+meas tran pg_end find v(xdut.xanalog.pg) at=$&read_at
+meas tran pc_end find v(xdut.xanalog.pc) at=$&read_at
+meas tran nbias_end find v(xdut.xanalog.nbias) at=$&read_at
+meas tran stage1_vref find v(xdut.xanalog.xbuffer_vref.xcore.stage1) at=$&read_at
+meas tran stage1_vptat find v(xdut.xanalog.xbuffer_vptat.xcore.stage1) at=$&read_at
 meas tran vref_end find v(vref) at=$&read_at
 meas tran vptat_end find v(vptat) at=$&read_at
 echo "powerdown: case=$&case idd_na=$&idd_na idd_3us_ua=$&idd_3us_ua run=$&run_end pg=$&pg_end pc=$&pc_end nbias=$&nbias_end stage1_vref=$&stage1_vref stage1_vptat=$&stage1_vptat vref=$&vref_end vptat=$&vptat_end"

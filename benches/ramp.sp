@@ -22,13 +22,13 @@ vclk clk 0 0
 cready ready 0 5f
 xdut vdd dvdd 0 en clk ready vref vptat filtemp
 
-.save i(vdd) v(vref) v(vptat) v(xdut.run)
+.save i(vdd) v(vref) v(vptat) v(xdut.xanalog.run)
 
 .control
 tran 5n $&stop 0 50n
 meas tran vref_peak max v(vref)
 meas tran vptat_peak max v(vptat)
-meas tran run_peak max v(xdut.run)
+meas tran run_peak max v(xdut.xanalog.run)
 meas tran idd_average avg i(vdd) from=$&read_from to=$&stop
 meas tran vref_end find v(vref) at=$&read_from
 meas tran vptat_end find v(vptat) at=$&read_from

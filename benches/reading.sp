@@ -1,6 +1,5 @@
 filtemp reading from -40 to 125 C
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 * KLU halves the factorisation time of these transients; it is left out of .noise runs,
@@ -11,8 +10,8 @@ filtemp reading from -40 to 125 C
 .csparam sample_time = {track_time - 1.5n}
 
 vdd vdd 0 {vdd}
-xdut vdd dvdd 0 en clk ready vref vptat filtemp
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_analog
+xsoc dvdd en good_lv 0 soc_pins
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 

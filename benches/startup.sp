@@ -1,6 +1,5 @@
 filtemp start-up from a supply ramp and from the zero-current state
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 .options klu noinit
@@ -11,8 +10,8 @@ filtemp start-up from a supply ramp and from the zero-current state
 * stalls in the first nanoseconds.
 .param v_start=0 ramp_s=10u pg_start=0
 vdd vdd 0 pwl(0 {v_start} {ramp_s} {vdd})
-xdut vdd dvdd 0 en clk ready vref vptat filtemp
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_analog
+xsoc dvdd en good_lv 0 soc_pins
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 .ic v(xdut.pg)={pg_start} v(xdut.pc)={pg_start} v(xdut.xamp.na)={pg_start}

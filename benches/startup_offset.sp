@@ -1,6 +1,5 @@
 filtemp start-up with an error-amplifier offset of either sign
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 .options klu noinit
 
@@ -9,8 +8,8 @@ filtemp start-up with an error-amplifier offset of either sign
 * vdd in the initial operating point.
 .param v_start=0 ramp_s=10u pg_start=0
 vdd vdd 0 pwl(0 {v_start} {ramp_s} {vdd})
-xdut vdd dvdd 0 en clk ready vref vptat filtemp
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_analog
+xsoc dvdd en good_lv 0 soc_pins
 cload_vref vref 0 4p
 cload_vptat vptat 0 4p
 .ic v(xdut.pg)={pg_start} v(xdut.pc)={pg_start} v(xdut.xamp.na)={pg_start}

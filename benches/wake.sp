@@ -34,7 +34,7 @@ xdut vdd dvdd 0 en clk ready vref vptat filtemp
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 
-.save v(sample_vref) v(sample_vptat) v(en) v(xdut.run) v(xdut.good) v(xdut.good_lv) v(ready)
+.save v(sample_vref) v(sample_vptat) v(en) v(xdut.xanalog.run) v(xdut.xanalog.good) v(xdut.good_lv) v(ready)
 .save v(vref) v(vptat)
 
 .control
@@ -45,8 +45,8 @@ tran 5n $&stop 0 10n
 let half_logic = logic_supply / 2
 let half_analog = supply / 2
 meas tran en_us when v(en)=half_logic rise=1
-meas tran run_us when v(xdut.run)=half_analog rise=1
-meas tran good_us when v(xdut.good)=half_analog rise=1
+meas tran run_us when v(xdut.xanalog.run)=half_analog rise=1
+meas tran good_us when v(xdut.xanalog.good)=half_analog rise=1
 meas tran good_lv_us when v(xdut.good_lv)=half_logic rise=1
 meas tran ready_us when v(ready)=half_logic rise=1
 meas tran en_last_us when v(en)=half_logic rise=last
@@ -74,7 +74,7 @@ end
 * Write the waveforms on a 20 ns grid for the datasheet's timing diagram
 set wr_singlescale
 set wr_vecnames
-linearize v(en) v(xdut.run) v(xdut.good) v(xdut.good_lv) v(ready) v(vref) v(vptat) v(sample_vref) v(sample_vptat)
-wrdata wake_curve.txt v(en) v(xdut.run) v(xdut.good) v(xdut.good_lv) v(ready) v(vref) v(vptat)
+linearize v(en) v(xdut.xanalog.run) v(xdut.xanalog.good) v(xdut.good_lv) v(ready) v(vref) v(vptat) v(sample_vref) v(sample_vptat)
+wrdata wake_curve.txt v(en) v(xdut.xanalog.run) v(xdut.xanalog.good) v(xdut.good_lv) v(ready) v(vref) v(vptat)
 .endc
 .end

@@ -1,6 +1,14 @@
 * filtemp top level
 
 .subckt filtemp vdd dvdd vss en clk ready vref vptat
+xanalog vdd dvdd vss en good_lv vref vptat filtemp_analog
+xctrl dvdd vss clk en good_lv ready filtemp_ctrl
+.ends filtemp
+
+* Everything but the ready logic
+* The ready logic draws from dvdd alone, and nothing of it reaches this part but the input
+* pin that good_lv drives, so testbenches that need no ready simulate this part alone.
+.subckt filtemp_analog vdd dvdd vss en good_lv vref vptat
 
 * Core loop
 xcore vref_core ptat_core tail da db vss filtemp_core
@@ -13,16 +21,15 @@ xscaler vdd vss vref_core vref_scaled nbias filtemp_scaler
 xbuffer_vref vdd vss vref_scaled vref nbias run filtemp_buffer
 xbuffer_vptat vdd vss ptat_core vptat nbias run filtemp_buffer
 
-* Enable and ready
+* Enable
 * run follows en through the enable block's shifter with no register, so the analog state
 * is a function of the pins alone and only ready depends on the logic's registers.
 xenable vdd dvdd vss en good vref_core run runb good_lv pg pc nbias vref vptat filtemp_enable
-xctrl dvdd vss clk en good_lv ready filtemp_ctrl
 
 * Wiring between the blocks
 xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat run runb good
 + good_lv filtemp_wiring
-.ends filtemp
+.ends filtemp_analog
 
 * Wire loads and reservoirs of the nets between blocks, apart so that the loop testbench
 * can open the loops around the same wiring

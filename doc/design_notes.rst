@@ -946,11 +946,23 @@ The ready logic runs either as the flow's routed netlist on the kit's standard-c
 side in one run of two simulations at once on the schematic blocks: 339 s with the gate
 netlist against 263 s with d_cosim for 45 us simulated, a ratio of 1.29. Both gave ready at
 25.00 us, within 1.1 ns of each other, and the same readings. The wake, power-down and ramp
-testbenches and every row of the specification therefore run the logic through d_cosim,
-because only its sequence matters there. The dvdd current row needs the logic's own
-transistors, so ``benches/logic_current.sp`` runs the gate netlist with the enable block,
-which holds every device on dvdd, and ``make integration`` includes the gate netlist as an
-SoC's top-level deck would.
+testbenches therefore run the logic through d_cosim, because only its sequence matters
+there. The dvdd current row needs the logic's own transistors, so
+``benches/logic_current.sp`` runs the gate netlist with the enable block, which holds every
+device on dvdd, and ``make integration`` includes the gate netlist as an SoC's top-level
+deck would.
+
+The rows of the specification cannot use d_cosim, because their decks run more than one
+analysis (an operating point and an ac run, or one transient a temperature), and a second
+analysis finds the co-simulated design already run: ngspice warns of mismatched input
+counts and the run is void. A clean-clone CI run of commit af1ac4c, with the gate netlist
+in every row and clk held low, was stopped after 20 minutes: the reading took 10.0 to
+10.8 minutes a corner (3.9 to 4.1 before), the start-up runs 6.9 to 8.7 (about 3), and the
+operating point of one offset sample failed even through the transient fallback. The ready
+logic draws from dvdd alone, and nothing of it reaches the analog part but the input pin
+on good_lv. The top level is therefore ``filtemp`` = ``filtemp_analog`` plus the ready
+logic, and the rows of the specification simulate ``filtemp_analog`` with its enable
+block and switches, good_lv loaded by 5 fF for that pin.
 
 Icarus inside ngspice can run one compiled design a process: a second instance of the
 d_cosim view prints "This VVP simulation has already run and can not be reused", and a

@@ -339,7 +339,7 @@ def plot_wake():
     table = read_table(wake_folder() / "wake_curve.txt")
     time_us = [1e6 * t for t in table["time"]]
     figure, axes = plt.subplots(5, 1, figsize=(6.4, 5.6), sharex=True)
-    traces = [("v(en)", "en"), ("v(xdut.run)", "run"), ("v(xdut.good)", "good"),
+    traces = [("v(en)", "en"), ("v(xdut.xanalog.run)", "run"), ("v(xdut.xanalog.good)", "good"),
               ("v(ready)", "ready")]
     for axis, (name, label) in zip(axes, traces):
         axis.plot(time_us, table[name], color="k", lw=0.9)
@@ -650,7 +650,9 @@ def write(run):
         "SPICE) or co-simulated from its RTL (``blocks/ctrl_cosim.sp``, one instance a",
         "process), and instantiate ``filtemp`` with its eight pins. Feed dvdd through at most",
         "1 Ω: the routed netlist stopped with \"timestep too small\" at clk edges behind",
-        "10 Ω. The",
+        "10 Ω. A simulation that needs no ready can instantiate ``filtemp_analog`` (pins vdd,",
+        "dvdd, vss, en, good_lv, vref and vptat), which leaves the ready logic out; load",
+        "good_lv with a few fF. The specification's rows do so. The",
         "macro needs no hints: give it none, because rounded hints on its inner nets can throw",
         "Newton into a two-step cycle inside the npn13G2 devices at 125 °C. With ngspice's",
         "defaults the first Newton attempt from zero volts does not converge, and the dynamic",
@@ -664,8 +666,9 @@ def write(run):
         "Check every operating point before you use it. The log must not say \"Transient op",
         "started\": that is ngspice's last resort, a transient from zero volts, and its end",
         "need not be a DC solution. In the working state the macro's inner net ``vref_core``",
-        "lies between 0.95 and 1.15 V and ``ptat_core`` above 0.3 V (``xsensor.vref_core`` and",
-        "``xsensor.ptat_core`` in the deck below). An ADC front end with a",
+        "lies between 0.95 and 1.15 V and ``ptat_core`` above 0.3 V",
+        "(``xsensor.xanalog.vref_core`` and ``xsensor.xanalog.ptat_core`` in the deck below).",
+        "An ADC front end with a",
         "latch of its own may need its switch gates hinted to the track phase, as the",
         "project's sampling load does.",
         "",

@@ -50,7 +50,7 @@ xcvptat adc_vptat 0 cap_cmim w=51.6u l=51.6u
 set filetype=ascii
 op
 write state.raw
-echo "state: vref_core=$&v({INSTANCE}.vref_core) ptat_core=$&v({INSTANCE}.ptat_core) vref=$&v(adc_vref) vptat=$&v(adc_vptat)"
+echo "state: vref_core=$&v({INSTANCE}.xanalog.vref_core) ptat_core=$&v({INSTANCE}.xanalog.ptat_core) vref=$&v(adc_vref) vptat=$&v(adc_vptat)"
 .endc
 .end
 """

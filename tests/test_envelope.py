@@ -192,7 +192,7 @@ def test_metered_top_is_the_macro_with_its_supplies_split():
         body = re.search(rf"(?ms)^\.subckt {top}\b.*?$(.*?)^\.ends", text).group(1)
         return [line.split() for line in body.splitlines() if line.startswith("x")]
 
-    macro = instances("blocks/filtemp.sp", "filtemp")
+    macro = instances("blocks/filtemp.sp", "filtemp_analog")
     metered = instances("benches/envelope/block_current.sp", "filtemp_metered")
     assert [line[0] for line in macro] == [line[0] for line in metered]
     for plain, split in zip(macro, metered):

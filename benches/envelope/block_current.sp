@@ -1,12 +1,11 @@
 filtemp supply current of each block with both sampling loads switching
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 
-* The top level again, with each block on its own supply pin
+* The macro's analog part again, with each block on its own supply pin
 .subckt filtemp_metered supply_amp supply_mirror supply_startup supply_scaler
-+ supply_buffer_vref supply_buffer_vptat supply_enable dvdd vss en clk ready vref vptat
++ supply_buffer_vref supply_buffer_vptat supply_enable dvdd vss en good_lv vref vptat
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp supply_amp vss tail da db pg pc nbias sense filtemp_amp
 xmirror supply_mirror pg pc vref_core ptat_core filtemp_mirror
@@ -15,7 +14,6 @@ xscaler supply_scaler vss vref_core vref_scaled nbias filtemp_scaler
 xbuffer_vref supply_buffer_vref vss vref_scaled vref nbias run filtemp_buffer
 xbuffer_vptat supply_buffer_vptat vss ptat_core vptat nbias run filtemp_buffer
 xenable supply_enable dvdd vss en good vref_core run runb good_lv pg pc nbias vref vptat filtemp_enable
-xctrl dvdd vss clk en good_lv ready filtemp_ctrl
 xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat run runb good
 + good_lv filtemp_wiring
 .ends filtemp_metered
@@ -31,8 +29,8 @@ vmeter_buffer_vptat vdd supply_buffer_vptat 0
 vmeter_enable vdd supply_enable 0
 vdd_load vdd_load 0 {vdd}
 xdut supply_amp supply_mirror supply_startup supply_scaler supply_buffer_vref supply_buffer_vptat
-+ supply_enable dvdd 0 en clk ready vref vptat filtemp_metered
-xsoc dvdd en clk ready 0 soc_pins
++ supply_enable dvdd 0 en good_lv vref vptat filtemp_metered
+xsoc dvdd en good_lv 0 soc_pins
 xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 

@@ -1,14 +1,13 @@
 filtemp output impedance of both buffers with the track switch closed
 .include $ROOT/blocks/filtemp.sp
-.include $ROOT/build/ctrl/filtemp_ctrl.sp
 .include $ROOT/benches/soc.sp
 .include $ROOT/benches/adc_load.sp
 
 * The operating point has the track switch closed, so the 4 pF loads each buffer
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
-xdut vdd dvdd 0 en clk ready vref vptat filtemp
-xsoc dvdd en clk ready 0 soc_pins
+xdut vdd dvdd 0 en good_lv vref vptat filtemp_analog
+xsoc dvdd en good_lv 0 soc_pins
 xload_vref vref sample_vref vdd_load 0 adc_load
 xload_vptat vptat sample_vptat vdd_load 0 adc_load
 

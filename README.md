@@ -244,12 +244,14 @@ binding budget, stays within 20 minutes.
 
 | Folder | Contents |
 |---|---|
-| blocks | one subcircuit a file, the top level in `filtemp.sp`; `core_array.py` types out the npn array and rppd strings of `core.sp` |
+| blocks | one subcircuit a file, the top level in `filtemp.sp`; `core_array.py` types out the npn array and rppd strings of `core.sp`; `ctrl_cosim.sp` runs the ready logic's RTL in ngspice through d_cosim |
+| rtl | the ready logic, `filtemp_ctrl.sv` |
+| flow | `ctrl.sh` runs the kit's OpenROAD flow on the ready logic with its configuration, constraints and Tcl hooks, and reports violations and slack; `gates_spice.py` writes its routed netlist as a SPICE subcircuit on the kit's standard cells |
 | layout | `core.py`, `mirror.py` and `error_amp.py` draw the three drawn blocks on the layers and primitives of `shapes.py`, `extracted.py` makes their simulation netlists from Magic's extraction with the schematic's device names, `plot.py` draws their pictures in `doc/` |
-| benches | testbenches of the sign-off rows and the ADC load; `benches/envelope` holds those of the operating envelope |
+| benches | testbenches of the sign-off rows, the ADC load and the SoC's side of the logic pins (`soc.sp`); `benches/envelope` holds those of the operating envelope |
 | benches/block | block testbenches run with `python3 -m filtemp.run` |
 | benches/model | the model bench's block runs: the core loop, the output path and the macro's `.noise` |
 | filtemp | gm/ID tables, reading arithmetic, testbench post-processing, the top-level integration runs (`integration.py`), crossing runs, the layout-rule check, the model of the reading (`model.py`), the model and agreement benches (`model_bench.py`, `agreement.py`), the operating envelope (`envelope.py`) and the datasheet generator (`datasheet.py`) |
 | signoff | sign-off configurations, locked limits and the pending list |
-| tests | pytest tests, their inputs in `tests/cases`, planted faults |
+| tests | pytest tests, their inputs in `tests/cases`, planted faults; `tests/ctrl` holds the ready logic's Icarus testbench, reset test and their runner, and a deck that runs the routed netlist beside the d_cosim view |
 | doc | datasheet, its plots and `envelope.json` (generated), design review, design notes and the pictures of the drawn blocks |
