@@ -4,8 +4,12 @@ filtemp buffered VREF with the drawn core
 .include $ROOT/blocks/startup.sp
 .include $ROOT/blocks/scaler.sp
 .include $ROOT/blocks/buffer.sp
+.include $ROOT/blocks/enable.sp
 .include $ROOT/blocks/filtemp.sp
 .include $ROOT/benches/soc.sp
+
+* The core's own corners carry no logic supply, so en is driven from the typical one
+.param dvdd=1.2
 
 * Power up from zero, which needs no operating point, and read VREF once it is quiet
 vdd vdd 0 pwl(0 0 5u {vdd})

@@ -16,6 +16,12 @@ xstartup vdd vss pg sense vdd vss startup_good filtemp_startup
 vdd vdd 0 {vdd}
 xdut vdd 0 core_loop
 
+* Hint the start-up's good comparator to its running state
+* The comparator holds its state through its own hysteresis, a latch in DC. On one mismatch
+* sample at tt 0 C every route of the operating point failed from zero volts, and these two
+* nets, which define that state, let gmin stepping end in Newton in the working state.
+.nodeset v(xdut.startup_good)={vdd} v(xdut.xstartup.level)=0
+
 .control
 * wrdata keeps nine digits where echo keeps six; core.txt gets a header and a row a point
 set wr_singlescale
