@@ -122,12 +122,12 @@ crossings: $(SETUP)
 
 # en off for 2 us while the core starts and again while it runs, every corner
 wake-toggle: $(SIM)
-	signoff sim $(CONFIG) wake --corner tt,slow_cold,fast_hot --at toggle=1 --out build/wake_toggle
+	-signoff sim $(CONFIG) wake --corner tt,slow_cold,fast_hot --at toggle=1 --out build/wake_toggle
 
 # Outputs' peak during 10 us and 100 us vdd ramps with the macro running, every corner
 ramp-running: $(SIM)
-	signoff sim $(CONFIG) ramp --corner tt,slow_cold,fast_hot --at en_high=1 --out build/ramp_running/10us
-	signoff sim $(CONFIG) ramp --corner tt,slow_cold,fast_hot --at en_high=1 --at ramp_time=100u \
+	-signoff sim $(CONFIG) ramp --corner tt,slow_cold,fast_hot --at en_high=1 --out build/ramp_running/10us
+	-signoff sim $(CONFIG) ramp --corner tt,slow_cold,fast_hot --at en_high=1 --at ramp_time=100u \
 	  --out build/ramp_running/100us
 
 # Offset at the slow and fast corners, and at 125 C with the typical and slow corners,

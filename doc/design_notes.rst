@@ -993,3 +993,16 @@ flagged ready and read wrong, by -8.0 and +0.5 C in the first dip and by -44 and
 the second. The reading is within 0.1 C again from the end of track at 40.5 us in both, 4.5 and
 7 us after the supply is back, and ready rises again 24 and 22 us after the dip starts. The datasheet tells the SoC to discard a reading
 unless ready is still high one period after it.
+
+Supply ramps with the macro running
+-----------------------------------
+
+``make ramp-running`` (commit 11880b3, 2026-12-26, outside CI, schematic enable block,
+start-up, scaler and buffers with the three drawn blocks extracted, outputs unloaded) ramps
+vdd from 0 V with en high. During a 10 us ramp VREF peaks at 2.19, 2.12 and 2.32 V and
+VPTAT at 2.19, 2.12 and 2.32 V at tt, slow_cold and fast_hot, because both buffers follow
+the supply until the core has started. During a 100 us ramp the peaks are 1.26, 1.33 and
+1.22 V (VREF) and 0.93, 0.97 and 0.99 V (VPTAT), against final values of 1.18 V and 0.69,
+0.69 and 0.93 V. The datasheet states these peaks and tells the SoC to use readings only
+while ready is high. The same runs with dvdd absent read the power-down case again (0.083
+to 0.092 V on the outputs).

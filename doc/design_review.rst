@@ -348,34 +348,47 @@ extracted.
      - high
      - A PMOS gated by run holds each buffer's ``stage1`` at vdd; the power-down current
        is read from a transient 100 us after en falls.
-     - open: belongs to the power-down work, not built yet
+     - CI run of 11880b3: powerdown_current 0.009 to 0.037 uA at every corner, -40 and
+       125 C, read 100 to 104 us after en falls, with run, nbias and both outputs within
+       0.1 V of vss and pg, pc and both buffers' ``stage1`` within 0.1 V of vdd in every
+       run (the post refuses a run otherwise)
    * - P2
      - dvdd lost while running leaves the up-shifter's latch holding run at 1.
      - high
      - A second pull-down of run from the vdd side, driven from the shifter's low side.
-     - open: belongs to the power-down work, not built yet
+     - CI run of 11880b3: run_after_dvdd_loss at most 0.4 uV 20 us after dvdd is gone
+       (six runs of the enable testbench), dvdd_loss_current 0.009 to 0.037 uA; the planted
+       fault without the pull-down reads 3.6 V and is caught
    * - P3
      - Registers between en and run make every operating point depend on the clock's
        level at t = 0.
      - medium
      - run comes from en through the shifter alone; only ready is registered.
-     - open: belongs to the power-down work, not built yet
+     - Every row's operating point has en high and no register between en and run: the
+       CI run of 11880b3 found every one in the working state; the datasheet says that
+       ready's value in an operating point is arbitrary
    * - P4
      - The wake testbench at slow_cold with the ready logic at transistor level costs
        3.8 to 4.6 minutes, and CI about 24 minutes.
      - medium
      - Time one wake run before N and the budget are fixed; the logic's flow at the head
        of CI; d_cosim where only the sequence matters.
-     - open: belongs to the power-down work, not built yet
+     - Timing run at slow_cold -40 C (design notes, "Ready logic in ngspice"): 339 s with
+       the gate netlist against 263 s with d_cosim, ratio 1.29; N = 16 from the same run.
+       The rows of the specification run without the ready logic, the wake testbench with
+       d_cosim. CI of 11880b3 overran 20 minutes (README, "Run time")
    * - P5
      - A dip that halves the core current leaves ready high while the reading is wrong.
      - medium
      - good compares the sense copy at half its running value, ANDed with a supply
        monitor at 2.9 V.
-     - open: belongs to the power-down work, not built yet
+     - CI run of 11880b3: dip_ready_fall 2.0 periods for both dips at tt and slow_cold,
+       first_reading_after_dip 0 C (six digits); good's falling threshold at 60 to 68% of
+       the running current in the start-up's block runs
    * - P6
      - The outputs follow a slow supply ramp far above their value (1.77 V at
        slow_cold).
      - medium
      - Outputs held below 0.1 V while en is low; ramp peaks stated in the datasheet.
-     - open: belongs to the power-down work, not built yet
+     - CI run of 11880b3: outputs_ramp_powered_down at most 0.092 V with dvdd up or absent;
+       peaks with en high from ``make ramp-running`` in the datasheet and the design notes

@@ -62,45 +62,63 @@ is arbitrary, because the registers settle anywhere there.
 ## Results
 
 Every figure of the macro below is from the three drawn blocks (core, PTAT mirror and
-error amplifier) simulated from their extracted netlists with the scaler, the buffers and
-the start-up as schematics (signoff's own table marks these runs "schematic", because
-those three blocks are), or from the model of the reading (`filtemp/model.py`), which
-takes its terms from block runs of the same kind at the same corner. The figures come from
-the `signoff run` of `.ci/run` on a fresh sibling clone of commit b9d795a on 2026-12-26
+error amplifier) simulated from their extracted netlists with the scaler, the buffers,
+the start-up and the enable block as schematics (signoff's own table marks these runs
+"schematic", because those blocks are), or from the model of the reading
+(`filtemp/model.py`), which
+takes its terms from block runs of the same kind at the same corner. The rows of the
+specification simulate the macro's analog part (`filtemp_analog`: everything but the ready
+logic, with the enable block and its switches, en high), and the rows of power-down, wake
+and ready the whole macro with the ready logic co-simulated from its RTL, or, for the dvdd
+current, as its routed netlist. The figures come from
+the `signoff run` of `.ci/run` on a fresh sibling clone of commit 11880b3 on 2026-12-26
 ("the CI run" below); what it printed is under "CI run". The trimmed errors use the
 constants that `make constants` made from the typical reading (`filtemp/constants.json`):
 A = 488.7694 C and B = -258.1703 C for the linear reading, and A2 = 492.5699 C,
 B2 = -260.3877 C, C = -51.16 C and r27 = 0.58344556 for the second-order reading. The
 three corners are tt, slow_cold and fast_hot, in that order. The datasheet,
 `doc/datasheet.rst`, has the same figures as min, typical and max, with plots and the
-operating envelope, made by `make datasheet RUN_COMMIT=b9d795a` from the CI run.
+operating envelope, made by `make datasheet RUN_COMMIT=11880b3` from the CI run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
-| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.99 / 2.15 C | all three | extracted | CI run, reading |
-| trimmed error of the second-order reading (own row) | within ±1.2 C | 0.045 / 1.046 / 0.738 C | all three | extracted | CI run, reading |
-| VREF box coefficient | at most 40 ppm/C | 16.7 / 34.4 / 9.8 ppm/C | all three | extracted | CI run, reading |
+| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.98 / 2.14 C | all three | extracted | CI run, reading |
+| trimmed error of the second-order reading (own row) | within ±1.2 C | 0.046 / 1.04 / 0.735 C | all three | extracted | CI run, reading |
+| VREF box coefficient | at most 40 ppm/C | 16.7 / 34.3 / 9.75 ppm/C | all three | extracted | CI run, reading |
 | VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | CI run, reading |
 | VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9281 / 0.9283 / 0.9279 V | all three | extracted | CI run, reading |
 | VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | CI run, reading |
-| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.044 / 0.018 mV worst | all three | extracted | CI run, reading |
-| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.028 / 0.009 mV worst | all three | extracted | CI run, reading |
-| reading offset, 1 sigma, 30 samples | at most 3 C | 2.50 C (30 of 30 solved) | tt | extracted | CI run, offset |
+| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.042 / 0.019 mV worst | all three | extracted | CI run, reading |
+| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.027 / 0.009 mV worst | all three | extracted | CI run, reading |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.28 C (30 of 30 solved) | tt | extracted | CI run, offset |
 | reading offset, 1 sigma, 90 samples of seeds 11 to 13 | design target 2.2 C | 2.31 C with the mirror and amplifier drawn (2.36 C before) | tt | extracted | `make offset-seeds`, design notes |
-| supply current, both loads switching | at most 130 uA | 117.4 uA | tt | extracted | CI run, supply |
+| supply current, both loads switching | at most 130 uA | 124.1 uA | tt | extracted | CI run, supply |
 | start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | CI run, startup |
 | start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (13.5 to 18.5) | all three, -40 and 125 C | extracted | CI run, startup_offset |
-| VREF supply rejection at 10 kHz | at least 40 dB | 63.48 to 67.91 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, psrr |
+| VREF supply rejection at 10 kHz | at least 40 dB | 63.5 to 67.9 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, psrr |
 | core loop phase margin | at least 45 deg | 53.3 to 60.7 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
-| scaler loop phase margin | at least 45 deg | 68.3 to 83.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
-| VREF buffer phase margin | at least 45 deg | 73.3 to 79.9 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
-| VPTAT buffer phase margin | at least 45 deg | 74.2 to 80.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| scaler loop phase margin | at least 45 deg | 68.4 to 83.4 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| VREF buffer phase margin | at least 45 deg | 75.2 to 81.2 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| VPTAT buffer phase margin | at least 45 deg | 75.2 to 81.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
 | least Vds - Vdsat of the input pair and the loop (own row) | at least 0.1 V | 0.139 to 0.215 V (6 of 6 runs, 30 devices each) | all three, -40 and 125 C | extracted | CI run, headroom |
-| model against the transistors, worst reading difference | at most 0.4 C | 0.008 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | CI run, agreement |
+| model against the transistors, worst reading difference | at most 0.4 C | 0.007 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | CI run, agreement |
 | model's trimmed error on a 1 C grid (own row) | within ±3 C | 1.39 / 1.98 / 2.15 C | all three | model | CI run, model |
-| model's second-order trimmed error, every mismatch sample (own row) | within ±1.5 C | 0.06 to 1.07 C (30 samples) | tt | model | CI run, model |
+| model's second-order trimmed error, every mismatch sample (own row) | within ±1.5 C | 0.06 to 1.27 C (30 samples) | tt | model | CI run, model |
 | reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.017 / 0.015 / 0.020 C rms | all three | model | CI run, model |
-| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.28 to 2.27 C, 3 of 30 above 2 C (missed) | tt | model | CI run, model |
+| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.27 to 2.28 C, 1 of 30 above 2 C (missed) | tt | model | CI run, model |
+| vdd current in power-down, 100 to 104 us after en falls (own row) | at most 1 uA | 0.009 to 0.024 / 0.009 to 0.020 / 0.010 to 0.037 uA | all three, -40 and 125 C | extracted, co-simulated logic | CI run, powerdown |
+| vdd current 100 us after dvdd falls while running (own row) | at most 1 uA | 0.009 to 0.025 / 0.009 to 0.021 / 0.010 to 0.037 uA | all three, -40 and 125 C | extracted, co-simulated logic | CI run, powerdown |
+| vdd current 100 us after a ramp with dvdd never up (own row) | at most 1 uA | 0.0035 / 0.0031 / 0.028 uA | all three | extracted, co-simulated logic | CI run, ramp |
+| either output during a 10 us vdd ramp with en low, dvdd up or absent (own row) | below 0.1 V | 0.092 / 0.083 / 0.086 V worst | all three | extracted, co-simulated logic | CI run, ramp |
+| en rising to ready (own row) | at most 100 us | 22 to 23 / 23 to 25 / 22 to 23 us | all three, -40 and 125 C | extracted, co-simulated logic | CI run, wake |
+| first reading after ready against the settled reading (own row) | within 0.1 C | 0.0004 / 0.0024 / 0.0000 C worst | all three, -40 and 125 C | extracted, co-simulated logic | CI run, wake |
+| ready falling after a dip to 2.7 V for 5 us or to 2.0 V for 2 us (own row) | within 3 clk periods | 2.0 periods (4 of 4 runs) | tt and slow_cold | extracted, co-simulated logic | CI run, wake |
+| first reading after ready rises again after the dip (own row) | within 0.1 C | 0.0000 C (six digits) | tt and slow_cold | extracted, co-simulated logic | CI run, wake |
+| run following en, enable block alone (own row) | within 1 us | 0.013 to 0.024 us | all three, -40 and 125 C | schematic | CI run, enable |
+| run 20 us after dvdd falls, enable block alone (own row) | below 0.1 V | at most 0.4 uV | all three, -40 and 125 C | schematic | CI run, enable |
+| dvdd current running, clk at 1 MHz (own row) | at most 5 uA | 0.31 / 0.27 / 1.62 uA | all three | routed logic and enable block | CI run, logic_current |
+| ready logic against its reference model, RTL and routed netlist (own rows) | no failure, no unknown output | 0 failures of 28937 checks, 0 unknown outputs, each | | logic | CI run, ctrl and ctrl_gates |
+| ready logic through the kit's OpenROAD flow (own rows) | no violation, slack at least 0 | 0 violations, setup 4.36 ns, hold 0.11 ns (slow and fast Liberty, 10 MHz, 5% derate) | | routed | CI run, flow |
 | buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1742 V | all three, own temperature | extracted | CI run, core (filtemp_core) |
 | copy against half the pass current, drawn mirror (own row) | at most 1% | 1.4e-5 / 2.3e-5 / 6.5e-5 % | all three | extracted | CI run, mirror (filtemp_mirror) |
 | offset between the core's nodes, drawn amplifier (own row) | at most 70 uV | 13.4 / 6.6 / 34.6 uV | all three | extracted | CI run, amp (filtemp_amp) |
@@ -112,8 +130,8 @@ working state. Where plain Newton from zero volts did not converge, ngspice's dy
 stepping reached it and ended in Newton on the whole circuit; a transient fallback is
 refused by every testbench. The macro carries no hints (design notes, "Operating point at
 125 C"), and `make integration` shows that it solves the same way in a top-level deck with
-ngspice's defaults at all three corners from -40 to 125 C. The offset reads 2.50 C on the
-sign-off's draw and 2.31 C on 90 samples of seeds of its own, against the design target of
+ngspice's defaults at all three corners from -40 to 125 C. The offset reads 2.28 C on the
+sign-off's draw and 2.31 C on 90 samples of seeds of its own (before the enable block), against the design target of
 2.2 C and the specification's 3 C (design notes, "Reading offset after drawing"). The
 mismatch stretch row is missed by three samples; a stretch row gates nothing and is
 printed as it is. The second-order reading takes the bowl that every part shares out of
@@ -122,7 +140,8 @@ place of 27 C moves its worst error at tt by under 0.002 C (the datasheet's tabl
 
 The planted faults are caught: the start-up without its pull-down on pg by
 `startup_offset`, the top unit of the scaler's divider at twice its length by
-`model_trimmed_error`, and in the layouts a lost emitter strap of Q2, the mirror's copy
+`model_trimmed_error`, the shifter without its dvdd-loss pull-down by `run_after_dvdd_loss`
+(3.6 V), the ready count ending one period early by `ctrl_failures`, and in the layouts a lost emitter strap of Q2, the mirror's copy
 source strapped to a pass unit's, and a fold sink's drain on the wrong side, each by LVS.
 The drawn blocks measure 197.1 x 178.9 um (core), 54.8 x 99.4 um (mirror) and
 127.8 x 153.7 um (amplifier):
@@ -133,15 +152,14 @@ The drawn blocks measure 197.1 x 178.9 um (core), 54.8 x 99.4 um (mirror) and
 
 ### CI run
 
-`.ci/run` on a fresh sibling clone of commit b9d795a, run on 2026-12-26 with an empty
-home folder, exited 0 after 13.1 minutes on 8 cores. The last lines of each configuration:
+`.ci/run` on a fresh sibling clone of commit 11880b3, run on 2026-12-26 with an empty
+home folder, exited 0 after 29.8 minutes on 8 cores, over the 20 minutes of the budget
+(see "Run time"). The last lines of each configuration:
 
     signoff/filtemp.toml
     PASS  lock         2 of 2 items passed, 0 s
-    PASS  spec         23 of 23 items passed, 611 s
-            note: stretch row reading_noise, met on the schematic: 0.01984 C (at most 0.05) at fast_hot; 3 values from 0.01533 to 0.01984
-            note: stretch row trimmed_error_mismatch, missed on the schematic: 2.271 C (at most 2) at tt sample 10; 30 values from 1.2753 to 2.271, 3 outside
-    PASS  faults       2 of 2 items passed, 88 s
+    PASS  spec         41 of 41 items passed, 1464 s
+    PASS  faults       4 of 4 items passed, 179 s
     SIGNOFF PASS filtemp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
     signoff/filtemp_core.toml, signoff/filtemp_mirror.toml, signoff/filtemp_amp.toml
@@ -150,14 +168,10 @@ home folder, exited 0 after 13.1 minutes on 8 cores. The last lines of each conf
     SIGNOFF PASS filtemp_mirror: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS filtemp_amp: 6 passed; not applicable: lef, rebuilt, goals
 
-Clean-clone `.ci/run`s of commit b7edb26 and of commit fd787af, the last code commit
-(later ones change only documents), exited 0 after 12.9 and 12.8 minutes with the same
-verdicts and figures.
-
-`signoff/pending` holds no unmet row. It lists the parts of the macro that are not built
-yet: the enable block, the ready logic and the wake testbench with their rows, the drawing
-of the start-up, scaler, buffers and reservoirs, and the top level with its LEF and
-Verilog views.
+The stretch row trimmed_error_mismatch is missed by 1 of 30 samples (2.28 C); it gates
+nothing. `signoff/pending` holds no unmet row. It lists the parts of the macro that are not
+drawn yet (the start-up, scaler, buffers, enable block and reservoirs) and the top level
+with its LEF and Verilog views.
 
 ## Set-up
 
@@ -170,18 +184,20 @@ Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 that every failure is listed in `signoff/pending`. Every make target builds its own Python
 environment in `build/venv` from `requirements.txt` on first use.
 
-Run the whole macro at the typical corner and print both readings from -40 to 125 C (on
-a fresh clone of commit b9d795a with an empty home folder this took 4.4 minutes on
-2026-12-26, set-up and the three layouts included, on an otherwise idle machine):
+Run the whole macro at the typical corner and print both readings from -40 to 125 C (this
+builds the ready logic through the OpenROAD flow and draws the three layouts first):
 
     make reading
 
-Run the tests of the measurement, model, envelope and layout-rule code (233 tests, 9 s on
-the same clone):
+Run the tests of the measurement, model, envelope and layout-rule code (245 tests, about
+10 s; `.ci/run` runs them on a fresh clone with an empty home folder):
 
     make test
 
-Other targets: `make model` runs the model bench at tt with its 30 mismatch samples,
+Other targets: `make ctrl` compiles the ready logic for d_cosim, runs it through the kit's
+OpenROAD flow and writes its routed netlist as SPICE, `make ctrl-test` runs its testbenches
+on the RTL and the routed netlist, `make wake-toggle` and `make ramp-running` run the wake
+with en toggled and supply ramps with en high outside CI, `make model` runs the model bench at tt with its 30 mismatch samples,
 `make agreement` the model against a shortened transistor reading at tt, `make offset-seeds`
 the offset on 90 samples of seeds 11 to 13, `make offset-corners` the offset at slow_cold,
 fast_hot and 125 C, and `make integration` the macro's operating point as a top-level deck
@@ -203,42 +219,40 @@ wide-metal rules (`make rules`), and runs `signoff run` on every configuration a
 ## Run time
 
 Core-minutes of each testbench in the CI run (the `signoff run` of `.ci/run` on a fresh
-sibling clone of commit b9d795a on 8 cores on 2026-12-26), read from the first and last
-file times of each run's folder. The whole `.ci/run` took 13.1 minutes (exit 0, SIGNOFF
-PASS for all four configurations): about 1.4 for the tests, the build and the rule check,
-then 10.2 for the macro's rows and 1.5 for its two planted faults, with the three drawn
-blocks' configurations (DRC, LVS, extraction, their own rows and layout faults) done in
-under a minute beside them. Its three longest runs were the readings at fast_hot,
-slow_cold and tt (4.11, 3.92 and 3.89 minutes). The longest start-up run took 3.2
-minutes, over the 3 minutes that the architecture's budget allows a start-up run; the
-runs grew by about a tenth with the mirror and amplifier extracted. The `.ci/run` of
-commit 2347d46, with only the core drawn, took 10.4 minutes on a clean clone, and that
-of commit c78af05 38.7 minutes.
-
-The reading testbench runs at a fifth of its former cost: the deck of commit c78af05 and
-the one of commit 2347d46 ran side by side at tt on one machine, each in one thread, and
-took 968 s and 196 s (ratio 0.20, design notes, "Reading testbench run time"), with the
-same figures from -40 to 75 C.
+sibling clone of commit 11880b3 on 8 cores on 2026-12-26), read from the first and last
+file times of each run's folder. The whole `.ci/run` took 29.8 minutes (exit 0, SIGNOFF
+PASS for all four configurations), against the budget of 20: about 2.7 for the flow of
+the ready logic, the tests, the build and the rule check, then 24.4 for the macro's rows
+and 3.0 for its four planted faults, with the three drawn blocks' configurations done in
+under 1.5 minutes beside them. Low-priority simulations outside CI (``make ramp-running``
+and a run of the wake testbench with en toggled) ran on the same machine during most of
+it, so the figures are somewhat high. The three longest runs were the dip runs of the wake
+testbench at slow_cold and tt (10.3, 10.1 and 10.1 minutes, against the architecture's 4
+minutes a wake run); the wake rows start about 10 minutes into the sign-off, after the
+rows of the locked limits, and end it. The CI time is the one budget that this revision
+misses; the design notes ("Ready logic in ngspice") give the runs that were moved off the
+ready logic's transistors to save time.
 
 | Bench | Prints | Runs | Core-min budget | Core-min measured |
 |---|---|---|---|---|
-| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 11.9 |
-| offset | reading_c | 30 | 15 | 5.4 |
-| startup | settle_us | 6 | 18 | 17.5 |
-| startup_offset | settle_us | 6 | 18 | 5.0 |
-| supply | idd_ua | 1 | 1 | 1.7 |
-| headroom | margin_v | 6 | | 0.8 |
-| psrr | vref_10k_db | 9 | 2 | 2.1 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 10.1 |
-| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 21.5 |
-| agreement | reading_c | 1 | 4 | 2.3 |
-| planted faults | startup_offset and model rows rerun at every corner | 9 | 3 minutes of wall time | 1.5 minutes of wall time, not read (runs in a copy) |
-| drawn blocks | DRC, LVS, extraction, each block's row and layout fault | 9 | 2 minutes of wall time a block | under 1 minute of wall time a block |
-| total | | | | 78.4 without the faults and the drawn blocks |
-
-The psrr, loops and model benches run over their budgets of the architecture's first
-plan in core-minutes, because every run carries the extracted blocks; the CI time, the
-binding budget, stays within 20 minutes.
+| wake | ready_us, first_reading_c, dip_ready_fall_periods | 10 | 4 a run | 73.7 (dips 10.1 to 10.3 a run) |
+| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 25.9 |
+| startup | settle_us | 6 | 18 | 23.9 |
+| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 16.3 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 12.2 |
+| offset | reading_c | 30 | 15 | 7.8 |
+| startup_offset | settle_us | 6 | 18 | 7.6 |
+| powerdown | idd_ua | 12 | | 4.8 |
+| logic_current | dvdd_ua | 3 | | 3.7 |
+| agreement | reading_c | 1 | 4 | 3.2 |
+| psrr | vref_10k_db | 9 | 2 | 3.0 |
+| supply | idd_ua | 1 | 1 | 1.9 |
+| ramp | outputs_peak_v, idd_ua | 6 | | 1.6 |
+| headroom | margin_v | 6 | | 1.2 |
+| enable | run_delay_us, run_dvdd_loss_v | 6 | | 1.0 |
+| ctrl, ctrl_gates, flow | failures, unknown outputs, violations, slack | 3 | 5 minutes with the flow | under 0.1 (the flow itself 1 minute at the head of CI) |
+| planted faults | four rows rerun in copies | | 3 minutes of wall time | 3.0 minutes of wall time |
+| total | | | | 187.9 without the faults and the drawn blocks |
 
 ## Repository
 
