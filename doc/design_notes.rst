@@ -1006,3 +1006,30 @@ the supply until the core has started. During a 100 us ramp the peaks are 1.26, 
 0.69 and 0.93 V. The datasheet states these peaks and tells the SoC to use readings only
 while ready is high. The same runs with dvdd absent read the power-down case again (0.083
 to 0.092 V on the outputs).
+
+Operating point of the model's core loop with the good comparator
+-------------------------------------------------------------------
+
+In the clean-clone CI run of 88927b1, one of the model bench's 30 mismatch samples at tt
+(sample 12) found no operating point of the core loop at 0 C by any route: Newton, dynamic
+and true gmin stepping and source stepping all failed, and the run fell back on a transient
+and was refused. The start-up's good comparator holds its state through its own
+hysteresis, which makes it a latch at DC. The model's core-loop deck now hints good high
+and the comparator's gain stage low, the state of a running core, and the same sample then
+solves by gmin stepping ending in Newton (run by hand in a copy of that sample's folder).
+No other deck needed the hint in that CI run or in the one of 11880b3. The reading offset
+was not decided again on 90 samples of the project's own seeds after the enable block and
+the good comparator were added; the sign-off's draw reads 2.28 C.
+
+en toggled while starting and while running
+-------------------------------------------
+
+A run of the wake testbench with ``toggle=1`` (commit e31cf04, 2026-12-26, outside CI,
+``signoff sim signoff/filtemp.toml wake --corner slow_cold --at dip=0 --at toggle=1``, the
+three drawn blocks extracted) lets en rise at 2 us, fall for 2 us at 5 us while the core
+is still starting, and fall for 2 us again at 32 us. At -40 C ready rose at 31.0 us, fell
+with en at 32 us, and rose again 25.0 us after en's last rise, with the first reading after
+it 0.0016 C from the settled one. At 125 C en's second fall came before the first count
+had ended, and ready rose 25.0 us after en's last rise, with the first reading 0.0021 C off.
+Neither toggle left the macro in a stuck state. ``make wake-toggle`` runs the same case at
+every corner; the run above narrowed it to slow_cold with ``--at dip=0``.

@@ -185,7 +185,9 @@ that every failure is listed in `signoff/pending`. Every make target builds its 
 environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole macro at the typical corner and print both readings from -40 to 125 C (this
-builds the ready logic through the OpenROAD flow and draws the three layouts first):
+builds the ready logic through the OpenROAD flow and draws the three layouts first; on a
+fresh clone of commit e31cf04 with an empty home folder it exited 0 after 6.7 minutes on
+2026-12-26, with three other simulations on the machine):
 
     make reading
 
