@@ -189,8 +189,9 @@ def wake_figures(text, gain, offset, still_c=0.02, tail=5, period_us=1.0):
     """Return the time from en to ready and the first reading after ready against the end.
 
     The first reading is the end of track after ready last rises, which is after the supply
-    dip or the last rise of en in a run that has one. The settled value is the mean of the last samples, which must
-    lie within still_c of each other, or the run reads 999 C as an end that has not settled.
+    dip or the last rise of en in a run that has one. The settled value is the mean of the
+    last samples, which must lie within still_c of each other, or the run reads 999 C as an
+    end that has not settled.
     """
     edges = read_points(text, "edge", ["en", "run", "good", "good_lv", "ready", "en_last",
                                        "ready_last"])
