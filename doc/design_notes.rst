@@ -992,7 +992,7 @@ the second clk edge after good_lv. The two ends of track before ready falls are 
 flagged ready and read wrong, by -8.0 and +0.5 C in the first dip and by -44 and -85 C in
 the second. The reading is within 0.1 C again from the end of track at 40.5 us in both, 4.5 and
 7 us after the supply is back, and ready rises again 24 and 22 us after the dip starts. The datasheet tells the SoC to discard a reading
-unless ready is still high one period after it.
+unless ready is still high three clk periods after it, the bound of the dip_ready_fall row.
 
 Supply ramps with the macro running
 -----------------------------------

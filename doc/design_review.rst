@@ -5,7 +5,8 @@ The plan of filtemp was reviewed against the specification and its locked limits
 before any circuit was drawn, again when the scaling divider left the core, and again
 after the first whole circuit, before the core was drawn (R12 to R21 and L1 to L5),
 once more when the model of the reading was built (M1 to M4), at the release
-(N1 to N9), and when power-down, ready and the whole macro drawn were planned (P1 to P6).
+(N1 to N9), and when power-down, ready and the whole macro drawn were planned (P1 to P6)
+and built (P7 onwards).
 Each finding below holds a failing case that was shown by hand calculation, a kit
 probe or a run. The last column names the run that covers the finding and its figure;
 "tt" is the typical corner (3.3 V, 27 C). Figures of R1 to R11 are from the schematic
@@ -392,3 +393,9 @@ extracted.
      - Outputs held below 0.1 V while en is low; ramp peaks stated in the datasheet.
      - CI run of 11880b3: outputs_ramp_powered_down at most 0.092 V with dvdd up or absent;
        peaks with en high from ``make ramp-running`` in the datasheet and the design notes
+   * - P7
+     - ready falls 2.0 periods after a dip starts; an end of track 85 C off passed the
+       one-period rule.
+     - medium
+     - Keep readings with ready high three periods later; state the vss reset.
+     - dip_ready_fall, at most 3 periods

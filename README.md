@@ -33,7 +33,8 @@ the tops of Q1 (one unit) and of R3 (over Q2, eight units) equal, so each branch
 carries I = ΔVbe/R3 and the copy of that current into RL gives VPTAT = (RL/R3)·ΔVbe.
 The core's zero-TC voltage is about 1.05 V on this kit, so a regulated scaler lifts
 it by 1.125 before the unity VREF buffer. Each buffer drives the ADC's sampling
-input, a 4 pF capacitor tracked for the first half of each 1 us period.
+input, a 4 pF capacitor tracked for the first half of each 1 us period and reset to vss in
+the other half.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
@@ -56,8 +57,10 @@ and vdd is above 2.83 V (the start-up's second comparison and the enable block's
 monitor). The ready logic (`rtl/filtemp_ctrl.sv`) passes good through two flip-flops on clk
 and raises ready 16 clk periods later. A dip that halves the core current or takes vdd
 below 2.83 V clears ready within three clk periods, and the count starts again when good
-returns. en falling clears every register at once. ready's value in a DC operating point
-is arbitrary, because the registers settle anywhere there.
+returns. The ends of track between the start of such a dip and ready's fall can still be
+flagged ready, so discard a reading unless ready is still high three clk periods after it.
+en falling clears every register at once. ready's value in a DC operating point is
+arbitrary, because the registers settle anywhere there.
 
 ## Results
 
