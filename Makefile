@@ -101,8 +101,10 @@ offset-n1: $(SETUP)
 	$(PYTHON) blocks/core_array.py --per-unit 1 --out build/n1/core.sp
 	signoff sim $(CONFIG) offset --corner tt --schematic -D core=build/n1/core.sp --out build/offset/n1
 
+# The macro's configuration, then the crossed corners'
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/filtemp_crossings.toml
 
 clean:
 	rm -rf build
@@ -151,7 +153,7 @@ model: $(SIM) $(SETUP)
 agreement: $(SIM) $(SETUP)
 	signoff sim $(CONFIG) agreement --corner tt --out build/agreement
 
-# doc/datasheet.rst and its plots from the last whole sign-off run (make signoff, .ci/run),
+# doc/datasheet.rst and its plots from the last whole sign-off runs (make signoff, .ci/run),
 # made from commit RUN_COMMIT; the run's input files must match that commit's
 RUN_COMMIT ?= HEAD
 datasheet: $(SETUP) integration

@@ -3,6 +3,7 @@ filtemp buffered VREF with the drawn core
 .include $ROOT/blocks/ptat_mirror.sp
 .include $ROOT/blocks/startup.sp
 .include $ROOT/blocks/scaler.sp
+.include $ROOT/blocks/curvature.sp
 .include $ROOT/blocks/buffer.sp
 .include $ROOT/blocks/enable.sp
 .include $ROOT/blocks/filtemp.sp

@@ -15,7 +15,8 @@ xstartup vdd vss core_load sense run runb good filtemp_startup
 xenable vdd dvdd vss en good vref_core run runb good_lv core_load pc nbias vref vptat filtemp_enable
 
 xscaler_amplifier vdd vss vref_core scaler_load vref_scaled nbias filtemp_scaler_amplifier
-xscaler_divider vref_scaled scaler_drive vss filtemp_scaler_divider
+xscaler_divider vref_scaled scaler_drive curvature_bias vss filtemp_scaler_divider
+xcurvature ptat_core curvature_bias vss filtemp_curvature
 vinj_scaler scaler_load scaler_drive dc 0 ac 0
 iinj_scaler vss scaler_load dc 0 ac 0
 
@@ -30,7 +31,7 @@ vlink_vptat vptat_buffer_drive vptat dc 0
 
 * Wiring as in the top level, with pg on the load side of the break
 xwiring vss vref_core ptat_core tail da db core_load pc nbias sense vref_scaled vref vptat run runb
-+ good good_lv filtemp_wiring
++ good good_lv curvature_bias filtemp_wiring
 .ends filtemp_loops
 
 vdd vdd 0 {vdd}

@@ -157,7 +157,7 @@ xq2_7_12 c c vss vss npn13G2 Nx=1 selft=0
 xq2_7_13 c c vss vss npn13G2 Nx=1 selft=0
 xq2_7_14 c c vss vss npn13G2 Nx=1 selft=0
 xq2_7_15 c c vss vss npn13G2 Nx=1 selft=0
-* R1A: 60 units in series
+* R1A: 59 units in series
 xr1a_000 vref_core r1a_1 vss rppd w=2u l=10u
 xr1a_001 r1a_1 r1a_2 vss rppd w=2u l=10u
 xr1a_002 r1a_2 r1a_3 vss rppd w=2u l=10u
@@ -216,9 +216,8 @@ xr1a_054 r1a_54 r1a_55 vss rppd w=2u l=10u
 xr1a_055 r1a_55 r1a_56 vss rppd w=2u l=10u
 xr1a_056 r1a_56 r1a_57 vss rppd w=2u l=10u
 xr1a_057 r1a_57 r1a_58 vss rppd w=2u l=10u
-xr1a_058 r1a_58 r1a_59 vss rppd w=2u l=10u
-xr1a_059 r1a_59 a vss rppd w=2u l=10u
-* R1B: 60 units in series
+xr1a_058 r1a_58 a vss rppd w=2u l=10u
+* R1B: 59 units in series
 xr1b_000 vref_core r1b_1 vss rppd w=2u l=10u
 xr1b_001 r1b_1 r1b_2 vss rppd w=2u l=10u
 xr1b_002 r1b_2 r1b_3 vss rppd w=2u l=10u
@@ -277,8 +276,7 @@ xr1b_054 r1b_54 r1b_55 vss rppd w=2u l=10u
 xr1b_055 r1b_55 r1b_56 vss rppd w=2u l=10u
 xr1b_056 r1b_56 r1b_57 vss rppd w=2u l=10u
 xr1b_057 r1b_57 r1b_58 vss rppd w=2u l=10u
-xr1b_058 r1b_58 r1b_59 vss rppd w=2u l=10u
-xr1b_059 r1b_59 b vss rppd w=2u l=10u
+xr1b_058 r1b_58 b vss rppd w=2u l=10u
 * R3: 8 units in series
 xr3_000 b r3_1 vss rppd w=2u l=10u
 xr3_001 r3_1 r3_2 vss rppd w=2u l=10u

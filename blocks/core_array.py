@@ -10,7 +10,7 @@ END = "* end of typed-out array"
 
 # Whole counts of one rppd unit per resistor
 UNIT = "rppd w=2u l=10u"
-COUNTS = {"r1a": 60, "r1b": 60, "r3": 8, "rl": 100}
+COUNTS = {"r1a": 59, "r1b": 59, "r3": 8, "rl": 100}
 ENDS = {"r1a": ("vref_core", "a"), "r1b": ("vref_core", "b"),
         "r3": ("b", "c"), "rl": ("ptat_core", "vss")}
 

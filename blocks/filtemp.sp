@@ -17,7 +17,8 @@ xmirror vdd pg pc vref_core ptat_core filtemp_mirror
 xstartup vdd vss pg sense run runb good filtemp_startup
 
 * Outputs
-xscaler vdd vss vref_core vref_scaled nbias filtemp_scaler
+xscaler vdd vss vref_core vref_scaled nbias curvature_bias filtemp_scaler
+xcurvature ptat_core curvature_bias vss filtemp_curvature
 xbuffer_vref vdd vss vref_scaled vref nbias run filtemp_buffer
 xbuffer_vptat vdd vss ptat_core vptat nbias run filtemp_buffer
 
@@ -28,13 +29,13 @@ xenable vdd dvdd vss en good vref_core run runb good_lv pg pc nbias vref vptat f
 
 * Wiring between the blocks
 xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat run runb good
-+ good_lv filtemp_wiring
++ good_lv curvature_bias filtemp_wiring
 .ends filtemp_analog
 
 * Wire loads and reservoirs of the nets between blocks, apart so that the loop testbench
 * can open the loops around the same wiring
 .subckt filtemp_wiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat
-+ run runb good good_lv
++ run runb good good_lv curvature_bias
 
 * Wire loads between blocks
 * Runs of 100 to 300 um at about 0.1 fF/um, the output pins at 400 um
@@ -55,6 +56,7 @@ cw_run run vss 40f
 cw_runb runb vss 40f
 cw_good good vss 10f
 cw_good_lv good_lv vss 10f
+cw_curvature_bias curvature_bias vss 10f
 
 * Reservoir on ptat_core
 * The VPTAT buffer's input pair throws charge onto ptat_core at every track edge. With RL alone

@@ -43,13 +43,14 @@ cw_zero zero vss 2f
 .ends filtemp_scaler_amplifier
 
 * Feedback divider, Rtop/Rb = 1/8 from nine equal rppd units of 93 kohm
-.subckt filtemp_scaler_divider out tap vss
+* fraction, four units above vss, biases the curvature correction at 4/9 of out
+.subckt filtemp_scaler_divider out tap fraction vss
 xrtop out tap vss rppd w=1u l=90u b=3
 xrb1 tap b1 vss rppd w=1u l=90u b=3
 xrb2 b1 b2 vss rppd w=1u l=90u b=3
 xrb3 b2 b3 vss rppd w=1u l=90u b=3
-xrb4 b3 b4 vss rppd w=1u l=90u b=3
-xrb5 b4 b5 vss rppd w=1u l=90u b=3
+xrb4 b3 fraction vss rppd w=1u l=90u b=3
+xrb5 fraction b5 vss rppd w=1u l=90u b=3
 xrb6 b5 b6 vss rppd w=1u l=90u b=3
 xrb7 b6 b7 vss rppd w=1u l=90u b=3
 xrb8 b7 vss vss rppd w=1u l=90u b=3
@@ -64,7 +65,7 @@ cw_tap tap vss 5f
 .ends filtemp_scaler_divider
 
 * Scaler, out = 1.125 * in
-.subckt filtemp_scaler vdd vss in out nbias
+.subckt filtemp_scaler vdd vss in out nbias fraction
 xamplifier vdd vss in tap out nbias filtemp_scaler_amplifier
-xdivider out tap vss filtemp_scaler_divider
+xdivider out tap fraction vss filtemp_scaler_divider
 .ends filtemp_scaler

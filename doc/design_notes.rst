@@ -481,7 +481,10 @@ scaler at the slow and cold current (1.8 uA instead of about 3.3 uA). In the mac
 scaler is biased from the core, and the project's headroom row holds the slow corner
 at 125 C (ss, 3.0 V) on the whole macro. A testbench that picks the bias from both
 supply and temperature has not been written, so the scaler's kick at ff, 3.0 V and
-125 C with its real bias is not measured.
+125 C with its real bias is not measured. ``make crossings`` now also covers the two
+crossed corners of "Crossed corners" (ff MOS with a bcs npn13G2 and wcs passives at 3.6 V
+and 125 C, ss MOS with a wcs npn13G2 and bcs passives at 3.0 V and -40 C); the block
+testbenches have not been run there, and the table predates them.
 
 Fold sinks and the reading offset
 ---------------------------------
@@ -732,10 +735,11 @@ stretch row and stays printed as missed. With the 16 um fold sinks the release r
 Second-order reading
 --------------------
 
-The linear reading leaves a bowl of +1.39 C at both ends at tt, the same on every part,
-because the npn13G2 card's emission coefficient grows with temperature and VREF itself
-bows. A fixed curvature term takes it out: T = A2 r + B2 + C (r - r27)^2, with r27 the
-typical ratio at 27 C and the one-point trim still applied to B2. ``make constants``
+Before the curvature stage (see "Crossed corners"), the linear reading left a bowl of
++1.39 C at both ends at tt, the same on every part, because the npn13G2 card's emission
+coefficient grows with temperature and VREF itself bows. A fixed curvature term takes it
+out: T = A2 r + B2 + C (r - r27)^2, with r27 the typical ratio at 27 C and the one-point
+trim still applied to B2. ``make constants``
 chooses A2 and C together for the smallest worst error of the typical reading (the
 minimax of two coefficients has three points whose errors meet with equal magnitude, and
 every such triple is tried), and B2 makes 27 C exact. From the reading testbench on the
@@ -1018,8 +1022,8 @@ hysteresis, which makes it a latch at DC. The model's core-loop deck now hints g
 and the comparator's gain stage low, the state of a running core, and the same sample then
 solves by gmin stepping ending in Newton (run by hand in a copy of that sample's folder).
 No other deck needed the hint in that CI run or in the one of 11880b3. The reading offset
-was not decided again on 90 samples of the project's own seeds after the enable block and
-the good comparator were added; the sign-off's draw reads 2.28 C.
+was decided again on 90 samples after the curvature stage was added (see "Crossed
+corners").
 
 en toggled while starting and while running
 -------------------------------------------
@@ -1033,3 +1037,80 @@ it 0.0016 C from the settled one. At 125 C en's second fall came before the firs
 had ended, and ready rose 25.0 us after en's last rise, with the first reading 0.0021 C off.
 Neither toggle left the macro in a stuck state. ``make wake-toggle`` runs the same case at
 every corner; the run above narrowed it to slow_cold with ``--at dip=0``.
+
+Crossed corners
+---------------
+
+The locked corners move the npn13G2 together with rppd and cap_cmim. Crossed against
+them, the reading and VREF missed the specification's limits. The crossed corners'
+configuration (``signoff/filtemp_crossings.toml``) runs the reading testbench at ff MOS with
+a bcs npn13G2 and wcs passives at 3.6 V, and at ss MOS with a wcs npn13G2 and bcs passives
+at 3.0 V. On commit aa63313 with the three drawn blocks extracted (``signoff sim``, reading
+at both crossed corners, that commit's constants) the trimmed error at the first was 3.33 C
+against 3 C, and the box coefficient at the second 50.8 ppm/C against 40 ppm/C. The other
+figure held at each (15.9 ppm/C and 2.55 C). The block testbenches at the crossings above
+had moved the npn with the passives, so they never crossed it against rppd.
+
+The branch current is dVbe/R3, so Vbe1 falls with a larger npn13G2 saturation current (1.26
+times typical at bcs) and with a higher rppd sheet resistance (1.1 times at wcs), each by
+VT ln of its factor. In the locked corners the two shifts partly cancel; crossed, they add,
+to -8.6 and +10.7 mV at 27 C by hand (the kit's factors 1.26 and 1.1, and 0.74 and 0.9).
+The shift grows as T, so VREF takes a tilt
+of about 3 ppm/C for each millivolt, and the ratio's gain moves by the shift over
+Vg0 - Vbe1 (about 0.4 V). A one-point offset trim leaves that as an error that grows
+towards 125 C, about 0.2 C a millivolt there. The MOS corner moves neither figure by more
+than a few hundredths.
+
+Three attempts were run:
+
+- K alone. With R1a and R1b one unit shorter (59 units, K from 7.5 to 7.375) VREF's tilt
+  fell at every corner, and the box coefficients at the crossed corners became 36.5 and
+  28.2 ppm/C. The trimmed error at the ff crossing rose to 3.51 C, because a flatter VREF
+  deepens the linear reading's bow, to 1.54 C at tt (``signoff sim``, reading at the five
+  corners, schematic blocks, A fitted again at tt). K moves the box of one crossed corner
+  and the error of the other in opposite directions, so it cannot meet both.
+- K with a curvature stage of four devices. The bow must shrink so that the crossed
+  corners' gain error fits under 3 C. The curvature stage (``blocks/curvature.sp``) takes
+  from ptat_core a current that is negligible when cold and grows at the hot end: npn13G2
+  with their base on the 4/9 node of the scaler's divider and their emitters on rppd. Below
+  a few tens of nA it grows as an exponential, above that about linearly with the falling
+  Vbe, which is close to the bow's shape. Its base follows the reference, so a corner with
+  a low Vbe draws more of it, where the linear reading reads high. With four devices on
+  1.9 Mohm and K at 7.375 the crossed corners read 2.25 and 1.89 C and 36.5 and
+  28.3 ppm/C (``signoff sim`` on the working tree, the three drawn blocks extracted, the
+  constants made from it). The whole sign-off of that tree then found operating points
+  that failed: the reading at fast_hot 50 C and two of the 30 offset samples, where dynamic
+  and true gmin stepping, source stepping and the transient fallback all failed. Solved
+  alone, the reading's operating point at 50 C ran into NaN in its first Newton. The decks that signoff wrote for the reading at the three
+  corners and for the 30 offset samples, solved as operating points only (outside the
+  project's testbenches), gave 54 of 54 in the working state without the stage, 51 with
+  four devices, 52 with a 100 kohm base resistor, 52 with Re as one bent rppd, and 54 with
+  one device on 1.4 Mohm.
+- K with a curvature stage of one device on 1.4 Mohm (fifteen units of the scaler's rppd
+  unit). Every operating point of the whole sign-off then ended in Newton in the working
+  state. The trimmed error became 0.24, 0.87 and 0.95 C at tt, slow_cold and fast_hot
+  (1.39, 1.98 and 2.14 C before), the box coefficient 12.0, 13.5 and 20.8 ppm/C, and the
+  crossed corners read 2.07 and 1.95 C and 36.5 and 28.2 ppm/C (``signoff run`` of both
+  macro configurations on the working tree that was committed with it, the three drawn
+  blocks extracted). At tt the stage draws 0.5 nA at 0 C, 9 nA at 45 C and 66 nA at
+  125 C, where VPTAT loses 8.9 mV (the model bench's output path). The tap and Re were
+  chosen from sweeps of the core loop over temperature at all five corners, run outside
+  the project's testbenches.
+
+On the 90 samples of seeds 11 to 13 (``make offset-seeds`` on the committed tree, three
+drawn blocks extracted) the reading offset reads 2.53, 2.36 and 2.44 C, or 2.42 C over the
+90, against 2.31 C before the enable block and the stage. The stage's devices reorder the
+fixed-seed draws, so every later device draws afresh, and a sigma from 90 samples carries
+about 7% of its own spread (0.18 C); A also rose by 0.9%. The design target of 2.2 C is
+missed by 0.22 C, and the specification's 3 C holds.
+
+The core draws the sixty units of R1a and R1b as before and shorts the last unit of each
+with Metal1 over its body, so the interdigitated rows stay whole; LVS drops the shorted
+units, as it drops the dummies. The model of the reading takes the stage as a degenerated
+junction (``filtemp/model.py``), from its current, base and emitter in the output path's
+block runs. Its fitted saturation current leaves up to 5% of the stage's current at those
+runs' temperatures, up to 57 uV on ptat_core at 125 C, and the model meets the transistors
+within 0.026 C at tt (``signoff sim``, model and agreement at tt, the committed tree). The
+model's core-loop runs first carried the stage and the scaler too, and two of the 30
+mismatch samples then fell back on the transient operating point at 0 C; the core loop
+stands alone again.

@@ -7,6 +7,14 @@ branch carries I2 = (dVbe + Vos)/R3 and
     ptat_core = G (dVbe + Vos) (1 + I1/I2) / 2,       G = m RL/R3, m the copy ratio
     I1/I2     = (vref_core - Vbe1) / (vref_core - Vbe1 - Vos)
 
+The curvature stage takes a current Ix from ptat_core, which loses RL Ix of the value above,
+RL being ptat_core over the copy's current in the bare loop. Its npn13G2 has its base on
+the scaler's divider, Vb = f vref_core, and its emitter on Re:
+
+    Ix Re + n VT ln(Ix / Is) = Vb,      n = NF (1 + TNF (T - 27 C))
+
+with Is(T) the junction's saturation current, ln Is = c0 + c1 ln T + c2 / T.
+
 The scaler and the two unity buffers add their gain, offset and end-of-track error:
 
     VREF  = Gr (Gs vref_core + Os) + Or + Er
@@ -16,11 +24,13 @@ and the SoC reads T = A r + B with r = VPTAT/VREF, or T = A r + B + C (r - r27)^
 second-order reading, trimmed once at 27 C.
 
 The core loop's operating points at a few temperatures give Vbe1 = V(a), dVbe = V(a) - V(c),
-Vos = V(b) - V(a), K and G; the output path's operating points give each stage's gain
-and offset. Between those temperatures the terms follow their physics: dVbe = (kT/q) times a
+Vos = V(b) - V(a), K, G, and RL from the copy's current; the output path's operating points
+give each stage's gain and offset, and the curvature stage's current, base and emitter give
+f, Is and Re. Between those temperatures the terms follow their physics: dVbe = (kT/q) times a
 line in T (the card's emission coefficient grows linearly with T) plus the hot-end pull of
 the collector-substrate leakage, exp(-Eg/kT); Vbe1 the junction law
-e0 + e1 T + e2 T ln T + e3 T^2; the resistor ratios, offsets and gains a quadratic.
+e0 + e1 T + e2 T ln T + e3 T^2; the resistor ratios, offsets and gains a quadratic, and Re
+a line in T through the runs where the stage conducts.
 The end-of-track errors come from one transient at the run's temperature and are held
 over the range.
 
@@ -70,10 +80,67 @@ DELTA_VBE = [lambda x: x, lambda x: x * x, leakage]
 # Vbe1 at a PTAT current: e0 + e1 T + e2 T ln T + e3 T^2
 JUNCTION = [np.ones_like, lambda x: x, lambda x: x * np.log(x), lambda x: x * x]
 QUADRATIC = [np.ones_like, lambda x: x, lambda x: x * x]
+LINE = [np.ones_like, lambda x: x]
+# ln Is of a junction: c0 + c1 ln T + c2 / T
+SATURATION = [np.ones_like, np.log, lambda x: 1 / x]
+
+# The npn13G2 card's emission coefficient and its growth with temperature from 27 C
+NPN_NF = 1.018
+NPN_TNF = 1.5e-4
+# The curvature stage counts in Re's fit where it carries at least this much
+CONDUCTING_A = 1e-9
+
+
+def emission(t):
+    """The npn13G2 card's emission coefficient at temperatures t in C."""
+    return NPN_NF * (1 + NPN_TNF * (np.asarray(t, float) - 27.0))
+
+
+def thermal_voltage(t):
+    return BOLTZMANN_OVER_Q * (np.asarray(t, float) + KELVIN)
+
+
+class Sink:
+    """The curvature stage's current, from its degenerated junction at a few temperatures."""
+
+    def __init__(self, temperatures, base, emitter, current):
+        temperatures, base, emitter, current = (np.asarray(x, float)
+                                                for x in (temperatures, base, emitter, current))
+        if np.any(current <= 0):
+            raise MeasurementError("the curvature stage carries no current at some temperature")
+        conducting = current >= CONDUCTING_A
+        self.off = not np.any(conducting)
+        if self.off:
+            return
+        if np.count_nonzero(conducting) < 2:
+            raise MeasurementError("the curvature stage conducts at one temperature only")
+        self.re = fit(temperatures[conducting], emitter[conducting] / current[conducting], LINE)
+        vbe = base - emitter
+        self.log_is = fit(temperatures,
+                          np.log(current) - vbe / (emission(temperatures)
+                                                   * thermal_voltage(temperatures)),
+                          SATURATION)
+
+    def current(self, t, base):
+        """Solve Ix Re + n VT ln(Ix / Is) = Vb for Ix at temperatures t, by bisection in ln Ix."""
+        t, base = np.broadcast_arrays(np.asarray(t, float), np.asarray(base, float))
+        if self.off:
+            return np.zeros(t.shape)
+        re, log_is = self.re(t), self.log_is(t)
+        slope = emission(t) * thermal_voltage(t)
+        low = np.full(t.shape, math.log(1e-24))
+        high = np.log(base / re)
+        for _ in range(200):
+            middle = (low + high) / 2
+            above = np.exp(middle) * re + slope * (middle - log_is) > base
+            high = np.where(above, middle, high)
+            low = np.where(above, low, middle)
+        return np.exp((low + high) / 2)
 
 
 def core_terms(row):
-    """Terms of the core loop at one temperature from V(a), V(b), V(c) and its outputs."""
+    """Terms of the core loop at one temperature from V(a), V(b), V(c), its outputs and the
+    copy's current."""
     vref, a, b, c = row["vref_core"], row["a"], row["b"], row["c"]
     branch_ratio = (vref - a) / (vref - b)
     return {
@@ -82,6 +149,7 @@ def core_terms(row):
         "vos": b - a,
         "k": (vref - b) / (b - c),
         "copy_gain": row["ptat_core"] / ((b - c) * (1 + branch_ratio) / 2),
+        "rl": row["ptat_core"] / row["copy"],
     }
 
 
@@ -115,11 +183,11 @@ class Core:
         self.dvbe = fit(temperatures, [c["dvbe"] for c in self.terms], DELTA_VBE)
         self.vbe1 = fit(temperatures, [c["vbe1"] for c in self.terms], JUNCTION)
         self.smooth = {name: fit(temperatures, [c[name] for c in self.terms], QUADRATIC)
-                       for name in ("vos", "k", "copy_gain")}
+                       for name in ("vos", "k", "copy_gain", "rl")}
         self.nbias = fit(temperatures, [row["nbias"] for row in rows], QUADRATIC)
 
     def outputs(self, t):
-        """(vref_core, ptat_core) at temperatures t."""
+        """(vref_core, ptat_core) at temperatures t, the latter without the curvature stage."""
         dvbe, vbe1 = self.dvbe(t), self.vbe1(t)
         vos, k, copy_gain = (self.smooth[name](t) for name in ("vos", "k", "copy_gain"))
         vref_core = vbe1 + vos + k * (dvbe + vos)
@@ -155,6 +223,11 @@ class Model:
         stages = [stage_terms(*pair, gains=gains) for pair in pairs]
         self.stage = {name: fit(self.temperatures, [s[name] for s in stages], QUADRATIC)
                       for name in stages[0]}
+        lows = [low for low, _ in pairs]
+        self.sink = Sink(self.temperatures, [low["bias"] for low in lows],
+                         [low["emitter"] for low in lows], [low["sink"] for low in lows])
+        self.fraction = fit(self.temperatures, [low["bias"] / low["vref_core"] for low in lows],
+                            QUADRATIC)
         self.track = track
         self.gain_c, self.offset_c = gain_c, offset_c
         self.second_order = second_order
@@ -162,7 +235,9 @@ class Model:
     def outputs(self, t):
         """(VREF, VPTAT) at temperatures t, as sampled at the end of track."""
         s = {name: f(t) for name, f in self.stage.items()}
-        vref_core, ptat_core = self.core.outputs(t)
+        vref_core, ptat_free = self.core.outputs(t)
+        sink = self.sink.current(t, self.fraction(t) * vref_core)
+        ptat_core = ptat_free - self.core.smooth["rl"](t) * sink
         vref = s["vref_gain"] * (s["scaler_gain"] * vref_core + s["scaler_offset"]) \
             + s["vref_offset"] + self.track["vref"]
         vptat = s["vptat_gain"] * ptat_core + s["vptat_offset"] + self.track["vptat"]

@@ -33,10 +33,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 # Besides the macro benches' detours, a block run may print no error and no nan
 FAILURES = ["Error", "nan"]
-CORE_FIELDS = ["temp_c", "vref_core", "ptat_core", "a", "b", "c", "nbias"]
+CORE_FIELDS = ["temp_c", "vref_core", "ptat_core", "a", "b", "c", "nbias", "copy"]
 # Trim temperatures besides 27 C, to show what a trim taken off its point costs
 TRIM_TEMPERATURES = (25.0, 27.0, 35.0)
-PATH_FIELDS = ["temp_c", "step", "vref_core", "vref_scaled", "vref", "ptat_core", "vptat"]
+PATH_FIELDS = ["temp_c", "step", "vref_core", "vref_scaled", "vref", "ptat_core", "vptat", "sink",
+               "bias", "emitter"]
 
 
 def check_detours(name, log):

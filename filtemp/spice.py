@@ -11,10 +11,13 @@ CORNER_LIBS = {
     "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"),
     "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs", "hbt_bcs"),
     "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs", "hbt_wcs"),
+    "ff_npn_bcs_res_wcs": ("mos_ff", "res_wcs", "cap_wcs", "hbt_bcs"),
+    "ss_npn_wcs_res_bcs": ("mos_ss", "res_bcs", "cap_bcs", "hbt_wcs"),
 }
 
 # The logic supply of each process corner, low with the slow MOS and high with the fast
-LOGIC_SUPPLY = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "ss_bcs": 1.08, "ff_wcs": 1.32}
+LOGIC_SUPPLY = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "ss_bcs": 1.08, "ff_wcs": 1.32,
+                "ff_npn_bcs_res_wcs": 1.32, "ss_npn_wcs_res_bcs": 1.08}
 
 # Same corners as the locked limits: process, supply, temperature
 CORNERS = {
@@ -23,12 +26,15 @@ CORNERS = {
     "fast_hot": ("ff", 3.6, 125),
 }
 
-# Crossings of the specification's ranges that no locked corner reaches
+# Crossings of the specification's ranges that no locked corner reaches; the last two cross
+# the npn13G2 against rppd and cap_cmim, as the crossed corners' configuration does
 CROSSINGS = {
     "slow_hot_low": ("ss", 3.0, 125),
     "fast_hot_low": ("ff", 3.0, 125),
     "slow_mos_fast_passives": ("ss_bcs", 3.0, -40),
     "fast_mos_slow_passives": ("ff_wcs", 3.0, 125),
+    "ff_npn_bcs_res_wcs": ("ff_npn_bcs_res_wcs", 3.6, 125),
+    "ss_npn_wcs_res_bcs": ("ss_npn_wcs_res_bcs", 3.0, -40),
 }
 
 

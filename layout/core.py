@@ -19,6 +19,8 @@ NPN_COUNT = 14
 
 # rppd strings, units of each string in every row
 RUN = {"r1a": 15, "r1b": 15, "r3": 2, "rl": 25}
+# Units shorted at the far end of a string, which set K = R1/R3 finer than a row of units
+SHORTED = ("r1a", "r1b")
 RES_ROWS = 4
 RES_PITCH = 3.0
 ROW_PITCH = 18.2
@@ -166,6 +168,9 @@ def resistor_array(lib):
                 via_stack(cell, xs[0], RES_BOTTOM, 2)
             if row == RES_ROWS - 1:
                 ends[name, "last"] = xs[-1], RES_TOP
+                if name in SHORTED:
+                    rect(cell, METAL1, xs[-1] - 0.3, row * ROW_PITCH - 0.2, xs[-1] + 0.3,
+                         row * ROW_PITCH + 10.2)
                 if exit_side > 0:
                     head_stub(cell, xs[-1], row, 1, RES_TOP + 0.2)
                     via_stack(cell, xs[-1], RES_TOP, 2)
@@ -271,7 +276,8 @@ def build(out):
     # Place resistors, bus channel, npn array and pair
     resistors, ends = resistor_array(lib)
     top.add(gdstk.Reference(resistors))
-    print(f"core: resistors, {RES_ROWS} rows of {sum(RUN.values())} units and 2 dummies")
+    print(f"core: resistors, {RES_ROWS} rows of {sum(RUN.values())} units and 2 dummies, the last "
+          f"unit of {' and '.join(SHORTED)} shorted")
     channel = {net: RES_TOP + 2.0 + 2.0 * k for k, net in enumerate(("vss", "c", "b", "a"))}
     array, tracks, array_bottom = npn_array(lib, npn)
     # Shift the array by 8.4 um, so that none of its drops meets a resistor drop in the channel.

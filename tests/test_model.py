@@ -5,11 +5,24 @@ import pytest
 
 from filtemp import agreement, model_bench
 from filtemp.measure import KELVIN, MeasurementError
-from filtemp.model import (BOLTZMANN_OVER_Q, Core, Model, band_power, reading_noise,
-                           sampled_variance, stage_terms)
+from filtemp.model import (BOLTZMANN_OVER_Q, Core, Model, Sink, band_power, emission,
+                           reading_noise, sampled_variance, stage_terms)
 
 TEMPS = [-40.0, 0.0, 45.0, 85.0, 125.0]
 SLOPE = 2.0 * BOLTZMANN_OVER_Q  # dVbe per kelvin, exactly PTAT
+RL = 130e3
+
+
+def junction_current(t, base, re=1.9e6, log_is=None):
+    """Ix of a degenerated junction, Ix Re + n VT ln(Ix/Is) = Vb, by Newton from above."""
+    x = (t + KELVIN) / 300.0
+    log_is = 5.0 + 2.3 * np.log(x) - 42.6 / x if log_is is None else log_is
+    slope = emission(t) * BOLTZMANN_OVER_Q * (t + KELVIN)
+    current = base / re
+    for _ in range(200):
+        excess = current * re + slope * (np.log(current) - log_is) - base
+        current = max(current - excess / (re + slope / current), current / 10)
+    return current
 
 
 def core_rows(copy_gain=12.5, vos=0.0):
@@ -22,19 +35,25 @@ def core_rows(copy_gain=12.5, vos=0.0):
         a, b, c = vbe1, vbe1 + vos, vbe1 - dvbe
         vref_core = b + k * (b - c)
         ratio = (vref_core - a) / (vref_core - b)
+        ptat_core = copy_gain * (b - c) * (1 + ratio) / 2
         rows.append({"temp": t, "vref_core": vref_core, "a": a, "b": b, "c": c,
-                     "ptat_core": copy_gain * (b - c) * (1 + ratio) / 2, "nbias": 0.75})
+                     "ptat_core": ptat_core, "nbias": 0.75, "copy": ptat_core / RL})
     return rows
 
 
-def path_rows(core, scaler_gain=1.125, buffer_offset=0.0):
+def path_rows(core, scaler_gain=1.125, buffer_offset=0.0, sink_scale=0.0):
+    """The output path at the core's levels, with the curvature stage's junction drawing
+    sink_scale times its current (a femtoampere stands in for none)."""
     rows = []
     for row in core:
         for step in (0.0, 0.01):
             vin, pin = row["vref_core"] + step, row["ptat_core"] + step
+            base = 0.5 * vin
+            sink = sink_scale * junction_current(row["temp"], base) + (1 - sink_scale) * 1e-15
             rows.append({"temp": row["temp"], "step": step, "vref_core": vin,
                          "vref_scaled": scaler_gain * vin, "vref": scaler_gain * vin,
-                         "ptat_core": pin, "vptat": pin + buffer_offset})
+                         "ptat_core": pin, "vptat": pin + buffer_offset, "sink": sink,
+                         "bias": base, "emitter": sink * 1.9e6})
     return rows
 
 
@@ -58,6 +77,44 @@ def test_ideal_core_reads_exactly():
 
 def test_core_reproduces_its_points():
     assert Core(core_rows(vos=20e-6)).fit_residual_v() < 1e-7
+
+
+def sink_of(rows):
+    lows = [r for r in rows if r["step"] == 0.0]
+    return Sink(TEMPS, [r["bias"] for r in lows], [r["emitter"] for r in lows],
+                [r["sink"] for r in lows])
+
+
+def test_sink_follows_its_junction_between_the_points():
+    sink = sink_of(path_rows(core_rows(), sink_scale=1.0))
+    for t in (-20.0, 27.0, 65.0, 105.0):
+        base = 0.5 * 1.05
+        assert sink.current(np.array([t]), np.array([base]))[0] == pytest.approx(
+            junction_current(t, base), rel=1e-6)
+    # the stage conducts at the hot end and hardly at all when cold
+    assert junction_current(125.0, 0.525) > 1e-8 > 1e2 * junction_current(-40.0, 0.525)
+
+
+def test_sink_lowers_vptat_by_rl_times_its_current():
+    core = Core(core_rows())
+    track = {"vref": 0.0, "vptat": 0.0}
+    with_sink = Model(core, path_rows(core_rows(), sink_scale=1.0), track, *ideal_constants())
+    without = Model(core, path_rows(core_rows()), track, *ideal_constants())
+    t = np.array([105.0])
+    drop = without.outputs(t)[1][0] - with_sink.outputs(t)[1][0]
+    assert drop == pytest.approx(RL * junction_current(105.0, 0.525), rel=1e-4)
+
+
+def test_sink_that_never_conducts_takes_nothing():
+    sink = sink_of(path_rows(core_rows()))
+    assert np.all(sink.current(np.array([-40.0, 125.0]), np.array([0.5, 0.5])) == 0)
+
+
+def test_sink_that_conducts_at_one_point_only_fails():
+    lows = [r for r in path_rows(core_rows()) if r["step"] == 0.0]
+    currents = [r["sink"] for r in lows][:-1] + [1e-7]
+    with pytest.raises(MeasurementError):
+        Sink(TEMPS, [r["bias"] for r in lows], [r["emitter"] for r in lows], currents)
 
 
 def test_copy_gain_error_grows_away_from_the_trim():

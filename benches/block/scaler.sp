@@ -15,7 +15,7 @@ xmbias nbias nbias vss vss sg13_hv_nmos w=8u l=4u ng=2
 vmeter vdd vdd_scaler 0
 vcore core 0 1.045
 rcore core in 45k
-xscaler vdd_scaler vss in out nbias filtemp_scaler
+xscaler vdd_scaler vss in out nbias fraction filtemp_scaler
 cgate out vss 0.3p
 
 * Buffer input-pair kick, 0.1 pC in 5 ns once per microsecond
@@ -27,7 +27,7 @@ ikick vss out pulse(0 20u 1u 0.1n 0.1n 4.9n 1u)
 vcore_loop core_loop 0 1.045
 rcore_loop core_loop in_loop 45k
 xamplifier_loop vdd vss in_loop gate_loop out_loop nbias filtemp_scaler_amplifier
-xdivider_loop out_loop tap_loop vss filtemp_scaler_divider
+xdivider_loop out_loop tap_loop fraction_loop vss filtemp_scaler_divider
 vinject gate_loop tap_loop dc 0 ac 0
 iinject vss gate_loop dc 0 ac 0
 cgate_loop out_loop vss 0.3p

@@ -10,12 +10,13 @@ xcore vref_core ptat_core tail da db vss filtemp_core
 xamp supply_amp vss tail da db pg pc nbias sense filtemp_amp
 xmirror supply_mirror pg pc vref_core ptat_core filtemp_mirror
 xstartup supply_startup vss pg sense run runb good filtemp_startup
-xscaler supply_scaler vss vref_core vref_scaled nbias filtemp_scaler
+xscaler supply_scaler vss vref_core vref_scaled nbias curvature_bias filtemp_scaler
+xcurvature ptat_core curvature_bias vss filtemp_curvature
 xbuffer_vref supply_buffer_vref vss vref_scaled vref nbias run filtemp_buffer
 xbuffer_vptat supply_buffer_vptat vss ptat_core vptat nbias run filtemp_buffer
 xenable supply_enable dvdd vss en good vref_core run runb good_lv pg pc nbias vref vptat filtemp_enable
 xwiring vss vref_core ptat_core tail da db pg pc nbias sense vref_scaled vref vptat run runb good
-+ good_lv filtemp_wiring
++ good_lv curvature_bias filtemp_wiring
 .ends filtemp_metered
 
 * Ammeters from vdd, and the loads on their own supply as in the supply testbench

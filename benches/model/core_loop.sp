@@ -2,15 +2,19 @@ filtemp model: operating points of the core loop
 * The model bench (filtemp/model_bench.py) runs this deck in its own folder, beside the
 * corner's header.spice and cells.spice from signoff. The self-biased loop stands
 * alone: the scaler and buffers load vref_core, ptat_core and nbias with gates only, so
-* at DC they change nothing here.
+* at DC they change nothing here. The curvature stage's current from ptat_core is taken
+* in the output path's deck, and the copy's current here gives RL to turn it into volts.
 .include header.spice
 .include cells.spice
 
 .subckt core_loop vdd vss
 xcore vref_core ptat_core tail da db vss filtemp_core
 xamp vdd vss tail da db pg pc nbias sense filtemp_amp
-xmirror vdd pg pc vref_core ptat_core filtemp_mirror
+xmirror vdd pg pc vref_core copy filtemp_mirror
 xstartup vdd vss pg sense vdd vss startup_good filtemp_startup
+
+* Ammeter on the copy's current into ptat_core
+vcopy copy ptat_core 0
 .ends core_loop
 
 vdd vdd 0 {vdd}
@@ -40,7 +44,8 @@ foreach t -40 0 45 85 125
   let b = v(xdut.xcore.b)
   let c = v(xdut.xcore.c)
   let nbias = v(xdut.nbias)
-  wrdata core.txt temp_c vref_core ptat_core a b c nbias
+  let copy = i(v.xdut.vcopy)
+  wrdata core.txt temp_c vref_core ptat_core a b c nbias copy
   echo "core: temp=$t vref_core=$&vref_core ptat_core=$&ptat_core"
 end
 .endc

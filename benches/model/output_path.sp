@@ -6,7 +6,8 @@ filtemp model: scaler and buffers from the core loop's levels
 * resistance (RL: the copy is a current source) and keeps its 10 pF reservoir, so the
 * VPTAT buffer's track-edge kick lands as it does in the macro. nbias is held by its
 * source, so its kick is not in the end-of-track terms here (the reading bench's
-* kick rows bound it at 0.03 mV on vref_core).
+* kick rows bound it at 0.03 mV on vref_core). The curvature stage hangs on ptat_core as in
+* the macro, its base on the scaler's divider, with an ammeter on its current.
 .include header.spice
 .include cells.spice
 .include $ROOT/benches/adc_load.sp
@@ -20,12 +21,15 @@ xrptat ptat_source ptat_core 0 rppd w=2u l=10u b=82
 xcreservoir_ptat ptat_core 0 cap_cmim w=82u l=82u
 vnbias nbias 0 {vin_nbias}
 
-xscaler vdd 0 vref_core vref_scaled nbias filtemp_scaler
+xscaler vdd 0 vref_core vref_scaled nbias curvature_bias filtemp_scaler
+xcurvature sink curvature_bias 0 filtemp_curvature
+vsink ptat_core sink 0
 xbuffer_vref vdd 0 vref_scaled vref nbias vdd filtemp_buffer
 xbuffer_vptat vdd 0 ptat_core vptat nbias vdd filtemp_buffer
 xload_vref vref sample_vref vdd 0 adc_load
 xload_vptat vptat sample_vptat vdd 0 adc_load
 .save v(sample_vref) v(sample_vptat) v(vref) v(vptat) v(vref_scaled) v(vref_core) v(ptat_core)
+.save i(vsink) v(curvature_bias) v(xcurvature.emitter)
 
 .control
 * inputs
@@ -56,7 +60,10 @@ while i < length(temps)
     let vref = v(vref)
     let ptat_core = v(ptat_core)
     let vptat = v(vptat)
-    wrdata path.txt temp_c step vref_core vref_scaled vref ptat_core vptat
+    let sink = i(vsink)
+    let bias = v(curvature_bias)
+    let emitter = v(xcurvature.emitter)
+    wrdata path.txt temp_c step vref_core vref_scaled vref ptat_core vptat sink bias emitter
   end
   let i = i + 1
 end

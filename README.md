@@ -28,11 +28,17 @@ A Kuijk core makes both voltages from one PTAT current. Three blocks are drawn:
 `layout/core.py` places the npn array, the rppd strings and the amplifier input pair,
 `layout/mirror.py` the PTAT mirror and `layout/error_amp.py` the rest of the error
 amplifier, and every testbench of the macro simulates their extracted netlists with the
-scaler, the buffers and the start-up as schematics. The error amplifier forces
+scaler, the curvature stage, the buffers and the start-up as schematics. The error amplifier forces
 the tops of Q1 (one unit) and of R3 (over Q2, eight units) equal, so each branch
 carries I = ΔVbe/R3 and the copy of that current into RL gives VPTAT = (RL/R3)·ΔVbe.
 The core's zero-TC voltage is about 1.05 V on this kit, so a regulated scaler lifts
-it by 1.125 before the unity VREF buffer. Each buffer drives the ADC's sampling
+it by 1.125 before the unity VREF buffer. K = R1/R3 is 59/8, a little below the flattest
+VREF at tt, so that VREF's box coefficient holds where the npn13G2 and the resistors sit at
+opposite corners. A curvature stage (`blocks/curvature.sp`) draws from ptat_core a current
+that stays below a nanoampere up to 0 C and reaches about 66 nA at 125 C at tt, which takes
+most of the upward bow out of the linear reading. Its npn13G2 has its base on the 4/9 node of the
+scaler's divider, so a corner with a low Vbe, where the linear reading reads high, draws
+more. Each buffer drives the ADC's sampling
 input, a 4 pF capacitor tracked for the first half of each 1 us period and reset to vss in
 the other half.
 
@@ -65,8 +71,8 @@ arbitrary, because the registers settle anywhere there.
 ## Results
 
 Every figure of the macro below is from the three drawn blocks (core, PTAT mirror and
-error amplifier) simulated from their extracted netlists with the scaler, the buffers,
-the start-up and the enable block as schematics (signoff's own table marks these runs
+error amplifier) simulated from their extracted netlists with the scaler, the curvature
+stage, the buffers, the start-up and the enable block as schematics (signoff's own table marks these runs
 "schematic", because those blocks are), or from the model of the reading
 (`filtemp/model.py`), which
 takes its terms from block runs of the same kind at the same corner. The rows of the
@@ -194,7 +200,7 @@ fresh clone of commit e31cf04 with an empty home folder it exited 0 after 6.7 mi
 
     make reading
 
-Run the tests of the measurement, model, envelope and layout-rule code (245 tests, about
+Run the tests of the measurement, model, envelope and layout-rule code (249 tests, about
 10 s; `.ci/run` runs them on a fresh clone with an empty home folder):
 
     make test
@@ -207,9 +213,10 @@ with en toggled and supply ramps with en high outside CI, `make model` runs the 
 the offset on 90 samples of seeds 11 to 13, `make offset-corners` the offset at slow_cold,
 fast_hot and 125 C, and `make integration` the macro's operating point as a top-level deck
 with ngspice's defaults would find it. `make datasheet RUN_COMMIT=...` runs `make integration`
-and writes `doc/datasheet.rst` and its plots from the last whole sign-off run in
-`build/signoff/filtemp` (made by `make signoff` or `.ci/run`), after checking that the run's
-input files are those of that commit (default HEAD). `make envelope` runs the operating
+and writes `doc/datasheet.rst` and its plots from the last whole sign-off runs in
+`build/signoff/filtemp` and `build/signoff/filtemp_crossings` (made by `make signoff` or
+`.ci/run`), after checking that the runs' input files are those of that commit (default
+HEAD). `make envelope` runs the operating
 envelope of the datasheet (supply sensitivity, sampling edges, output impedance and load,
 each block's current) outside CI and writes `doc/envelope.json`; it takes about 85
 core-minutes, three simulations at once unless `JOBS` says otherwise.
@@ -217,9 +224,12 @@ core-minutes, three simulations at once unless `JOBS` says otherwise.
 `.ci/run` installs what it needs, runs the tests, draws and extracts the core, the mirror
 and the amplifier, checks each drawn block against the project's own latch-up and
 wide-metal rules (`make rules`), and runs `signoff run` on every configuration at once:
-`signoff/filtemp.toml` (the macro, kind models) and one of kind analog for each drawn block,
-`signoff/filtemp_core.toml`, `signoff/filtemp_mirror.toml` and `signoff/filtemp_amp.toml`
-(DRC, LVS, the block's own row and its layout fault).
+`signoff/filtemp.toml` (the macro, kind models), `signoff/filtemp_crossings.toml` (the
+reading at the crossed corners, where the npn13G2 sits at the opposite corner from rppd and
+cap_cmim; both share the blocks and the reading testbench of `signoff/common/macro.toml`),
+and one of kind analog for each drawn block, `signoff/filtemp_core.toml`,
+`signoff/filtemp_mirror.toml` and `signoff/filtemp_amp.toml` (DRC, LVS, the block's own row
+and its layout fault).
 
 ## Run time
 
