@@ -844,30 +844,51 @@ the scaler's gain goes from 1.125 to 1.25, and the model's trimmed error must le
 Operating envelope
 ------------------
 
-``make envelope JOBS=6`` on commit 1358d42 (2026-12-26, 32 runs, none failed, the three
+``make envelope JOBS=8`` on commit 3efc7e3 (2026-12-27, 32 runs in 27 minutes, the three
 drawn blocks extracted and the rest schematics) gives the datasheet's envelope, kept in
-``doc/envelope.json`` with the command, commit and date of every run. The untrimmed
-reading moves by -0.029, -0.026 and -0.034 C per volt of supply from 3.0 to 3.6 V at
-tt, slow_cold and fast_hot, worst at -15 C in each case, so a supply error of 0.1 V
-costs under 0.004 C.
+``doc/envelope.json`` with the command, commit and date of every run. One run gave no
+figure: at tt with vdd at 3.6 V the reading testbench found no operating point at -40 C
+("Operating point at 3.6 V and -40 C" below), so the datasheet gives no supply
+sensitivity at tt. The untrimmed reading moves by -0.025 and -0.034 C per volt of supply
+from 3.0 to 3.6 V at slow_cold and fast_hot, worst at -40 C in both, so a supply error of
+0.1 V costs under 0.004 C.
 
 The sampling edges were found at slow_cold, where the buffers are slowest, and then held
 at tt and fast_hot. The end-of-track error of VREF sets both: a 7 pF capacitor still
-holds with 500 ns of track (0.079 mV against 0.1 mV), 8 pF misses (0.16 mV), and 375 ns
-of track still holds with 4 pF (0.062 mV), 350 ns misses (0.11 mV). The two edges do
-not hold together: 7 pF with 375 ns misses (0.17 mV), so the datasheet gives each with
+holds with 500 ns of track (0.067 mV against 0.1 mV), 8 pF misses (0.11 mV), and 375 ns
+of track still holds with 4 pF (0.063 mV), 350 ns misses (0.11 mV). The two edges do
+not hold together: 7 pF with 375 ns misses (0.11 mV), so the datasheet gives each with
 the other at its nominal value. The trimmed error and the box coefficient hardly move
-across the grid (1.98 to 2.04 C, 33.6 to 39.2 ppm/C at slow_cold), because the reading
-averages a settled end of track.
+across the grid (0.866 to 0.937 C, 13.4 to 17.2 ppm/C at slow_cold, the largest at
+250 ns), because the reading averages a settled end of track.
 
 Each buffer keeps 45 deg of phase margin with at most 12 pF on its output between
 samples at fast_hot (17 pF at tt, 20 pF at slow_cold), and 10 pF beside the sampling
-capacitor during track. The output impedance is about 2 to 3 ohm at 1 kHz and rises
-with frequency as the loop gain falls, to about 1 kohm at 1 MHz. The blocks' currents
-add up to the supply testbench's figure: 117.4 uA at tt, of which 41.8 uA in the core
-loop (amplifier and mirror), 7.5 uA in the scaler and 35.2 and 32.9 uA in the two
-buffers. The start-up draws only leakage once the core runs, because its sense current
-is drawn through the amplifier.
+capacitor during track at fast_hot (12 pF at tt, 17 pF at slow_cold). The output
+impedance is about 2 to 3 ohm at 1 kHz and rises with frequency as the loop gain falls,
+to about 0.8 to 1.4 kohm at 1 MHz. The blocks' currents add up to the supply
+testbench's figure: 124.0 uA at tt, of which 41.8 uA in the core loop (amplifier and
+mirror), 7.5 uA in the scaler, 37.6 and 34.3 uA in the two buffers and 1.7 uA in the
+enable block. The start-up draws only 1.2 uA once the core runs, because its sense
+current is drawn through the amplifier.
+
+Operating point at 3.6 V and -40 C
+----------------------------------
+
+In ``make envelope`` on 3efc7e3 the reading testbench at tt with vdd at 3.6 V found no
+operating point at -40 C: dynamic gmin stepping, true gmin stepping and source stepping
+all failed, and ngspice fell back on its transient operating point, which the project
+never counts. Its seven other temperatures, and -40 C at 3.0 V, solved by dynamic gmin
+stepping; the envelope of 1358d42, before K = 59/8 and the curvature stage, had no failed
+run. The run's own deck cut to the one operating point at -40 C fails the same way at
+3.6 V, and solves by dynamic gmin stepping at 3.3 V, at 3.0 V, and at 3.6 V with the
+curvature stage taken out. The top-level deck of ``make integration`` (ngspice's
+defaults, a 4 pF capacitor on each output, the routed ready logic) solves the case by
+gmin stepping at tt, ss and ff, all at 3.6 V and -40 C. So the stage leaves the working
+state with no route from zero volts under the reading testbench's options (Gear, reltol
+of 1e-4) and ADC load at that one supply and temperature; why was not found. The fix is
+open: ``signoff/pending`` lists the case, and the datasheet says so where it tells an SoC
+team to check every operating point.
 
 Power-down and ready
 --------------------
@@ -1113,4 +1134,7 @@ runs' temperatures, up to 57 uV on ptat_core at 125 C, and the model meets the t
 within 0.026 C at tt (``signoff sim``, model and agreement at tt, the committed tree). The
 model's core-loop runs first carried the stage and the scaler too, and two of the 30
 mismatch samples then fell back on the transient operating point at 0 C; the core loop
-stands alone again.
+stands alone again. In the first whole sign-off of this work the loops testbench's runs
+took 2.4 to 3.0 minutes beside the other simulations, and three of them were stopped at
+its limit of 3 minutes; alone, one takes about 2.1 minutes with this circuit and with that
+of aa63313 alike (both at tt 27 C, side by side in one run). The limit is now 5 minutes.

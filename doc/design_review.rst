@@ -399,3 +399,9 @@ extracted.
      - medium
      - Keep readings with ready high three periods later; state the vss reset.
      - dip_ready_fall, at most 3 periods
+   * - P8
+     - npn13G2 crossed against rppd: 3.33 C trimmed error (ff, bcs npn13G2),
+       50.8 ppm/C (ss, wcs npn13G2).
+     - high
+     - K 59/8, curvature stage on ptat_core.
+     - CI run of 3efc7e3: crossed rows 2.07 and 1.95 C, 36.5 and 28.2 ppm/C

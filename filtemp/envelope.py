@@ -655,6 +655,16 @@ def level_text(level):
     return f"extracted {', '.join(names)}, other blocks schematic"
 
 
+def failure_text(error):
+    """Say in the datasheet's words why a run gave no figure."""
+    if "Transient op started" in error:
+        # ngspice falls back on a transient from zero volts only after Newton, gmin stepping
+        # and source stepping have all failed; the project never counts where that ends
+        return ("one found no operating point by Newton, gmin stepping or source stepping and "
+                "fell back on ngspice's transient operating point, which is not counted")
+    return f"one failed ({error})"
+
+
 def paragraph(text):
     return textwrap.wrap(text, 88, break_on_hyphens=False) + [""]
 
@@ -691,6 +701,10 @@ def envelope_section(data):
                          ", ".join(cite(run) for run in entry["runs"])])
         lines += list_table([12, 14, 14, 30, 30], ["Corner", "°C/V", "At °C", "Level", "Runs"],
                             rows)
+        for corner, entry in part["corners"].items():
+            if entry["c_per_v"] is None:
+                lines += paragraph(f"No figure is given at {corner}: of its two runs, "
+                                   f"{failure_text(entry['failed'])}.")
 
     part = data.get("sampling")
     if part:

@@ -213,6 +213,17 @@ def test_section_names_every_run():
     assert "extracted core, other blocks schematic" in text
 
 
+def test_section_says_why_a_corner_has_no_supply_figure():
+    run = {"name": "supply_tt_3.6v", "command": "signoff sim x reading --corner tt",
+           "corner": "tt", "commit": "abc1234", "config": "signoff/filtemp.toml of commit 0a1b2c3",
+           "date": "2026-12-27 05:00 UTC", "level": "schematic"}
+    entry = {"c_per_v": None, "failed": "the log says 'Transient op started'", "runs": [run]}
+    data = {"supply_sensitivity": {"corners": {"tt": entry}, "failures": []}}
+    text = " ".join(envelope_section(data))
+    assert "No figure is given at tt" in text
+    assert "transient operating point, which is not counted" in text
+
+
 @pytest.mark.parametrize("level, expected", [
     ("schematic", "schematic"),
     ("extracted filtemp_core, schematic filtemp_amp", "extracted core, other blocks schematic"),

@@ -80,41 +80,43 @@ specification simulate the macro's analog part (`filtemp_analog`: everything but
 logic, with the enable block and its switches, en high), and the rows of power-down, wake
 and ready the whole macro with the ready logic co-simulated from its RTL, or, for the dvdd
 current, as its routed netlist. The figures come from
-the `signoff run` of `.ci/run` on a fresh sibling clone of commit 11880b3 on 2026-12-26
+the `signoff run` of `.ci/run` on a fresh sibling clone of commit 3efc7e3 on 2026-12-27
 ("the CI run" below); what it printed is under "CI run". The trimmed errors use the
 constants that `make constants` made from the typical reading (`filtemp/constants.json`):
-A = 488.7694 C and B = -258.1703 C for the linear reading, and A2 = 492.5699 C,
-B2 = -260.3877 C, C = -51.16 C and r27 = 0.58344556 for the second-order reading. The
+A = 492.9675 C and B = -262.3231 C for the linear reading, and A2 = 493.6284 C,
+B2 = -262.7110 C, C = -6.80 C and r27 = 0.58690096 for the second-order reading. The
 three corners are tt, slow_cold and fast_hot, in that order. The datasheet,
 `doc/datasheet.rst`, has the same figures as min, typical and max, with plots and the
-operating envelope, made by `make datasheet RUN_COMMIT=11880b3` from the CI run.
+operating envelope, made by `make datasheet RUN_COMMIT=3efc7e3` from the CI run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
-| trimmed reading error, -40 to 125 C | within ±3 C | 1.39 / 1.98 / 2.14 C | all three | extracted | CI run, reading |
-| trimmed error of the second-order reading (own row) | within ±1.2 C | 0.046 / 1.04 / 0.735 C | all three | extracted | CI run, reading |
-| VREF box coefficient | at most 40 ppm/C | 16.7 / 34.3 / 9.75 ppm/C | all three | extracted | CI run, reading |
-| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1792 V | tt | extracted | CI run, reading |
-| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9281 / 0.9283 / 0.9279 V | all three | extracted | CI run, reading |
-| VPTAT departure from PTAT (own row) | at most 3% | 1.69 / 1.70 / 1.69% | all three | extracted | CI run, reading |
-| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.042 / 0.019 mV worst | all three | extracted | CI run, reading |
-| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.027 / 0.009 mV worst | all three | extracted | CI run, reading |
-| reading offset, 1 sigma, 30 samples | at most 3 C | 2.28 C (30 of 30 solved) | tt | extracted | CI run, offset |
-| reading offset, 1 sigma, 90 samples of seeds 11 to 13 | design target 2.2 C | 2.31 C with the mirror and amplifier drawn (2.36 C before) | tt | extracted | `make offset-seeds`, design notes |
-| supply current, both loads switching | at most 130 uA | 124.1 uA | tt | extracted | CI run, supply |
+| trimmed reading error, -40 to 125 C | within ±3 C | 0.24 / 0.87 / 0.95 C | all three | extracted | CI run, reading |
+| trimmed reading error at the crossed corners (own row) | within ±3 C | 2.07 / 1.95 C | ff with bcs npn13G2 and wcs passives, 3.6 V; ss with wcs npn13G2 and bcs passives, 3.0 V | extracted | CI run, reading (filtemp_crossings) |
+| trimmed error of the second-order reading (own row) | within ±1.2 C | 0.10 / 0.99 / 0.80 C | all three | extracted | CI run, reading |
+| VREF box coefficient | at most 40 ppm/C | 12.0 / 13.5 / 20.8 ppm/C | all three | extracted | CI run, reading |
+| VREF box coefficient at the crossed corners (own row) | at most 40 ppm/C | 36.5 / 28.2 ppm/C | both crossed corners | extracted | CI run, reading (filtemp_crossings) |
+| VREF at 27 C, sampled | 1.08 to 1.32 V | 1.1715 V | tt | extracted | CI run, reading |
+| VPTAT at 125 C, sampled | 0.6 to 1.0 V | 0.9192 / 0.9196 / 0.9188 V | all three | extracted | CI run, reading |
+| VPTAT departure from PTAT (own row) | at most 3% | 1.04 / 1.05 / 1.04% | all three | extracted | CI run, reading |
+| end-of-track error, VREF / VPTAT (own rows) | at most 0.1 mV | 0.042 / 0.018 mV worst | all three | extracted | CI run, reading |
+| end-of-track excursion, vref_core / ptat_core (own rows) | at most 0.1 mV | 0.027 / 0.008 mV worst | all three | extracted | CI run, reading |
+| reading offset, 1 sigma, 30 samples | at most 3 C | 2.46 C (30 of 30 solved) | tt | extracted | CI run, offset |
+| reading offset, 1 sigma, 90 samples of seeds 11 to 13 | design target 2.2 C | 2.42 C (2.31 C before the enable block and the curvature stage) | tt | extracted | `make offset-seeds` on 3efc7e3, design notes |
+| supply current, both loads switching | at most 130 uA | 124.0 uA | tt | extracted | CI run, supply |
 | start-up, worst of ramp and zero-current state | at most 50 us | 18.5 us (12.5 to 18.5) | all three, -40 and 125 C | extracted | CI run, startup |
 | start-up with 1.2 mV amplifier offset of either sign (own row) | at most 50 us | 18.5 us (13.5 to 18.5) | all three, -40 and 125 C | extracted | CI run, startup_offset |
-| VREF supply rejection at 10 kHz | at least 40 dB | 63.5 to 67.9 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, psrr |
-| core loop phase margin | at least 45 deg | 53.3 to 60.7 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
-| scaler loop phase margin | at least 45 deg | 68.4 to 83.4 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| VREF supply rejection at 10 kHz | at least 40 dB | 63.4 to 67.9 dB (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, psrr |
+| core loop phase margin | at least 45 deg | 53.4 to 60.8 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
+| scaler loop phase margin | at least 45 deg | 68.4 to 83.5 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
 | VREF buffer phase margin | at least 45 deg | 75.2 to 81.2 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
 | VPTAT buffer phase margin | at least 45 deg | 75.2 to 81.3 deg (9 of 9 runs) | all three, -40, 27 and 125 C | extracted | CI run, loops |
 | least Vds - Vdsat of the input pair and the loop (own row) | at least 0.1 V | 0.139 to 0.215 V (6 of 6 runs, 30 devices each) | all three, -40 and 125 C | extracted | CI run, headroom |
-| model against the transistors, worst reading difference | at most 0.4 C | 0.007 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | CI run, agreement |
-| model's trimmed error on a 1 C grid (own row) | within ±3 C | 1.39 / 1.98 / 2.15 C | all three | model | CI run, model |
-| model's second-order trimmed error, every mismatch sample (own row) | within ±1.5 C | 0.06 to 1.27 C (30 samples) | tt | model | CI run, model |
-| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.017 / 0.015 / 0.020 C rms | all three | model | CI run, model |
-| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 1.27 to 2.28 C, 1 of 30 above 2 C (missed) | tt | model | CI run, model |
+| model against the transistors, worst reading difference | at most 0.4 C | 0.026 C (worst of -40, 10, 75 and 125 C) | tt | model against extracted | CI run, agreement |
+| model's trimmed error on a 1 C grid (own row) | within ±3 C | 0.24 / 0.91 / 0.93 C | all three | model | CI run, model |
+| model's second-order trimmed error, every mismatch sample (own row) | within ±1.5 C | 0.12 to 1.20 C (30 samples) | tt | model | CI run, model |
+| reading noise in 1 kHz, estimate from .noise (stretch) | at most 0.05 C | 0.017 / 0.016 / 0.020 C rms | all three | model | CI run, model |
+| trimmed error over 30 mismatch samples (stretch) | at most 2 C each | 0.15 to 1.21 C (met) | tt | model | CI run, model |
 | vdd current in power-down, 100 to 104 us after en falls (own row) | at most 1 uA | 0.009 to 0.024 / 0.009 to 0.020 / 0.010 to 0.037 uA | all three, -40 and 125 C | extracted, co-simulated logic | CI run, powerdown |
 | vdd current 100 us after dvdd falls while running (own row) | at most 1 uA | 0.009 to 0.025 / 0.009 to 0.021 / 0.010 to 0.037 uA | all three, -40 and 125 C | extracted, co-simulated logic | CI run, powerdown |
 | vdd current 100 us after a ramp with dvdd never up (own row) | at most 1 uA | 0.0035 / 0.0031 / 0.028 uA | all three | extracted, co-simulated logic | CI run, ramp |
@@ -128,10 +130,10 @@ operating envelope, made by `make datasheet RUN_COMMIT=11880b3` from the CI run.
 | dvdd current running, clk at 1 MHz (own row) | at most 5 uA | 0.31 / 0.27 / 1.62 uA | all three | routed logic and enable block | CI run, logic_current |
 | ready logic against its reference model, RTL and routed netlist (own rows) | no failure, no unknown output | 0 failures of 28937 checks, 0 unknown outputs, each | | logic | CI run, ctrl and ctrl_gates |
 | ready logic through the kit's OpenROAD flow (own rows) | no violation, slack at least 0 | 0 violations, setup 4.36 ns, hold 0.11 ns (slow and fast Liberty, 10 MHz, 5% derate) | | routed | CI run, flow |
-| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1791 / 1.1812 / 1.1742 V | all three, own temperature | extracted | CI run, core (filtemp_core) |
-| copy against half the pass current, drawn mirror (own row) | at most 1% | 1.4e-5 / 2.3e-5 / 6.5e-5 % | all three | extracted | CI run, mirror (filtemp_mirror) |
+| buffered VREF with the drawn core | 1.08 to 1.32 V | 1.1714 / 1.1753 / 1.1637 V | all three, own temperature | extracted | CI run, core (filtemp_core) |
+| copy against half the pass current, drawn mirror (own row) | at most 1% | 1.3e-5 / 2.3e-5 / 5.9e-5 % | all three | extracted | CI run, mirror (filtemp_mirror) |
 | offset between the core's nodes, drawn amplifier (own row) | at most 70 uV | 13.4 / 6.6 / 34.6 uV | all three | extracted | CI run, amp (filtemp_amp) |
-| DRC and LVS of the drawn core, mirror and amplifier | none, match | 0 errors each; 374, 9 and 29 devices match | | layout | CI run (filtemp_core, filtemp_mirror, filtemp_amp) |
+| DRC and LVS of the drawn core, mirror and amplifier | none, match | 0 errors each; 372, 9 and 29 devices match | | layout | CI run (filtemp_core, filtemp_mirror, filtemp_amp) |
 | latch-up ties and wide-metal space (own check) | none | 0 violations in each drawn block | | layout | make rules in the CI run |
 
 Every operating point behind these figures ended in a converged Newton solution in the
@@ -139,13 +141,16 @@ working state. Where plain Newton from zero volts did not converge, ngspice's dy
 stepping reached it and ended in Newton on the whole circuit; a transient fallback is
 refused by every testbench. The macro carries no hints (design notes, "Operating point at
 125 C"), and `make integration` shows that it solves the same way in a top-level deck with
-ngspice's defaults at all three corners from -40 to 125 C. The offset reads 2.28 C on the
-sign-off's draw and 2.31 C on 90 samples of seeds of its own (before the enable block), against the design target of
-2.2 C and the specification's 3 C (design notes, "Reading offset after drawing"). The
-mismatch stretch row is missed by three samples; a stretch row gates nothing and is
-printed as it is. The second-order reading takes the bowl that every part shares out of
-the linear one (design notes, "Second-order reading"); a trim taken at 25 or 35 C in
-place of 27 C moves its worst error at tt by under 0.002 C (the datasheet's table).
+ngspice's defaults at all three corners from -40 to 125 C. One case is open: at tt with
+vdd at 3.6 V the reading testbench found no operating point at -40 C without ngspice's
+transient fallback in `make envelope`, so the datasheet gives no supply sensitivity at tt
+(design notes, "Operating point at 3.6 V and -40 C"; `signoff/pending`). The offset reads 2.46 C on the
+sign-off's draw and 2.42 C on 90 samples of seeds of its own, against the design target of
+2.2 C and the specification's 3 C (design notes, "Crossed corners"). The curvature stage
+takes most of the bow out of the linear reading, so the mismatch stretch row is met, and
+the second-order reading takes the rest of the curvature that every part shares (design
+notes, "Second-order reading"); the datasheet's table gives what a trim taken at 25 or
+35 C in place of 27 C costs.
 
 The planted faults are caught: the start-up without its pull-down on pg by
 `startup_offset`, the top unit of the scaler's divider at twice its length by
@@ -161,15 +166,20 @@ The drawn blocks measure 197.1 x 178.9 um (core), 54.8 x 99.4 um (mirror) and
 
 ### CI run
 
-`.ci/run` on a fresh sibling clone of commit 11880b3, run on 2026-12-26 with an empty
-home folder, exited 0 after 29.8 minutes on 8 cores, over the 20 minutes of the budget
+`.ci/run` on a fresh sibling clone of commit 3efc7e3, run on 2026-12-27 with an empty
+home folder, exited 0 after 66.0 minutes on 8 cores, far over the 20 minutes of the budget
 (see "Run time"). The last lines of each configuration:
 
     signoff/filtemp.toml
     PASS  lock         2 of 2 items passed, 0 s
-    PASS  spec         41 of 41 items passed, 1464 s
-    PASS  faults       4 of 4 items passed, 179 s
+    PASS  spec         41 of 41 items passed, 3361 s
+    PASS  faults       4 of 4 items passed, 395 s
     SIGNOFF PASS filtemp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+    signoff/filtemp_crossings.toml
+    PASS  lock         1 of 1 items passed, 0 s
+    PASS  spec         2 of 2 items passed, 925 s
+    SIGNOFF PASS filtemp_crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
     signoff/filtemp_core.toml, signoff/filtemp_mirror.toml, signoff/filtemp_amp.toml
     PASS  lock, lvs, pex, drc, spec, faults (1 of 1)
@@ -177,10 +187,10 @@ home folder, exited 0 after 29.8 minutes on 8 cores, over the 20 minutes of the 
     SIGNOFF PASS filtemp_mirror: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS filtemp_amp: 6 passed; not applicable: lef, rebuilt, goals
 
-The stretch row trimmed_error_mismatch is missed by 1 of 30 samples (2.28 C); it gates
-nothing. `signoff/pending` holds no unmet row. It lists the parts of the macro that are not
-drawn yet (the start-up, scaler, buffers, enable block and reservoirs) and the top level
-with its LEF and Verilog views.
+Every row is met, the stretch rows too. `signoff/pending` holds no unmet sign-off row; it
+holds the open operating point of the envelope's supply sensitivity at tt, and lists the
+parts of the macro that are not drawn yet (the start-up, scaler, curvature stage, buffers,
+enable block and reservoirs) and the top level with its LEF and Verilog views.
 
 ## Set-up
 
@@ -200,7 +210,7 @@ fresh clone of commit e31cf04 with an empty home folder it exited 0 after 6.7 mi
 
     make reading
 
-Run the tests of the measurement, model, envelope and layout-rule code (249 tests, about
+Run the tests of the measurement, model, envelope and layout-rule code (250 tests, about
 10 s; `.ci/run` runs them on a fresh clone with an empty home folder):
 
     make test
@@ -219,7 +229,8 @@ and writes `doc/datasheet.rst` and its plots from the last whole sign-off runs i
 HEAD). `make envelope` runs the operating
 envelope of the datasheet (supply sensitivity, sampling edges, output impedance and load,
 each block's current) outside CI and writes `doc/envelope.json`; it takes about 85
-core-minutes, three simulations at once unless `JOBS` says otherwise.
+core-minutes, three simulations at once unless `JOBS` says otherwise (27 minutes with
+`JOBS=8` on 3efc7e3, 2026-12-27).
 
 `.ci/run` installs what it needs, runs the tests, draws and extracts the core, the mirror
 and the amplifier, checks each drawn block against the project's own latch-up and
@@ -234,40 +245,40 @@ and its layout fault).
 ## Run time
 
 Core-minutes of each testbench in the CI run (the `signoff run` of `.ci/run` on a fresh
-sibling clone of commit 11880b3 on 8 cores on 2026-12-26), read from the first and last
-file times of each run's folder. The whole `.ci/run` took 29.8 minutes (exit 0, SIGNOFF
-PASS for all four configurations), against the budget of 20: about 2.7 for the flow of
-the ready logic, the tests, the build and the rule check, then 24.4 for the macro's rows
-and 3.0 for its four planted faults, with the three drawn blocks' configurations done in
-under 1.5 minutes beside them. Low-priority simulations outside CI (``make ramp-running``
-and a run of the wake testbench with en toggled) ran on the same machine during most of
-it, so the figures are somewhat high. The three longest runs were the dip runs of the wake
-testbench at slow_cold and tt (10.3, 10.1 and 10.1 minutes, against the architecture's 4
-minutes a wake run); the wake rows start about 10 minutes into the sign-off, after the
-rows of the locked limits, and end it. The CI time is the one budget that this revision
-misses; the design notes ("Ready logic in ngspice") give the runs that were moved off the
-ready logic's transistors to save time.
+sibling clone of commit 3efc7e3 on 8 cores on 2026-12-27), read from the first and last
+file times of each run's folder. The whole `.ci/run` took 66.0 minutes (exit 0, SIGNOFF
+PASS for all five configurations), against the budget of 20: about 3.5 for the flow of
+the ready logic, the tests, the build and the rule check, then 56.0 for the macro's rows
+and 6.6 for its four planted faults. The crossed corners' configuration (15.4 minutes)
+and the three drawn blocks' ran beside the macro's rows. The macro's rows add up to 433.7
+core-minutes, against 187.9 in the CI run of 11880b3, and each bench took 1.4 to 3.2
+times as long as it did there. One loops run on its own took 2.1 minutes for commit
+aa63313 (before the curvature stage) and 2.1 minutes for the present circuit, side by
+side in one run, a ratio of 1.0; what made the CI run's benches slower was not measured.
+The CI time is the one budget that this revision misses; the design notes ("Ready logic
+in ngspice") give the runs that were moved off the ready logic's transistors to save time.
 
 | Bench | Prints | Runs | Core-min budget | Core-min measured |
 |---|---|---|---|---|
-| wake | ready_us, first_reading_c, dip_ready_fall_periods | 10 | 4 a run | 73.7 (dips 10.1 to 10.3 a run) |
-| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 25.9 |
-| startup | settle_us | 6 | 18 | 23.9 |
-| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 16.3 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 12.2 |
-| offset | reading_c | 30 | 15 | 7.8 |
-| startup_offset | settle_us | 6 | 18 | 7.6 |
-| powerdown | idd_ua | 12 | | 4.8 |
-| logic_current | dvdd_ua | 3 | | 3.7 |
-| agreement | reading_c | 1 | 4 | 3.2 |
-| psrr | vref_10k_db | 9 | 2 | 3.0 |
-| supply | idd_ua | 1 | 1 | 1.9 |
-| ramp | outputs_peak_v, idd_ua | 6 | | 1.6 |
-| headroom | margin_v | 6 | | 1.2 |
-| enable | run_delay_us, run_dvdd_loss_v | 6 | | 1.0 |
-| ctrl, ctrl_gates, flow | failures, unknown outputs, violations, slack | 3 | 5 minutes with the flow | under 0.1 (the flow itself 1 minute at the head of CI) |
-| planted faults | four rows rerun in copies | | 3 minutes of wall time | 3.0 minutes of wall time |
-| total | | | | 187.9 without the faults and the drawn blocks |
+| wake | ready_us, first_reading_c, dip_ready_fall_periods | 10 | 4 a run | 150.9 |
+| startup | settle_us | 6 | 18 | 65.6 |
+| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 53.3 |
+| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 44.2 |
+| reading at the crossed corners (filtemp_crossings) | vref_tc_ppm, trim_error_c | 2 | | 30.3 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 31.7 |
+| offset | reading_c | 30 | 15 | 22.4 |
+| startup_offset | settle_us | 6 | 18 | 17.4 |
+| powerdown | idd_ua | 12 | | 10.2 |
+| psrr | vref_10k_db | 9 | 2 | 9.0 |
+| agreement | reading_c | 1 | 4 | 8.1 |
+| logic_current | dvdd_ua | 3 | | 7.8 |
+| supply | idd_ua | 1 | 1 | 6.0 |
+| ramp | outputs_peak_v, idd_ua | 6 | | 3.0 |
+| headroom | margin_v | 6 | | 2.7 |
+| enable | run_delay_us, run_dvdd_loss_v | 6 | | 1.4 |
+| ctrl, ctrl_gates, flow | failures, unknown outputs, violations, slack | 3 | 5 minutes with the flow | not read (the flow itself is at the head of CI) |
+| planted faults | four rows rerun in copies | | 3 minutes of wall time | 6.6 minutes of wall time |
+| total | | | | 433.7 for the macro's rows, 30.3 for the crossed corners, without the faults and the drawn blocks |
 
 ## Repository
 
