@@ -80,14 +80,14 @@ specification simulate the macro's analog part (`filtemp_analog`: everything but
 logic, with the enable block and its switches, en high), and the rows of power-down, wake
 and ready the whole macro with the ready logic co-simulated from its RTL, or, for the dvdd
 current, as its routed netlist. The figures come from
-the `signoff run` of `.ci/run` on a fresh sibling clone of commit 3efc7e3 on 2026-12-27
+the `signoff run` of `.ci/run` on a fresh sibling clone of commit b57d6d4 on 2026-12-27
 ("the CI run" below); what it printed is under "CI run". The trimmed errors use the
 constants that `make constants` made from the typical reading (`filtemp/constants.json`):
 A = 492.9675 C and B = -262.3231 C for the linear reading, and A2 = 493.6284 C,
 B2 = -262.7110 C, C = -6.80 C and r27 = 0.58690096 for the second-order reading. The
 three corners are tt, slow_cold and fast_hot, in that order. The datasheet,
 `doc/datasheet.rst`, has the same figures as min, typical and max, with plots and the
-operating envelope, made by `make datasheet RUN_COMMIT=3efc7e3` from the CI run.
+operating envelope, made by `make datasheet RUN_COMMIT=b57d6d4` from the CI run.
 
 | Figure | Limit | Value | Corners | From | Run |
 |---|---|---|---|---|---|
@@ -166,19 +166,19 @@ The drawn blocks measure 197.1 x 178.9 um (core), 54.8 x 99.4 um (mirror) and
 
 ### CI run
 
-`.ci/run` on a fresh sibling clone of commit 3efc7e3, run on 2026-12-27 with an empty
-home folder, exited 0 after 66.0 minutes on 8 cores, far over the 20 minutes of the budget
+`.ci/run` on a fresh sibling clone of commit b57d6d4, run on 2026-12-27 with an empty
+home folder, exited 0 after 34.2 minutes on 8 cores, over the 20 minutes of the budget
 (see "Run time"). The last lines of each configuration:
 
     signoff/filtemp.toml
     PASS  lock         2 of 2 items passed, 0 s
-    PASS  spec         41 of 41 items passed, 3361 s
-    PASS  faults       4 of 4 items passed, 395 s
+    PASS  spec         41 of 41 items passed, 1706 s
+    PASS  faults       4 of 4 items passed, 188 s
     SIGNOFF PASS filtemp: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
     signoff/filtemp_crossings.toml
     PASS  lock         1 of 1 items passed, 0 s
-    PASS  spec         2 of 2 items passed, 925 s
+    PASS  spec         2 of 2 items passed, 546 s
     SIGNOFF PASS filtemp_crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
     signoff/filtemp_core.toml, signoff/filtemp_mirror.toml, signoff/filtemp_amp.toml
@@ -205,8 +205,8 @@ environment in `build/venv` from `requirements.txt` on first use.
 
 Run the whole macro at the typical corner and print both readings from -40 to 125 C (this
 builds the ready logic through the OpenROAD flow and draws the three layouts first; on a
-fresh clone of commit e31cf04 with an empty home folder it exited 0 after 6.7 minutes on
-2026-12-26, with three other simulations on the machine):
+fresh clone of commit b57d6d4 with an empty home folder it exited 0 after 7.0 minutes on
+2026-12-27, with nothing else running):
 
     make reading
 
@@ -245,40 +245,39 @@ and its layout fault).
 ## Run time
 
 Core-minutes of each testbench in the CI run (the `signoff run` of `.ci/run` on a fresh
-sibling clone of commit 3efc7e3 on 8 cores on 2026-12-27), read from the first and last
-file times of each run's folder. The whole `.ci/run` took 66.0 minutes (exit 0, SIGNOFF
-PASS for all five configurations), against the budget of 20: about 3.5 for the flow of
-the ready logic, the tests, the build and the rule check, then 56.0 for the macro's rows
-and 6.6 for its four planted faults. The crossed corners' configuration (15.4 minutes)
-and the three drawn blocks' ran beside the macro's rows. The macro's rows add up to 433.7
-core-minutes, against 187.9 in the CI run of 11880b3, and each bench took 1.4 to 3.2
-times as long as it did there. One loops run on its own took 2.1 minutes for commit
-aa63313 (before the curvature stage) and 2.1 minutes for the present circuit, side by
-side in one run, a ratio of 1.0; what made the CI run's benches slower was not measured.
-The CI time is the one budget that this revision misses; the design notes ("Ready logic
-in ngspice") give the runs that were moved off the ready logic's transistors to save time.
+sibling clone of commit b57d6d4 on 8 cores on 2026-12-27), each run counted from the
+launch of its deck to the last file in its folder, with one ngspice thread a run. The
+whole `.ci/run` took 34.2 minutes (exit 0, SIGNOFF PASS for all five configurations),
+against the budget of 20: 2.6 for the flow of the ready logic, the tests, the build and
+the rule check, then 28.4 for the macro's rows and 3.1 for its four planted faults. The
+crossed corners' configuration (9.1 minutes) and the three drawn blocks' ran beside the
+macro's rows. The longest runs are the dip runs of the wake testbench at slow_cold and tt
+(11.1 to 11.7 minutes a run, against the architecture's 4 minutes a wake run), and they
+end the macro's rows. The CI time is the one budget that this revision misses; the
+design notes ("Ready logic in ngspice") give the runs that were moved off the ready
+logic's transistors to save time.
 
 | Bench | Prints | Runs | Core-min budget | Core-min measured |
 |---|---|---|---|---|
-| wake | ready_us, first_reading_c, dip_ready_fall_periods | 10 | 4 a run | 150.9 |
-| startup | settle_us | 6 | 18 | 65.6 |
-| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 53.3 |
-| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 44.2 |
-| reading at the crossed corners (filtemp_crossings) | vref_tc_ppm, trim_error_c | 2 | | 30.3 |
-| loops | core, scaler and both buffers' margins | 9 | 3 | 31.7 |
-| offset | reading_c | 30 | 15 | 22.4 |
-| startup_offset | settle_us | 6 | 18 | 17.4 |
-| powerdown | idd_ua | 12 | | 10.2 |
-| psrr | vref_10k_db | 9 | 2 | 9.0 |
-| agreement | reading_c | 1 | 4 | 8.1 |
-| logic_current | dvdd_ua | 3 | | 7.8 |
-| supply | idd_ua | 1 | 1 | 6.0 |
-| ramp | outputs_peak_v, idd_ua | 6 | | 3.0 |
-| headroom | margin_v | 6 | | 2.7 |
-| enable | run_delay_us, run_dvdd_loss_v | 6 | | 1.4 |
-| ctrl, ctrl_gates, flow | failures, unknown outputs, violations, slack | 3 | 5 minutes with the flow | not read (the flow itself is at the head of CI) |
-| planted faults | four rows rerun in copies | | 3 minutes of wall time | 6.6 minutes of wall time |
-| total | | | | 433.7 for the macro's rows, 30.3 for the crossed corners, without the faults and the drawn blocks |
+| wake | ready_us, first_reading_c, dip_ready_fall_periods | 10 | 4 a run | 83.6 (dips 11.1 to 11.7 a run) |
+| startup | settle_us | 6 | 18 | 34.7 |
+| model | noise_c_rms (corners only), trim_error_c, trim_error2_c | 33 | 15 | 24.9 |
+| reading | vref_tc_ppm, trim_error_c, trim_error2_c, vref_27_v, vptat_125_v, settling figures | 3 | 18 | 24.3 |
+| reading at the crossed corners (filtemp_crossings) | vref_tc_ppm, trim_error_c | 2 | | 17.7 |
+| loops | core, scaler and both buffers' margins | 9 | 3 | 12.6 |
+| offset | reading_c | 30 | 15 | 11.9 |
+| startup_offset | settle_us | 6 | 18 | 8.6 |
+| psrr | vref_10k_db | 9 | 2 | 5.5 |
+| powerdown | idd_ua | 12 | | 3.9 |
+| agreement | reading_c | 1 | 4 | 3.8 |
+| logic_current | dvdd_ua | 3 | | 2.9 |
+| supply | idd_ua | 1 | 1 | 2.3 |
+| ramp | outputs_peak_v, idd_ua | 6 | | 1.2 |
+| headroom | margin_v | 6 | | 0.9 |
+| enable | run_delay_us, run_dvdd_loss_v | 6 | | 0.7 |
+| ctrl, ctrl_gates, flow | failures, unknown outputs, violations, slack | 3 | 5 minutes with the flow | under 0.1 (the flow itself at the head of CI) |
+| planted faults | four rows rerun in copies | | 3 minutes of wall time | 3.1 minutes of wall time |
+| total | | | | 221.8 for the macro's rows and 17.7 for the crossed corners, without the faults and the drawn blocks |
 
 ## Repository
 
