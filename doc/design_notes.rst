@@ -1022,15 +1022,16 @@ unless ready is still high three clk periods after it, the bound of the dip_read
 Supply ramps with the macro running
 -----------------------------------
 
-``make ramp-running`` (commit 11880b3, 2026-12-26, outside CI, schematic enable block,
-start-up, scaler and buffers with the three drawn blocks extracted, outputs unloaded) ramps
-vdd from 0 V with en high. During a 10 us ramp VREF peaks at 2.19, 2.12 and 2.32 V and
-VPTAT at 2.19, 2.12 and 2.32 V at tt, slow_cold and fast_hot, because both buffers follow
-the supply until the core has started. During a 100 us ramp the peaks are 1.26, 1.33 and
-1.22 V (VREF) and 0.93, 0.97 and 0.99 V (VPTAT), against final values of 1.18 V and 0.69,
-0.69 and 0.93 V. The datasheet states these peaks and tells the SoC to use readings only
+``make ramp-running`` (commit eb6bcf2, 2026-12-27, outside CI, schematic enable block,
+start-up, scaler, curvature stage and buffers with the three drawn blocks extracted,
+outputs unloaded) ramps vdd from 0 V with en high. During a 10 us ramp VREF peaks at 2.19,
+2.12 and 2.33 V and VPTAT at 2.19, 2.12 and 2.33 V at tt, slow_cold and fast_hot, because
+both buffers follow the supply until the core has started. During a 100 us ramp the peaks
+are 1.25, 1.30 and 1.21 V (VREF) and 0.93, 0.97 and 0.98 V (VPTAT), against final values
+of 1.171, 1.175 and 1.164 V (VREF) and 0.688, 0.529 and 0.919 V (VPTAT) at each corner's
+own temperature. The datasheet states these peaks and tells the SoC to use readings only
 while ready is high. The same runs with dvdd absent read the power-down case again (0.083
-to 0.092 V on the outputs).
+to 0.092 V on the outputs during the 10 us ramp).
 
 Operating point of the model's core loop with the good comparator
 -------------------------------------------------------------------

@@ -415,10 +415,10 @@ def plot_noise():
 
 
 # Outputs' peak during supply ramps with en high, from make ramp-running (outside CI)
-RAMP_RUNNING = {"run": "of commit 11880b3 on 2026-12-26, unloaded outputs", "rows": [
+RAMP_RUNNING = {"run": "of commit eb6bcf2 on 2026-12-27, unloaded outputs", "rows": [
     ("10 µs", "tt", "2.19", "2.19"), ("10 µs", "slow_cold", "2.12", "2.12"),
-    ("10 µs", "fast_hot", "2.32", "2.32"), ("100 µs", "tt", "1.26", "0.93"),
-    ("100 µs", "slow_cold", "1.33", "0.97"), ("100 µs", "fast_hot", "1.22", "0.99")]}
+    ("10 µs", "fast_hot", "2.33", "2.33"), ("100 µs", "tt", "1.25", "0.93"),
+    ("100 µs", "slow_cold", "1.30", "0.97"), ("100 µs", "fast_hot", "1.21", "0.98")]}
 
 
 def ramp_running_rows():
