@@ -693,18 +693,17 @@ def envelope_section(data):
             "The untrimmed reading A·r + B moves by the figure below for each volt of supply "
             "between 3.0 and 3.6 V. It is the worst of the reading testbench's eight temperatures "
             "from −40 to 125 °C, with its sign. The specification sets no limit.")
-        rows = []
+        rows, missing = [], []
         for corner, entry in part["corners"].items():
             value = "failed" if entry["c_per_v"] is None else f"{entry['c_per_v']:+.3f}"
             at = "" if entry["c_per_v"] is None else f"{entry['at_temp_c']:g}"
             rows.append([corner, value, at, level_text(entry["runs"][0]["level"]),
                          ", ".join(cite(run) for run in entry["runs"])])
-        lines += list_table([12, 14, 14, 30, 30], ["Corner", "°C/V", "At °C", "Level", "Runs"],
-                            rows)
-        for corner, entry in part["corners"].items():
             if entry["c_per_v"] is None:
-                lines += paragraph(f"No figure is given at {corner}: of its two runs, "
-                                   f"{failure_text(entry['failed'])}.")
+                missing += paragraph(f"No figure is given at {corner}: of its two runs, "
+                                     f"{failure_text(entry['failed'])}.")
+        lines += list_table([12, 14, 14, 30, 30], ["Corner", "°C/V", "At °C", "Level", "Runs"],
+                            rows) + missing
 
     part = data.get("sampling")
     if part:
