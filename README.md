@@ -253,8 +253,10 @@ the rule check, then 28.4 for the macro's rows and 3.1 for its four planted faul
 crossed corners' configuration (9.1 minutes) and the three drawn blocks' ran beside the
 macro's rows. The longest runs are the dip runs of the wake testbench at slow_cold and tt
 (11.1 to 11.7 minutes a run, against the architecture's 4 minutes a wake run), and they
-end the macro's rows. The CI time is the one budget that this revision misses; the
-design notes ("Ready logic in ngspice") give the runs that were moved off the ready
+end the macro's rows. Clean-clone runs of later commits with the same circuit and rows took 38.0
+minutes (868bdeb) and 54.5 minutes (5ae23f7) on the same day, with the same figures; what
+makes the time vary was not measured. The CI time is the one budget that this revision
+misses; the design notes ("Ready logic in ngspice") give the runs that were moved off the ready
 logic's transistors to save time.
 
 | Bench | Prints | Runs | Core-min budget | Core-min measured |
